@@ -1,0 +1,24 @@
+* pd2: second pre-driver. Common-emitter npn13G2 with inductive emitter degeneration,
+* series base R and a de-Q rppd across its load; its load inductor L2 (to vcc) is in
+* ammlevelpa_rf. Input: the L1 node. Output: the attenuator node (att_array through
+* Catt, and PD3's input), whose resistance R_n sets the level law.
+* Ports: in out vb vcc gnd
+.subckt pd2 in out vb vcc gnd
+* coupling cap 0.5 pF (|X| = 19 ohm): small against the degenerated input (about 300 ohm)
+XCc in x cap_cmim w=18.2u l=18.2u
+* series base R 10 ohm: damps the base at high frequency (stability)
+XRs x b gnd rsil w=1.5u l=0.9u b=0
+* base feed from vb2: 2 kohm; bias.sp copies its drop
+XRf vb b gnd rppd w=0.5u l=3.66u b=0
+* HBT Nx=4 at 3.0 mA at 27 C (0.75 mA per unit, fT about 280 GHz): the small device
+* keeps its Cbc feedback, and so its output conductance on the attenuator node, low;
+* 3 mA keeps the current swing near 40% at level 7, where the node carries about 0.15 V
+XQ out b e gnd npn13G2 Nx=4
+* emitter degeneration 0.6 nH (wLe = 63 ohm): sets the transconductance (about
+* 1/63 ohm) independent of temperature, and raises the output impedance
+XLe e gnd ind_q12 l=0.6n
+* de-Q across the load: 1 kohm; with L2's loss and the devices (131 ohm and 53 fF in all
+* without the array) the attenuator node is about 86.5 ohm at level 7 with the array,
+* loaded Q about 1.6 ("Level law of the attenuator array")
+XRq out vcc gnd rppd w=0.5u l=1.69u b=0
+.ends pd2

@@ -1,0 +1,148 @@
+Design failures
+===============
+
+Each failure met while designing ammlevelpa, with its cause and fix. Figures name the run that
+showed them; "tt", "slow", "cold", "fast" are the locked corners.
+
+Chain and stages
+----------------
+
+Excess gain overdrove the PA
+   Cause: the first line-up (three pre-drivers with light degeneration) had 47 dB of
+   small-signal gain where about 26 dB is needed; the PA saturated at 10 dBm with a 1.62 V
+   collector peak (a transient of the chain at tt). Fix: strong inductive degeneration in PD1
+   (the chain's excess gain is taken out at its lowest signal level), and each stage's
+   degeneration set for its current swing.
+
+The attenuator node could not reach 150-250 ohm
+   Cause: PD2's output and PD3's input resistance are set by their HBTs' Cbc feedback: about
+   300 ohm each with Nx=8-16 devices, so the node settled near 55-90 ohm (AC probes of the
+   chain at tt). Fix: smaller devices at higher density (PD2 Nx=4, PD3 Nx=8), which brought
+   the node to about 131 ohm without the array; the array was resized for the node that the
+   chain does make (design/level_law.py) instead of the plan's 200 ohm. The plan's window
+   stays unmet ("Level law of the attenuator array").
+
+Stage currents 20-27 % low
+   Cause: the bias replicas did not copy the DC drop of the stages' degeneration inductors
+   (their Q-12 series resistance), e.g. 8 mV in PD3 (operating point at tt). Fix: an emitter
+   resistor in each replica, the inductor's series R times the Nx ratio.
+
+PA unstable near 4-8 GHz
+   Cause: the plan's 3 nH base feed resonated with the PA's base capacitance near 4.5 GHz,
+   where the collector load (choke and match) is inductive; the Miller path through Cbc then
+   gives the base a negative conductance: the PA cell's mu was -1.1 at 5.3 GHz, and de-Q
+   resistors down to 30 ohm, emitter inductance up to 60 pH or a smaller choke did not lift
+   it above 1 (stab exploration at tt). Fix: an RC shunt feedback from collector to base
+   (400 ohm, 1 pF) with a 1 nH, 150 ohm base feed and an 8 ohm series base resistor: mu of
+   the PA cell 1.06 over 0.5-60 GHz, the least at the 2nd-harmonic trap's resonance.
+
+Collector peak and compression from the 2nd harmonic
+   Cause: with the feedback, the collector's 2nd harmonic reached 31 % of the fundamental
+   and added to the peak (1.46 V at 3.9 dBm, PA alone at tt), and the PA compressed 0.8 dB.
+   Fix: a series 0.2 pF, 0.112 nH trap at the collector (resonant at 33.6 GHz): 0.25 dB of
+   compression at the same power.
+
+Level ratios compressed at the top
+   Cause: PD3 and the PA compress slightly with level: level 7 read 6.8 % low against
+   sqrt(7) times level 1 (levels at tt, first array for the real node). Fix: the law's targets
+   are predistorted by the measured factors (design/level_law.py --predistort), after which
+   the worst untrimmed ratio error at tt read 0.26 %, and 0.12-0.22 % after the later gain
+   changes (levels at tt, signoff runs of 2026-12-20).
+
+Output-power window
+   Cause: level 7 read 2.2 dBm at slow and 7.2 dBm at fast (a 5 dB spread; levels at the
+   corners). The PA's own gain moved 2.8 dB between the slow and fast corners, 1.8 dB of it
+   from process (ss against ff) alone (the PA cell driven alone). Attempt 1: the bias current
+   follows absolute temperature (a Widlar source in the bias cell) and PD1's degeneration
+   1.7 nH: slow 3.5 dBm, fast 8.4 dBm with a 1.55 V peak. Attempt 2: PD1's degeneration
+   1.5 nH and PD3 at 7 mA: slow 4.2 dBm (PAE 6.5 %), fast 9.2 dBm with a 1.587 V peak; then
+   the PA's series base resistor had to go from 8 to 10 ohm for stability at fast (mu 0.99),
+   which took slow to 3.8 dBm. Attempt 3: a 1.2 ohm DC feed resistor in series with the PA's
+   choke (the collector's DC falls most where the current is highest, at fast) and PD1's
+   degeneration 1.3 nH: slow 4.4 dBm (PAE 6.7 %), fast 9.8 dBm with a 1.568 V peak (signoff
+   run of 2026-12-20, schematic). The rows are met with 0.4 dB and 32 mV of margin; the
+   trimmed level 7 (design review, S1) is not covered.
+
+Attenuator array
+----------------
+
+Sizing from DC conductance was wrong
+   Cause: the source node's capacitance across each element's resistor makes its conductance
+   at 16.8 GHz up to 23 % above the DC value. Fix: size on simulated admittances.
+
+The sizing loop did not settle
+   Cause: more fingers mean more off capacitance, more detuning, more conductance, so more
+   fingers: the counts flip-flopped between rounds. Fix: count once freely, then only add.
+
+The solver lost its bracket
+   Cause: Catt's series reactance caps an element's admittance, so a bound of 0.05 S per LSB
+   broke the bisection. Fix: a bound of 0.005 S and a bracket check that fails loudly.
+
+Trim MSB resistors shorter than the rule
+   Cause: the temperature rule set their width, leaving them under 0.5 um long. Fix: wider
+   rppd, with less temperature help.
+
+No rhigh share for the branches
+   Cause: the shortest rhigh is about 210 ohm, and s1 needed 13 ohm. Fix: s1 and s2 use the
+   negative TC of the rppd contact heads; s3-s6 keep a residual TC.
+
+Array sized for a node the chain does not make
+   Cause: the first array was sized for R_n = 200 ohm; on the chain's node (about 110 ohm)
+   level 7 read 28 % off. Fix: the node model from the chain, L2 tuned by the law.
+
+The s1 line driver was too small for the resized switch
+   Cause: driver class d was sized for 182 fingers; s1 grew to 327. Fix: class e.
+
+Idle current read 64 nA
+   Cause: the window sat 1.2 ns after the edge while the array node settled through Catt
+   (about 0.4 ns). Fix: read it 3 ns after the edge (5.0 nA).
+
+Decoder and its co-simulation
+-----------------------------
+
+The reset test was blind to a synchronous input reset
+   Cause: every reset in the bench spanned a rising edge. Fix: 600 ps reset pulses between
+   rising edges.
+
+A missing compiled decoder went unnoticed
+   Cause: ngspice only prints "Unable to open input file." and runs on with every line low.
+   Fix: cells/decoder_cosim.sp includes a file that only the build writes, so ngspice stops.
+
+The whole driver's transient took over 11 minutes
+   Cause: the co-simulation wrapper drove each of the 31 lines through a flip-flop's two
+   output inverters (124 transistors), and the benches stepped at 1 ps with the gear method.
+   Fix: each line leaves through the flip-flop's output resistance (1.5 kohm; clock to line
+   190 ps, 70 ps edges), and the benches step at 2 ps with the trapezoidal method, which lost
+   0.7 % of amplitude against 1 ps where gear at 2 ps lost 4.7 % (the chain at tt, 5 ns).
+
+Icarus 13 rejected parts of the bench
+   Cause: no ``'{default:...}`` patterns, unpacked-array function ports or nested variable
+   indexing. Fix: a packed trim type and local vectors.
+
+Benches and measurements
+------------------------
+
+The level-law bench check passed with the wrong targets
+   Cause: design/level_law.py --bench only compared the law with the bench; run without
+   the predistortion it reported up to 7.3 % against sqrt(N) and exited 0. Fix: the bench
+   states its factors; bench mode fails unless given the same ones, and fails when the array
+   misses its targets by more than 0.05 %.
+
+The trim LSB read 0.2 % at level 2
+   Cause: the bench read level 2 at trim code 8 right after level 7; the PA's thermal memory
+   of level 7 (self-heating, about 5 ns) raised its gain for the next chip. Fix: each level's
+   code-8 slot follows the same level at code 7.
+
+ngspice's .sp analysis took minutes a state
+   Cause: ten ports at 21 frequencies took 282 s (one state). Fix: two AC sweeps with a 1 V
+   source behind 50 ohm at the ports, S-parameters from the port voltages: 6 s for nine
+   states.
+
+Apparent growth in quiet power from window ripple
+   Cause: a flat 2 ns window's power ripples with a steady tone's phase, which a fit over five
+   windows can read as growth. Fix: tapered window powers and a three-standard-error slope
+   test.
+
+The last step's window ran past the envelope
+   Cause: the envelope ends half a carrier cycle before the data. Fix: the step window stops
+   at the envelope's end.
