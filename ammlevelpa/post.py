@@ -113,6 +113,19 @@ def emit(name, value):
     print(m.figure(name, value))
 
 
+def read_chips(folder, fname, edges, codes):
+    """A whole-driver transient: checks its code pins against the schedule (codes sampled on
+    edges, code 0 after the last) and reads each chip's output amplitude in its window, placed
+    by the decoder's latency. Returns the path, time, columns, vdd, windows and amplitudes."""
+    path = os.path.join(folder, fname)
+    t, cols = read_named(path)
+    vdd = vdd_of(cols, path)
+    check_codes(t, cols, edges, list(codes) + [0], path, vdd)
+    win = m.chip_windows(edges, LATENCY)
+    amps = m.chip_amplitudes(t, col(cols, "v(rf_out)", path), win)
+    return path, t, cols, vdd, win, amps
+
+
 # ----------------------------------------------------------------------------------------------
 # levels
 # ----------------------------------------------------------------------------------------------
@@ -129,14 +142,7 @@ STAGES = (("pd1", "xdut.xrf.xpd1.e", "v(xdut.xrf.n1)"),
 
 
 def levels(folder):
-    path = os.path.join(folder, "levels.txt")
-    t, cols = read_named(path)
-    vdd = vdd_of(cols, path)
-    check_codes(t, cols, LEVELS_EDGES, LEVELS_CODES + [0], path, vdd)
-    out = col(cols, "v(rf_out)", path)
-
-    wall = m.chip_windows(LEVELS_EDGES, LATENCY)
-    aall = m.chip_amplitudes(t, out, wall)
+    path, t, cols, vdd, wall, aall = read_chips(folder, "levels.txt", LEVELS_EDGES, LEVELS_CODES)
     win = [wall[k] for k in LEVELS_MAIN]
     amps = [aall[k] for k in LEVELS_MAIN]
     for n in range(8):
@@ -194,13 +200,8 @@ WALK_EDGES = [5e-9 + 2.5e-9 * k for k in range(len(WALK) + 1)]
 
 
 def walk(folder):
-    path = os.path.join(folder, "walk.txt")
-    t, cols = read_named(path)
-    vdd = vdd_of(cols, path)
-    check_codes(t, cols, WALK_EDGES, WALK + [0], path, vdd)
+    path, t, cols, vdd, win, amps = read_chips(folder, "walk.txt", WALK_EDGES, WALK)
     out = col(cols, "v(rf_out)", path)
-    win = m.chip_windows(WALK_EDGES, LATENCY)
-    amps = m.chip_amplitudes(t, out, win)
     for k, a in enumerate(amps):
         emit(f"chip{k}_mv", 1e3 * a)
     emit("chip_err_pct", m.chip_err_pct(WALK, amps))

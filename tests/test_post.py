@@ -154,3 +154,48 @@ def test_inductor_value_read_from_cells():
     assert 1e-10 < post.inductor_l("pa", "XLch") < 5e-9
     with pytest.raises(post.BenchError):
         post.inductor_l("pd2", "XLnone")
+
+
+def test_levels_known_figures(tmp_path, capsys):
+    """A levels transient with known amplitudes, currents and peaks in every slot."""
+    vdd = 1.2
+    t = np.arange(0, 62.7e-9 + 0.5e-12, 1e-12)
+    w = 2 * np.pi * F0
+    env = np.zeros_like(t)
+    amp_main = {n: 0.1 * math.sqrt(n) for n in range(1, 8)}
+    amp_main[0] = 0.001                                 # level 0: 40 dB below level 1
+    for k, n in enumerate(post.LEVELS_CODES):
+        a = amp_main[n] if k in post.LEVELS_MAIN else 0.98 * amp_main[n]   # trim 8: 2 % LSB
+        env[t >= post.LEVELS_EDGES[k] + post.LATENCY] = a
+    changes = [(post.LEVELS_EDGES[k] - 1.25e-9, c) for k, c in enumerate(post.LEVELS_CODES)]
+    changes.append((post.LEVELS_EDGES[-1] - 1.25e-9, 0))
+    cols = {"v(rf_out)": env * np.sin(w * t), "v(vcc)": np.full_like(t, vdd),
+            "i(vcc)": np.full_like(t, -0.040), "i(vddd)": np.full_like(t, -0.001)}
+    for b, v in enumerate(code_pins(t, changes, vdd)):
+        cols[f"v(code{b})"] = v
+    for n in ("n1", "n2", "n3"):
+        cols[f"v(xdut.xrf.{n})"] = vdd + 0.1 * np.sin(w * t)
+    cols["v(xdut.xrf.xpa.c)"] = 1.1 + 0.35 * np.sin(w * t)   # peak 1.45 V
+    lch = post.inductor_l("pa", "XLch")
+    cols["v(xdut.xrf.xpa.vf)"] = np.full_like(t, 1.1 + 0.020 * post.ind_r(lch))   # 20 mA
+    for stage, _, _ in post.STAGES:
+        le = post.inductor_l(stage, "XLe")
+        # 2 mA DC and a 0.5 mA current swing (25 %) through the emitter inductor
+        ve = 0.002 * post.ind_r(le) + 0.0005 * post.ind_z(le) * np.sin(w * t)
+        cols[f"v(xdut.xrf.x{stage}.e)"] = ve
+    write_named(tmp_path / "levels.txt", t, cols)
+    post.levels(str(tmp_path))
+    fig = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert fig["off_db"] == pytest.approx(40.0, abs=0.05)
+    assert fig["pout7_dbm"] == pytest.approx(10 * math.log10(0.07 / 100 / 1e-3), abs=0.02)
+    assert fig["untrimmed_err_pct"] == pytest.approx(0.0, abs=0.05)
+    for n in range(2, 8):
+        assert fig[f"lsb{n}_pct"] == pytest.approx(2.0, abs=0.05)
+    assert fig["vcpk7_v"] == pytest.approx(1.45, abs=1e-3)
+    assert fig["pdc7_mw"] == pytest.approx(1.2 * 41, rel=1e-3)
+    assert fig["pae7_pct"] == pytest.approx(100 * (0.7e-3 - 1e-5) / 49.2e-3, rel=2e-3)
+    assert fig["i_pa_ma"] == pytest.approx(20.0, rel=1e-3)
+    assert fig["choke_drop_mv"] == pytest.approx(100.0, abs=0.1)
+    for stage, _, _ in post.STAGES:
+        assert fig[f"i_{stage}_ma"] == pytest.approx(2.0, rel=1e-3)
+        assert fig[f"iswing_{stage}_pct"] == pytest.approx(25.0, rel=5e-3)
