@@ -23,16 +23,17 @@ array_ac: attenuator array and level-0 switch at 16.8 GHz
 *   l1_below_l7_db, trim_l2_code0_pct, trim_l2_code15_pct
 *   offsw_zon_ohm, offsw_coff_ff    off_sw's shunt |Z| when on, its capacitance when off
 * Node stand-in: the level law's node model, not a circuit of the driver: the node's own
-* admittance Y_dev = 7.65 mS + j w 52.8 fF (130.7 ohm in parallel with 52.8 fF; the driver's
-* chain with the array removed, 27 C, 1.2 V, typical) and L2 as the project's inductor, with the
-* value that design/level_law.py tunes at level 7, mid trim (its l2_nh); driven by a 1 A AC
-* current.  `python3 design/level_law.py --bench LOG` fails when this L2 is off its tuning.
+* admittance Y_dev = 8.023 mS + j w 52.43 fF (124.6 ohm in parallel with 52.43 fF; the driver's
+* chain with the array removed, the node's 8 fF wire load included, 27 C, 1.2 V, typical) and L2
+* as the project's inductor, with the value that design/level_law.py tunes at level 7, mid trim
+* (its l2_nh); driven by a 1 A AC current.  `python3 design/level_law.py --bench LOG` fails when
+* this L2 is off its tuning.
 * Targets: A_N/A_1 = sqrt(N) p_N at trim code 7, with the predistortion p_N, N = 2..7, that the
 * array's generated section was sized with (`--predistort` of design/level_law.py; p_1 = 1).
 * The bench mode of design/level_law.py fails unless it is given the same factors.
 
-.param rdev = 130.719 cdev = 52.8f l2val = 0.50373n
-.param p2 = 1.0210 p3 = 1.0365 p4 = 1.0485 p5 = 1.0581 p6 = 1.0657 p7 = 1.0732
+.param rdev = 124.642 cdev = 52.43f l2val = 0.49822n
+.param p2 = 1.01745 p3 = 1.02926 p4 = 1.03683 p5 = 1.04217 p6 = 1.04698 p7 = 1.05108
 .csparam rdev = {rdev}
 .csparam cdev = {cdev}
 .csparam l2val = {l2val}

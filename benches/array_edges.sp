@@ -5,7 +5,7 @@ array_edges: line-driver edges at the switch gates and idle supply current
 * First window (1..5 ns): t1 (branch s1, the largest switch) and t0 (off_sw) toggle, every other
 * line is held low.  Second window (6..8 ns): all 30 array lines toggle at once.  Each cell has its
 * own vcc source, so the drivers' supply current is read alone.  The array's node sits at vcc
-* through the level law's node stand-in (130.7 ohm, 52.8 fF and L2 as ind_q12 with the law's
+* through the level law's node stand-in (124.6 ohm, 52.43 fF and L2 as ind_q12 with the law's
 * value, as in benches/array_ac.sp); off_sw's node (PD2's input) through 200 ohm and a Q-12
 * inductor of 0.632 nH.
 * Prints (10-90 % of vdd at the switch gate, ps; currents nA; mV):
@@ -21,7 +21,7 @@ array_edges: line-driver edges at the switch gates and idle supply current
 *   (att in the second window, all 30 lines switching together).
 * A measurement that fails leaves 1 s in its figure, so it shows as a failed edge, never a pass.
 
-.param rdev = 130.719 cdev = 52.8f l2val = 0.50373n
+.param rdev = 124.642 cdev = 52.43f l2val = 0.49822n
 .csparam vsup = {vdd}
 Vcca vcca 0 {vdd}
 Vcco vcco 0 {vdd}

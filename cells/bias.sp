@@ -5,8 +5,8 @@
 * Qw (Widlar source: Nx=8 with an emitter rppd) -> MP0 (pMOS diode) -> MP1..MP4 (pMOS
 * mirrors) -> QR1..QR4 (replica HBTs, diode-connected) -> vb1..vb4.
 * The Widlar source turns the constant reference into a current nearly proportional to
-* absolute temperature: Iw*Rw = VT*ln(8*iref/Iw), 100 uA at 27 C, about 117 uA at 85 C and
-* 91 uA at 0 C. Every stage's current follows it, so its transconductance, and the PA's
+* absolute temperature: Iw*Rw = VT*ln(8*iref/Iw), about 104 uA at 27 C, 117 uA at 85 C and
+* 98 uA at 0 C (tt). Every stage's current follows it, so its transconductance, and the PA's
 * class-AB gain, hold over temperature (design review R1: constant iref made gm fall 24%
 * over 0..85 C). It is driven by iref, not self-biased, so it needs no start-up circuit.
 * Each replica runs at the current density of its stage (stage current / stage Nx),
@@ -15,7 +15,7 @@
 * base-current drop is copied too. Every node has a DC path at power-up (iref, the
 * diode connections), so nothing here needs a start-up circuit.
 .subckt bias iref vb1 vb2 vb3 vb4 vcc gnd
-* reference HBT: Nx=1 at 100 uA keeps the iref pin at one Vbe (about 0.83 V at cold),
+* reference HBT: Nx=1 at 100 uA keeps the iref pin at one Vbe (0.82 V at 0 C, tt),
 * inside the vcc - 0.25 V headroom of the architecture
 XQ0 iref iref gnd gnd npn13G2 Nx=1
 * Widlar source: Nx=8 against Q0's Nx=1, with 537 ohm in its emitter: VT*ln(8) across it at
@@ -32,7 +32,7 @@ XMP1 vb1 p0 vcc vcc sg13_lv_pmos w=40u l=0.5u ng=20
 XMP2 vb2 p0 vcc vcc sg13_lv_pmos w=120u l=0.5u ng=60
 * MP3: 875 uA for QR3 (PD3: 7.0 mA on Nx=8) ratio 8.75
 XMP3 vb3 p0 vcc vcc sg13_lv_pmos w=140u l=0.5u ng=70
-* MP4: 400 uA for QR4 (PA: 12.8 mA quiescent on Nx=32) ratio 4
+* MP4: 400 uA for QR4 (PA: about 13 mA quiescent on Nx=32) ratio 4
 XMP4 vb4 p0 vcc vcc sg13_lv_pmos w=64u l=0.5u ng=32
 * replicas: Nx=1 each, diode-connected through a base resistor that copies the
 * stage's base-feed drop (stage feed resistance x Nx ratio), with an emitter resistor
@@ -50,9 +50,9 @@ XRE2 e2 gnd gnd rsil w=1u l=1.75u b=0
 XQR3 vb3 r3 e3 gnd npn13G2 Nx=1
 XRR3 vb3 r3 gnd rppd w=0.5u l=31.2u b=0
 XRE3 e3 gnd gnd rsil w=1u l=3.8u b=0
-* QR4: PA feed (3 nH choke, 26 ohm DC, in parallel with 700 ohm) x 32 = 810 ohm
+* QR4: PA base feed (1 nH, 8.8 ohm DC, in parallel with 150 ohm: 8.3 ohm) x 32 = 266 ohm
 XQR4 vb4 r4 gnd gnd npn13G2 Nx=1
-XRR4 vb4 r4 gnd rppd w=2u l=6.1u b=0
+XRR4 vb4 r4 gnd rppd w=2u l=1.82u b=0
 * decoupling: each vb is AC ground for its stage's feed; vb4 sees the PA's
 * rectified base current, so it gets the largest cap (5 pF x 42 ohm = 0.2 ns)
 XC1 vb1 gnd cap_cmim w=26u l=26u

@@ -17,8 +17,8 @@ XQ out b e gnd npn13G2 Nx=4
 * emitter degeneration 0.6 nH (wLe = 63 ohm): sets the transconductance (about
 * 1/63 ohm) independent of temperature, and raises the output impedance
 XLe e gnd ind_q12 l=0.6n
-* de-Q across the load: 1 kohm; with L2's loss and the devices (131 ohm and 53 fF in all
-* without the array) the attenuator node is about 86.5 ohm at level 7 with the array,
+* de-Q across the load: 1 kohm; with L2's loss and the devices (124.6 ohm and 52.4 fF in
+* all without the array) the attenuator node is about 83 ohm at level 7 with the array,
 * loaded Q about 1.6 ("Level law of the attenuator array")
 XRq out vcc gnd rppd w=0.5u l=1.69u b=0
 .ends pd2

@@ -23,7 +23,7 @@ Targets (architecture, "Level coding" and "The attenuator"):
   * the trim LSB of each level is 2.15 % of that level's amplitude at code 7, trim bit b = 2^b LSB;
   * Ron is at most 10 % of a branch at 27 C, 1.2 V, and about 25 % of a trim bit;
   * each element's resistance has the temperature coefficient of rppd body (the plan's rule; the
-    node's own resistance, Y_dev, drifts by about +170 ppm/K, nearly the same): the switch's
+    node's own resistance, Y_dev, drifts by about +81 ppm/K): the switch's
     positive TC is cancelled by the negative TC of the rppd contact heads and, where it can be
     drawn, an rhigh share.
 
@@ -55,13 +55,14 @@ F0 = 16.8e9
 W0 = 2 * math.pi * F0
 Q_L2 = 12.0                     # models/ind_q12.lib: R = w0 L / 12, the same R at DC
 # The attenuator node's own admittance at 16.8 GHz, without the array and without L2: a simulation
-# of the driver's chain (cells/pd2.sp, cells/pd3.sp) at 27 C, 1.2 V, typical, with L2 replaced by
-# an ideal 1 uH feed and the array removed (the driver-level run of the attenuator node).  It
-# includes PD2's 1 kohm de-Q rppd.  Same run at the ends of temperature and supply:
-G_DEV = 7.65e-3                 # S   (130.7 ohm)
-C_DEV = 52.8e-15                # F
-DEV_PVT = {(0, 1.2): (7.69e-3, 52.6e-15), (85, 1.2): (7.58e-3, 53.3e-15),
-           (27, 1.14): (7.65e-3, 53.3e-15), (27, 1.26): (7.65e-3, 52.5e-15),
+# of the driver's chain (cells/ammlevelpa_rf.sp with its cells, L1 and L3 as tuned there) at 27 C,
+# 1.2 V, typical, with L2 replaced by an ideal 1 uH feed and the array removed (the driver-level
+# run of the attenuator node).  It includes PD2's 1 kohm de-Q rppd and the node's estimated wire
+# load (8 fF).  Same run at the ends of temperature and supply:
+G_DEV = 8.023e-3                # S   (124.6 ohm)
+C_DEV = 52.43e-15               # F
+DEV_PVT = {(0, 1.2): (8.046e-3, 52.61e-15), (85, 1.2): (7.991e-3, 52.07e-15),
+           (27, 1.14): (8.029e-3, 52.92e-15), (27, 1.26): (8.016e-3, 52.01e-15),
            (27, 1.2): (G_DEV, C_DEV)}
 Q_PLAN = 3.0                    # the plan's loaded Q of the node, for the off-capacitance rule
 LSB_FRAC = 0.0215               # trim LSB against the level's amplitude at code 7

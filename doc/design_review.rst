@@ -67,9 +67,9 @@ ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run call
    * - R6
      - PD3 compresses at level 7 (85 % of its class-A ceiling).
      - costs margin
-     - PD3 at 7 mA with inductive degeneration. Its current swing at level 7 is 42 % at
-       typical, 46 % at fast and 48 % at cold, over the plan's 40 % at fast; PD2's is 47 %,
-       50 % and 53 % (signoff run of 2026-12-20, schematic). Not fixed in this first cut:
+     - PD3 at 7 mA with inductive degeneration. Its current swing at level 7 is 41 % at
+       typical, 45 % at fast and 47 % at cold, over the plan's 40 % at fast; PD2's is 46 %,
+       49 % and 52 % (signoff run of 2026-12-20, schematic). Not fixed in this first cut:
        the excess costs ratio drift, which the trimmed row will show.
      - levels prints ``iswing_pd1_pct`` .. ``iswing_pd3_pct`` and each stage's swing at
        every corner.
@@ -111,5 +111,5 @@ ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run call
      - Not built yet: it needs the trim procedure. The rule (levels runs level 7 also at the
        code found by trimming at 27 C, 1.2 V, and reports the worse power, peak and PAE) is
        written into the trim bench's description and stands in signoff/pending. The present
-       margins (slow: 0.2 dB of power, fast: 13 mV of peak) do not cover that shift.
+       margins (slow: 0.3 dB of power, fast: 27 mV of peak) do not cover that shift.
      - pending (signoff/pending: ``trim-procedure``, ``levels-trimmed-code``).

@@ -47,7 +47,15 @@ Level ratios compressed at the top
    sqrt(7) times level 1 (levels at tt, first array for the real node). Fix: the law's targets
    are predistorted by the measured factors (design/level_law.py --predistort), after which
    the worst untrimmed ratio error at tt read 0.26 %, and 0.12-0.22 % after the later gain
-   changes (levels at tt, signoff runs of 2026-12-20).
+   changes (levels at tt, signoff runs of 2026-12-20). Adding the estimated wire loads and
+   retuning L1 and L3 moved the node and left level 7 2.1 % high (levels at tt); each factor
+   was corrected by sqrt(N) over the ratio read, and the array regenerated.
+
+Estimated wire loads were missing from the chain
+   Cause: the first cut of the pre-drivers, the PA and the top netlist carried no wire
+   capacitance, only the array and off_sw did. Fix: 8 fF on each of the L1, attenuator and L3
+   nodes and 10 fF at the PA's collector and output, marked as estimates; L1, L3 and the
+   array (with the attenuator node's admittance simulated again) were retuned.
 
 Output-power window
    Cause: level 7 read 2.2 dBm at slow and 7.2 dBm at fast (a 5 dB spread; levels at the
@@ -60,8 +68,10 @@ Output-power window
    which took slow to 3.8 dBm. Attempt 3: a 1.2 ohm DC feed resistor in series with the PA's
    choke (the collector's DC falls most where the current is highest, at fast) and PD1's
    degeneration 1.3 nH: slow 4.4 dBm (PAE 6.7 %), fast 9.8 dBm with a 1.568 V peak (signoff
-   run of 2026-12-20, schematic). The rows are met with 0.4 dB and 32 mV of margin; the
-   trimmed level 7 (design review, S1) is not covered.
+   run of 2026-12-20, schematic). With the estimated wire loads added and the tanks retuned:
+   slow 4.3 dBm (PAE 6.7 %), fast 9.7 dBm with a 1.573 V peak (the last signoff run of
+   2026-12-20, schematic). The rows are met with 0.3 dB and 27 mV of margin; the trimmed
+   level 7 (design review, S1) is not covered.
 
 Attenuator array
 ----------------
@@ -121,6 +131,11 @@ Icarus 13 rejected parts of the bench
 
 Benches and measurements
 ------------------------
+
+A planted fault stopped applying
+   Cause: adding the wire loads to cells/ammlevelpa_rf.sp moved the context lines of the
+   off_sw fault's patch, and the fault check stopped with an error (patch: 1 hunk failed).
+   Fix: the patch made again against the present netlist.
 
 The level-law bench check passed with the wrong targets
    Cause: design/level_law.py --bench only compared the law with the bench; run without

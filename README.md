@@ -35,35 +35,35 @@ every row is measured at the schematic level; nothing is drawn yet.
 
 ## Results
 
-From `signoff run signoff/ammlevelpa.toml` on 2026-12-20 (the run .ci/run makes), all on the
-**schematic** (no layout is drawn yet), at the locked corners tt (tt, 1.20 V, 27 C), slow (ss, wcs,
+From `signoff run signoff/ammlevelpa.toml` on 2026-12-20, the last run before this landing (the
+run .ci/run makes), all on the **schematic** (no layout is drawn yet), with estimated wire loads, at the locked corners tt (tt, 1.20 V, 27 C), slow (ss, wcs,
 1.14 V, 85 C), cold (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.26 V, 0 C).
 
 | row | limit | tt | slow | cold | fast | status |
 |---|---|---|---|---|---|---|
-| pout_l7: level-7 output power | >= 4 dBm | 7.67 | 4.45 | 6.40 | 9.76 | met |
-| vc_peak_l7: peak collector voltage, level 7 | < 1.6 V | 1.453 | 1.340 | 1.378 | 1.568 | met |
-| off_level: level 0 below level 1 | >= 20 dB | 30.6 | 28.2 | 29.5 | 31.3 | met |
-| pae_l7: PAE at level 7, pre-drivers and bias included | >= 6 % | 10.8 | 6.75 | 10.2 | 13.8 | met |
-| pdc_l7: DC power at level 7 (typical only) | <= 60 mW | 54.1 | | | | met |
-| quiet: output with the carrier removed | <= -40 dBm | -129.9 | -125.2 | -106.1 | -135.0 | met |
-| transition: worst 10-90 % envelope step of the walk (slow only) | <= 500 ps | (174) | 157 | (177) | (147) | met |
-| function_typ / function: worst chip of the walk against sqrt(N) | <= 15 % | 3.4 | 10.1 | 10.0 | 6.9 | met |
-| stability: least mu of each stage and of the chain, 0.5-60 GHz | >= 1 | 1.060 | 1.063 | 1.061 | 1.057 | met |
-| ratio_untrimmed (stretch): worst level ratio error, 20 seeds at tt | <= 10 % | 6.4 | | | | met |
+| pout_l7: level-7 output power | >= 4 dBm | 7.58 | 4.30 | 6.26 | 9.74 | met |
+| vc_peak_l7: peak collector voltage, level 7 | < 1.6 V | 1.456 | 1.336 | 1.382 | 1.573 | met |
+| off_level: level 0 below level 1 | >= 20 dB | 30.6 | 28.2 | 29.5 | 31.4 | met |
+| pae_l7: PAE at level 7, pre-drivers and bias included | >= 6 % | 10.8 | 6.66 | 10.1 | 14.0 | met |
+| pdc_l7: DC power at level 7 (typical only) | <= 60 mW | 53.0 | | | | met |
+| quiet: output with the carrier removed | <= -40 dBm | -130.1 | -125.6 | -106.3 | -135.0 | met |
+| transition: worst 10-90 % envelope step of the walk (slow only) | <= 500 ps | (176) | 172 | (179) | (146) | met |
+| function_typ / function: worst chip of the walk against sqrt(N) | <= 15 % | 2.9 | 9.3 | 9.4 | 7.3 | met |
+| stability: least mu of each stage and of the chain, 0.5-60 GHz | >= 1 | 1.058 | 1.060 | 1.059 | 1.054 | met |
+| ratio_untrimmed (stretch): worst level ratio error, 20 seeds at tt | <= 10 % | 5.9 | | | | met |
 | ratio_trimmed | <= 6 % | | | | | not built (trim procedure) |
 | model_l7, model_yield (stretch) | 0.5 dB, 99 % | | | | | not built (model) |
 | logic_bench, logic_reset: decoder bench | 0, 0 | 0, 0 | | | | met |
 | logic_slack, logic_routed: decoder through OpenROAD | >= 0 ns, 0 | | | | | not built (flow) |
 
 Figures in brackets are printed but judged at another corner only. Two planted faults (a trim
-gating slip in the decoder, off_sw on the wrong line) are caught by the same run. The margins of
-the output-power window are thin (slow: 0.45 dB of power; fast: 32 mV of peak), and a trimmed
+gating slip in the decoder, off_sw on the wrong line) are caught by CI's run. The margins of
+the output-power window are thin (slow: 0.3 dB of power; fast: 27 mV of peak), and a trimmed
 part's level 7 is not yet judged at its trimmed code; see "Design failures" and the design review.
 Everything not met or not built stands in signoff/pending, which .ci/run prints.
 
 Level ratios A_N/A_1 against sqrt(N) at trim code 7 (the untrimmed state), levels bench at tt:
-worst 0.22 %; at the process corners 7.5-9.7 % (slow, cold, fast), which the trim at 27 C, 1.2 V
+worst 0.16 %; at the process corners 7.0-9.8 % (slow, cold, fast), which the trim at 27 C, 1.2 V
 is for.
 
 ## Commands
@@ -96,9 +96,11 @@ fails on what is missing.
 
 ## Run time
 
-From the same run (8 simulations at a time on 8 cores; seconds of one ngspice process each):
-levels 115-143 s a corner, walk 78-103 s, quiet 229-241 s (nine 40 ns states), stab 8-17 s,
-trim 21-32 s a seed (20 seeds), decoder_sim under 2 s, the two planted faults 195 s. The whole
-`signoff run`: 10.1 minutes on 8 cores, 49 core-minutes. Against the plan's CPU budgets: the whole
+From the signoff run of 2026-12-20 made just before the estimated wire loads were added (the
+same benches and circuit size; nothing else ran beside it; 8 simulations at a time on 8 cores;
+seconds of one ngspice process each): levels 115-143 s a corner, walk 78-103 s, quiet 229-241 s
+(nine 40 ns states), stab 8-17 s, trim 21-32 s a seed (20 seeds), decoder_sim under 2 s, the two
+planted faults 195 s. The whole `signoff run`: 10.1 minutes on 8 cores, 49 core-minutes. .ci/run
+prints its own total time at its end. Against the plan's CPU budgets: the whole
 driver runs at 1.6-2.3 s per simulated ns (budget 3 s) and the run's 49 core-minutes are within
 130; levels at fast (143 s) and quiet (229-241 s) exceed their budgets of 135 s and 90 s.
