@@ -1,12 +1,11 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had no part in it: they worked
-concrete cases by hand through the specification and the plan, and reported the faults they
-could show. A second review of the plan added the cases after R9. Each finding below keeps its
-failing case, its severity, the fix (or the reason for none) and the test or run that covers it
-in this project. "levels", "walk", "quiet", "stab" and "trim" are the benches of signoff/
-ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run calls it.
+This table keeps the findings of the design review of the plan (R1-R9), made before design
+work from the requirements and the plan alone, and of a second review of the plan (S1). Each
+finding keeps its failing case, its severity, the fix (or the reason for none) and the test or
+run that covers it in this project. "levels", "walk", "quiet", "stab" and "trim" are the benches
+of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run calls it.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +73,7 @@ ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run call
      - levels prints ``iswing_pd1_pct`` .. ``iswing_pd3_pct`` and each stage's swing at
        every corner.
    * - R7
-     - The stability evidence could not fail: the chain's mu is about 1/|S22|; a carrier-bin
+     - The stability evidence could not fail: the chain's mu is about 1 / abs(S22); a carrier-bin
        DFT reads zero for an off-bin tone; a slowly growing mode passes at 25 ns.
      - a failing circuit passes stab and quiet
      - stab computes mu of each stage's own 2-port (PD1, PD2, PD3 with their load inductors
