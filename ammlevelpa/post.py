@@ -163,6 +163,8 @@ def levels(folder):
     icc = -col(cols, "i(vcc)", path)
     iddd = -col(cols, "i(vddd)", path)
     pdc = m.dc_power(t, icc, vdd, change7 + T_CLK, T_CLK, t1)
+    # vddd follows vdd at every locked corner (the decks' {vddd} is the corner's vdd), so the
+    # decoder supply's current is taken at vdd
     pdd = m.dc_power(t, iddd, vdd, change7 + T_CLK, T_CLK, t1)
     emit("pdc7_mw", 1e3 * (pdc + pdd))
     emit("pdc7_vcc_mw", 1e3 * pdc)

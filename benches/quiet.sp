@@ -22,7 +22,8 @@ Ik3 gnd xdut.xpd3.b pulse(0 1m 2n 2p 2p 8p 1)
 Ik4 gnd xdut.xpa.b pulse(0 1m 2.5n 2p 2p 8p 1)
 
 Xdut rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 ammlevelpa_rf
-* decoder lines (st*, sg*: 1 = line high), ramped with the supply
+* decoder lines (st*, sg*: 1 = line high), ramped with the supply; they hold static levels
+* through each state (no edge is under test here), so they need no source impedance
 .param st0=1 st1=1 st2=1 st3=1 st4=1 st5=1 st6=1
 .param sg0=0 sg1=0 sg2=0 sg3=0 sg4=0 sg5=0 sg6=0 sg7=0 sg8=0 sg9=0 sg10=0 sg11=0 sg12=0 sg13=0 sg14=0 sg15=0 sg16=0 sg17=0 sg18=0 sg19=0 sg20=0 sg21=0 sg22=0 sg23=0
 Vt0 t0 gnd pwl(0 0 100p {vdd*st0})
