@@ -267,6 +267,26 @@ def amplitude(t, v, f0, t0, t1, min_cycles=MIN_CYCLES, pts_per_cycle=PTS_PER_CYC
     return abs(carrier_phasor(t, v, f0, t0, t1, min_cycles, pts_per_cycle))
 
 
+def drift_pct(t, v, f0, t0, t1, min_cycles=MIN_CYCLES):
+    """Amplitude change over a reading window, in percent: 100 (A_late / A_early - 1).
+
+    The window [t0, t1] is split into two halves of whole carrier cycles each (at least
+    min_cycles each, the second half ending at t1); A_early and A_late are their carrier
+    amplitudes. A settled level reads near 0; a level still rising reads positive, one still
+    falling negative.
+    """
+    ncyc = math.floor((t1 - t0) * f0 + 1e-6) // 2
+    if ncyc < min_cycles:
+        raise ValueError(f"window [{t0:.6g}, {t1:.6g}] s holds {2 * ncyc} whole carrier cycles, "
+                         f"fewer than twice {min_cycles}")
+    mid = t1 - ncyc / f0
+    early = amplitude(t, v, f0, mid - ncyc / f0, mid, min_cycles)
+    late = amplitude(t, v, f0, mid, t1, min_cycles)
+    if not early > 0:
+        raise ValueError(f"no carrier in [{t0:.6g}, {mid:.6g}] s: no drift")
+    return 100.0 * (late / early - 1.0)
+
+
 def envelope(t, v, f0=F0, dt=1e-12, t0=None, t1=None):
     """I/Q envelope: 2 |moving average over one carrier cycle of v exp(-j w0 t)|.
 
@@ -455,11 +475,13 @@ def window_powers(t, v, r=R_LOAD, t0=20e-9, t1=40e-9, w=2e-9):
     return starts + 0.5 * w, powers
 
 
-def _hann_power(t, v, a, b, r):
+def _hann_power(t, v, a, b, r, detrend=False):
     """Hann-weighted variance / r over [a, b] on the data's own points (trapezoid weights).
 
     The taper removes most of the ripple a flat window shows with the phase of a steady tone,
-    so a fit across windows sees growth rather than that ripple.
+    so a fit across windows sees growth rather than that ripple. With detrend, the weighted
+    straight line through the window is removed first: what is left is the window's
+    oscillation, without the slope of a drift too slow to complete a cycle in it.
     """
     tt, vv = _clip(t, v, a, b)
     h = np.diff(tt)
@@ -469,7 +491,11 @@ def _hann_power(t, v, a, b, r):
     q *= np.sin(np.pi * (tt - a) / (b - a)) ** 2
     q /= np.sum(q)
     mean = np.sum(q * vv)
-    return float(np.sum(q * (vv - mean) ** 2) / r)
+    dev = vv - mean
+    if detrend:
+        x = tt - np.sum(q * tt)
+        dev = dev - x * np.sum(q * x * dev) / np.sum(q * x * x)
+    return float(np.sum(q * dev ** 2) / r)
 
 
 def growth_fit(t, v, r=R_LOAD, t0=20e-9, t1=40e-9, w=2e-9, min_growth=0.01):
@@ -478,7 +504,10 @@ def growth_fit(t, v, r=R_LOAD, t0=20e-9, t1=40e-9, w=2e-9, min_growth=0.01):
     Returns (growing, a, b): b in 1/s of power. growing is True when b > 0, the fitted power
     grows by more than min_growth over the fitted span, and b is at least three standard
     errors from zero (a clean exponential has no residual; noise and window ripple do). A mode
-    below about 1 GHz has under two cycles in a 2 ns window and is not resolved as a growth.
+    below about 1 GHz has under two cycles in a 2 ns window and is not resolved as a growth:
+    the window powers fitted here have each window's straight-line trend removed, so the
+    slope of a slow, non-oscillating settling (whose window variance can rise for a while as
+    its slope turns) is not read as a growing mode.
     """
     t, v = _check_wave(t, v)
     nwin = math.floor((t1 - t0) / w + 1e-6)
@@ -488,7 +517,7 @@ def growth_fit(t, v, r=R_LOAD, t0=20e-9, t1=40e-9, w=2e-9, min_growth=0.01):
                          "more to fit a growth in the later half")
     starts = t0 + w * np.arange(nwin // 2, nwin)
     tc = starts + 0.5 * w
-    ph = np.array([_hann_power(t, v, s, s + w, r) for s in starts])
+    ph = np.array([_hann_power(t, v, s, s + w, r, detrend=True) for s in starts])
     if np.any(ph <= 0):
         raise ValueError("zero variance in a window: no signal at the data's precision")
     y = np.log(ph)

@@ -18,6 +18,7 @@ schedule at every sampling edge, so the two cannot drift apart unnoticed.
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -31,6 +32,12 @@ LINE_DELAY = 0.19e-9           # decoder clock-to-line (cells/decoder_cosim.sp)
 # k + 1: latency from the sampling edge is one clock plus the clock-to-line delay
 LATENCY = m.decoder_latency(T_CLK, clocks=1, line_delay=LINE_DELAY)
 P_IN_W = 1e-5                  # -20 dBm carrier, the available power of the bench's source
+# The whole-driver decks start from the operating point with the carrier on and the reset low;
+# the co-simulated decoder holds its lines low (level 7, every switch off) until the reset
+# reaches them one clock-to-line delay later (cells/decoder_cosim.sp), a start no part sees
+# (its reset holds level 0 from power-up). Collector peaks are judged from this time on; the
+# samples before it are printed apart (vcpk_start_v).
+LINES_SETTLED = 1e-9
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -130,46 +137,100 @@ def read_chips(folder, fname, edges, codes):
 # levels
 # ----------------------------------------------------------------------------------------------
 # benches/levels.sp: slots 0, 1, 2, 2', 3, 3', ... 7, 7' (N' = level N at trim code 8, held
-# 1 clock; the others at trim code 7, held 2 clocks), sampled on the edges below; code 0 after.
+# 1 clock; the others at trim code 7, held 2 clocks), then 7T (level 7 at the trimmed code, 2
+# clocks), 0, 7T, 0, 7 (1 clock each), sampled on the edges below; code 0 after.
 LEVELS_EDGES = [5e-9, 10e-9, 15e-9, 20e-9, 22.5e-9, 27.5e-9, 30e-9, 35e-9, 37.5e-9, 42.5e-9,
-                45e-9, 50e-9, 52.5e-9, 57.5e-9, 60e-9]
-LEVELS_CODES = [0, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7]
+                45e-9, 50e-9, 52.5e-9, 57.5e-9, 60e-9, 65e-9, 67.5e-9, 70e-9, 72.5e-9, 75e-9]
+LEVELS_CODES = [0, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 7, 0, 7, 0, 7]
 LEVELS_MAIN = [0, 1, 2, 4, 6, 8, 10, 12]      # slot of level N at trim code 7, N = 0..7
 LEVELS_TRIM8 = {2: 3, 3: 5, 4: 7, 5: 9, 6: 11, 7: 13}   # slot of level N at trim code 8
+# the four readings of level 7: (name, slot, level 7's trim code there: 7, 8 or "t" = trimmed)
+LEVELS_L7 = (("code7", 12, 7), ("trimmed", 14, "t"), ("trimmed_after0", 16, "t"),
+             ("code7_after0", 18, 7))
 STAGES = (("pd1", "xdut.xrf.xpd1.e", "v(xdut.xrf.n1)"),
           ("pd2", "xdut.xrf.xpd2.e", "v(xdut.xrf.n2)"),
           ("pd3", "xdut.xrf.xpd3.e", "v(xdut.xrf.n3)"))
+LEVELS_COLLECTORS = ("v(xdut.xrf.n1)", "v(xdut.xrf.n2)", "v(xdut.xrf.n3)", "v(xdut.xrf.xpa.c)")
+
+
+def read_codes_file(folder):
+    """The trim codes the command found for this corner's part (codes.txt): {N: code}."""
+    path = os.path.join(folder, "codes.txt")
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"{path}: the command wrote no trim codes")
+    return parse_codes(open(path).read())
+
+
+def level7_trim_at(t, cols, when, path, vdd):
+    """Level 7's 4-bit trim code on the trim pins 20..23 just before a sampling edge."""
+    code = 0
+    for b in range(4):
+        v = float(np.interp(when - 0.3e-9, t, col(cols, f"v(trim{20 + b})", path)))
+        if abs(v - vdd / 2) < 0.3 * vdd:
+            raise BenchError(f"{path}: trim{20 + b} at {v:.3f} V near a sampling edge "
+                             f"({when * 1e9:.2f} ns): not a settled logic level")
+        code |= (v > vdd / 2) << b
+    return code
 
 
 def levels(folder):
     path, t, cols, vdd, wall, aall = read_chips(folder, "levels.txt", LEVELS_EDGES, LEVELS_CODES)
+    codes = read_codes_file(folder)
+    for n in range(2, 8):
+        emit(f"trim{n}", codes[n])
+    want = {12: 7, 13: 8, 14: codes[7], 16: codes[7], 18: 7}
+    for k, c in want.items():
+        got = level7_trim_at(t, cols, LEVELS_EDGES[k], path, vdd)
+        if got != c:
+            raise BenchError(f"{path}: level 7's trim pins read code {got} at the edge "
+                             f"{LEVELS_EDGES[k] * 1e9:.2f} ns, the schedule says {c}")
     win = [wall[k] for k in LEVELS_MAIN]
     amps = [aall[k] for k in LEVELS_MAIN]
     for n in range(8):
         emit(f"p{n}_dbm", m.dbm_from_peak(amps[n]))
-    a7 = amps[7]
-    emit("pout7_dbm", m.dbm_from_peak(a7))
     emit("off_db", 20 * math.log10(amps[1] / amps[0]))
     for n in range(1, 8):
         emit(f"ratio{n}", amps[n] / amps[1])
     emit("untrimmed_err_pct", m.worst(
         [abs(100 * (amps[n] / amps[1] / math.sqrt(n) - 1)) for n in range(2, 8)]))
+    # the same part's untrimmed ratios from the trim sweep (27 C, 1.2 V, no decoder): at the
+    # typical corner both read the same circuit at the same conditions
+    _, _, _, samps, _, _ = read_sweep(os.path.join(folder, "sweep0.txt"), vdd=1.2)
+    emit("sweep_ratio_diff_pct", m.worst(
+        [abs(100 * ((samps[n] / samps[1]) / (amps[n] / amps[1]) - 1)) for n in range(2, 8)]))
 
-    # level 7: collector peaks, swings, currents, DC power over one whole clock period
-    t0, t1 = win[7]
-    coll = ["v(xdut.xrf.n1)", "v(xdut.xrf.n2)", "v(xdut.xrf.n3)", "v(xdut.xrf.xpa.c)"]
-    emit("vcpk7_v", m.worst([m.peak_value(t, col(cols, c, path), t0, t1) for c in coll]))
-    change7 = LEVELS_EDGES[LEVELS_MAIN[7]] + LATENCY
     icc = -col(cols, "i(vcc)", path)
     iddd = -col(cols, "i(vddd)", path)
+    coll = [col(cols, c, path) for c in LEVELS_COLLECTORS]
+    # level 7: four readings; power and PAE are judged at the worst of them
+    pouts, paes = [], []
+    for name, k, _ in LEVELS_L7:
+        a, b = wall[k]
+        p = m.dbm_from_peak(aall[k])
+        pdc = (m.window_mean(t, icc, a, b) + m.window_mean(t, iddd, a, b)) * vdd
+        pae = m.pae_pct(m.dbm_to_w(p), P_IN_W, pdc)
+        emit(f"p7_{name}_dbm", p)
+        emit(f"pae7_{name}_pct", pae)
+        emit(f"vcpk7_{name}_v", m.worst([m.peak_value(t, c, a, b) for c in coll]))
+        pouts.append(p)
+        paes.append(pae)
+    emit("pout7_dbm", min(pouts))
+    emit("pae7_pct", min(paes))
+    # the highest collector voltage of any HBT over every sample of the run, steps included,
+    # from the moment the reset's level 0 has reached the lines (see LINES_SETTLED); the
+    # samples before it are printed apart
+    emit("vcpk7_v", m.worst([m.peak_value(t, c, LINES_SETTLED, t[-1]) for c in coll]))
+    emit("vcpk_start_v", m.worst([m.peak_value(t, c, t[0], LINES_SETTLED) for c in coll]))
+
+    # level 7 after level 6 at code 7: stage currents, swings, DC power over one whole clock
+    t0, t1 = win[7]
+    change7 = LEVELS_EDGES[LEVELS_MAIN[7]] + LATENCY
     pdc = m.dc_power(t, icc, vdd, change7 + T_CLK, T_CLK, t1)
     # vddd follows vdd at every locked corner (the decks' {vddd} is the corner's vdd), so the
     # decoder supply's current is taken at vdd
     pdd = m.dc_power(t, iddd, vdd, change7 + T_CLK, T_CLK, t1)
     emit("pdc7_mw", 1e3 * (pdc + pdd))
     emit("pdc7_vcc_mw", 1e3 * pdc)
-    pout7 = m.dbm_to_w(m.dbm_from_peak(a7))
-    emit("pae7_pct", m.pae_pct(pout7, P_IN_W, pdc + pdd))
     for name, enode, cnode in STAGES:
         le = inductor_l(name, "XLe")
         ve = col(cols, f"v({enode})", path)
@@ -201,21 +262,48 @@ WALK = [0, 7, 0, 1, 2, 3, 4, 5, 6, 7, 5, 3, 1, 6, 2, 4]
 WALK_EDGES = [5e-9 + 2.5e-9 * k for k in range(len(WALK) + 1)]
 
 
+def check_trim_pins(t, cols, codes, path, vdd):
+    """Every trim pin at the middle of the run against the codes {N: code} (static pins)."""
+    mid = 0.5 * (t[0] + t[-1])
+    for n in range(2, 8):
+        for b in range(4):
+            v = float(np.interp(mid, t, col(cols, f"v(trim{(n - 2) * 4 + b})", path)))
+            if (v > vdd / 2) != bool((codes[n] >> b) & 1) or abs(v - vdd / 2) < 0.3 * vdd:
+                raise BenchError(f"{path}: trim pin {(n - 2) * 4 + b} reads {v:.3f} V, not bit "
+                                 f"{b} of level {n}'s code {codes[n]}")
+
+
 def walk(folder):
+    codes = read_codes_file(folder)
     path, t, cols, vdd, win, amps = read_chips(folder, "walk.txt", WALK_EDGES, WALK)
+    check_trim_pins(t, cols, {n: 7 for n in range(2, 8)}, path, vdd)
     out = col(cols, "v(rf_out)", path)
     for k, a in enumerate(amps):
         emit(f"chip{k}_mv", 1e3 * a)
+    for k, (a, b) in enumerate(win):
+        if WALK[k] >= 1:
+            emit(f"chip{k}_drift_pct", m.drift_pct(t, out, F0, a, b))
     emit("chip_err_pct", m.chip_err_pct(WALK, amps))
     tenv, env = m.envelope(t, out, F0, t0=win[0][0] - 1e-9, t1=t[-1])
     steps = m.step_t1090(tenv, env, win, amps)
-    for k, s in enumerate(steps):
-        emit(f"step{k + 1}_ps", 1e12 * s)
+    for k, s_ in enumerate(steps):
+        emit(f"step{k + 1}_ps", 1e12 * s_)
     emit("t1090_ps", 1e12 * m.worst(steps))
     coll = ["v(xdut.xrf.n1)", "v(xdut.xrf.n2)", "v(xdut.xrf.n3)", "v(xdut.xrf.xpa.c)"]
-    start = WALK_EDGES[0] + LATENCY
-    emit("vcpk_walk_v", m.worst([m.peak_value(t, col(cols, c, path), start, t[-1])
-                                 for c in coll]))
+    peaks = [m.peak_value(t, col(cols, c, path), LINES_SETTLED, t[-1]) for c in coll]
+    # the trimmed walk: the same part at the codes the trim procedure gave
+    for n in range(2, 8):
+        emit(f"trim{n}", codes[n])
+    patht, tt, colst, vddt, wint, ampst = read_chips(folder, "walk_trimmed.txt", WALK_EDGES, WALK)
+    check_trim_pins(tt, colst, codes, patht, vddt)
+    outt = col(colst, "v(rf_out)", patht)
+    for k, a in enumerate(ampst):
+        emit(f"chip{k}_trimmed_mv", 1e3 * a)
+    drifts = [m.drift_pct(tt, outt, F0, a, b) for k, (a, b) in enumerate(wint) if WALK[k] >= 1]
+    emit("drift_trimmed_pct", m.worst([abs(d) for d in drifts]))
+    emit("chip_err_trimmed_pct", m.chip_err_pct(WALK, ampst))
+    peaks += [m.peak_value(tt, col(colst, c, patht), LINES_SETTLED, tt[-1]) for c in coll]
+    emit("vcpk_walk_v", m.worst(peaks))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -291,47 +379,165 @@ def stab(folder):
 # benches/quiet.sp: nine states (levels 0..7 at trim code 7, level 7 at trim 0), each a 40 ns
 # transient after the power-up kick, written to quietK.txt.
 QUIET_STATES = 9
+QUIET_BURST_START = 12.9e-9  # the carrier burst starts, the bias settled from the power-up
+QUIET_BURST_END = 16e-9      # the carrier burst ends, the lines change, then the late kicks
 
 
 def quiet(folder):
-    powers = []
+    powers, shifts = [], []
     for i in range(QUIET_STATES):
         path = os.path.join(folder, f"quiet{i}.txt")
         t, cols = read_named(path)
+        env = col(cols, "v(env)", path)
+        if np.max(np.abs(env[t >= QUIET_BURST_END])) > 1e-9 or np.max(env) < 0.999:
+            raise BenchError(f"{path}: the carrier burst is not on before {QUIET_BURST_END} s "
+                             "and off after it: deck and post script disagree")
         p = m.total_power_dbm(t, col(cols, "v(rf_out)", path))
         emit(f"pout{i}_dbm", p)
         powers.append(p)
+        # the PA's bias just before the burst against its value at the end: it has settled
+        # from the power-up before the burst and the late kicks
+        vb4 = col(cols, "v(xdut.vb4)", path)
+        shifts.append(abs(float(np.interp(QUIET_BURST_START, t, vb4)) - m.window_mean(
+            t, vb4, 38e-9, 40e-9)))
+    emit("vb4_settle_mv", 1e3 * m.worst(shifts))
     emit("pout_dbm", m.worst(powers))
 
 
 # ----------------------------------------------------------------------------------------------
-# trim
+# sweep, meter, trim
 # ----------------------------------------------------------------------------------------------
-# benches/trim.sp: level 7 until 3 ns, then levels 1..7, the lines changing (through their
-# sources, no decoder) at 3 + 1.5 (N - 1) ns; each level read in the last 0.6 ns of its slot.
-TRIM_CHANGES = [3e-9 + 1.5e-9 * k for k in range(8)]
-TRIM_SETTLE = 0.9e-9
+# benches/sweep.sp: level 1 from 0 to 5 ns, then levels 2..7 for 2.5 ns each, the lines changing
+# (through their sources, no decoder) at 5 + 2.5 (N - 2) ns; each level is read in the last 20
+# carrier cycles of its slot. benches/trim.sp runs it at 27 C, 1.2 V at code 7 (sweep0.txt),
+# then at the trimmed codes under the four conditions below (sweep1..4.txt).
+SWEEP_T0 = 5e-9
+SWEEP_TL = 2.5e-9
+SWEEP_READ = 20                # carrier cycles read at the end of each slot
+TRIM_CONDITIONS = ((1.14, 0), (1.14, 85), (1.26, 0), (1.26, 85))   # (vdd, temp C)
+COLLECTORS = ("v(xdut.n1)", "v(xdut.n2)", "v(xdut.n3)", "v(xdut.xpa.c)")
+
+
+def sweep_slot(n):
+    """Start and end (s) of level n's slot in the sweep."""
+    if not 1 <= n <= 7:
+        raise ValueError(f"no level {n} in the sweep")
+    start = 0.0 if n == 1 else SWEEP_T0 + SWEEP_TL * (n - 2)
+    return start, SWEEP_T0 + SWEEP_TL * (n - 1)
+
+
+def sweep_window(n):
+    end = sweep_slot(n)[1]
+    return end - SWEEP_READ / F0, end
+
+
+def parse_codes(text):
+    """The trim procedure's output, six lines 'trimN = CODE': {N: code}."""
+    codes = {}
+    for line in text.strip().split("\n"):
+        mt = re.fullmatch(r"\s*trim([2-7])\s*=\s*(\d+)\s*", line)
+        if not mt or int(mt.group(1)) in codes or not 0 <= int(mt.group(2)) <= 15:
+            raise BenchError(f"not a line of the trim procedure's output: {line!r}")
+        codes[int(mt.group(1))] = int(mt.group(2))
+    if sorted(codes) != list(range(2, 8)):
+        raise BenchError(f"the trim procedure's output names levels {sorted(codes)}, not 2..7")
+    return codes
+
+
+def read_sweep(path, codes=None, vdd=None):
+    """A sweep's transient: checks the lines against the schedule and the trim codes (code 7 on
+    every level unless given) and, if given, the supply; returns (t, cols, vdd, amps, drift,
+    meter) with amps[n] the carrier amplitude (V), drift[n] its change over the read window (%)
+    and meter[n] the total power (W, variance / 50 ohm) of level n = 1..7."""
+    t, cols = read_named(path)
+    got_vdd = vdd_of(cols, path)
+    if vdd is not None and abs(got_vdd - vdd) > 1e-3:
+        raise BenchError(f"{path}: supply {got_vdd:.4f} V, the schedule says {vdd} V")
+    codes = codes or {n: 7 for n in range(2, 8)}
+    for n in range(1, 8):
+        a, b = sweep_window(n)
+        mid = 0.5 * (a + b)
+        high = {f"v(t{k})": n <= k for k in range(1, 7)}
+        for m_ in range(2, 8):
+            for bit in range(4):
+                high[f"v(g{(m_ - 2) * 4 + bit})"] = m_ == n and bool((codes[m_] >> bit) & 1)
+        for name, want in high.items():
+            v = float(np.interp(mid, t, col(cols, name, path)))
+            if (v > got_vdd / 2) != want or abs(v - got_vdd / 2) < 0.3 * got_vdd:
+                raise BenchError(f"{path}: line {name} reads {v:.3f} V in level {n}'s window, "
+                                 f"not {'high' if want else 'low'}: deck and post script "
+                                 "disagree")
+    out = col(cols, "v(rf_out)", path)
+    amps, drift, meter_w = {}, {}, {}
+    for n in range(1, 8):
+        a, b = sweep_window(n)
+        amps[n] = m.amplitude(t, out, F0, a, b)
+        drift[n] = m.drift_pct(t, out, F0, a, b)
+        meter_w[n] = m.window_variance(t, out, a, b) / m.R_LOAD
+    return t, cols, got_vdd, amps, drift, meter_w
+
+
+def meter(sweep_path, csv_path):
+    """The power meter's reading of each held level of an untrimmed sweep: the total power in
+    its read window, written as the trim procedure's input (header level,power_dbm)."""
+    _, _, _, _, _, meter_w = read_sweep(sweep_path)
+    rows = ["level,power_dbm"] + [f"{n},{m.w_to_dbm(meter_w[n]):.6f}" for n in range(1, 8)]
+    with open(csv_path, "w") as fh:
+        fh.write("\n".join(rows) + "\n")
+
+
+def ratio_errors(amps):
+    """|A_N / A_1 / sqrt(N) - 1| in percent, N = 2..7."""
+    return {n: abs(100 * (amps[n] / amps[1] / math.sqrt(n) - 1)) for n in range(2, 8)}
 
 
 def trim(folder):
-    path = os.path.join(folder, "trim.txt")
-    t, cols = read_named(path)
-    vdd = vdd_of(cols, path)
-    # the line pattern: t1 high only at level 1, t6 high at levels 1..6
-    for k, n in enumerate(range(1, 8)):
-        mid = TRIM_CHANGES[k] + 0.75e-9
-        t1 = float(np.interp(mid, t, col(cols, "v(t1)", path))) > vdd / 2
-        t6 = float(np.interp(mid, t, col(cols, "v(t6)", path))) > vdd / 2
-        if (t1, t6) != (n <= 1, n <= 6):
-            raise BenchError(f"{path}: lines t1, t6 read {t1}, {t6} at {mid * 1e9:.2f} ns, "
-                             f"not level {n}: deck and post script disagree")
-    win = m.chip_windows(TRIM_CHANGES, 0.0, settle=TRIM_SETTLE)
-    amps = m.chip_amplitudes(t, col(cols, "v(rf_out)", path), win)
-    for n in range(1, 8):
-        emit(f"ratio{n}", amps[n - 1] / amps[0])
-    emit("p7_dbm", m.dbm_from_peak(amps[6]))
-    emit("untrimmed_err_pct", m.worst(
-        [abs(100 * (amps[n - 1] / amps[0] / math.sqrt(n) - 1)) for n in range(2, 8)]))
+    """benches/trim.sp: the untrimmed sweep, the procedure's codes, the four trimmed sweeps."""
+    path0 = os.path.join(folder, "sweep0.txt")
+    _, _, _, amps0, drift0, meter0 = read_sweep(path0, vdd=1.2)
+    csv = os.path.join(folder, "levels.csv")
+    # the procedure's input as the deck wrote it must be this sweep's reading, and the codes
+    # the deck used must be the procedure's answer to it
+    with open(csv) as fh:
+        wrote = fh.read()
+    mine = os.path.join(folder, "levels.check.csv")
+    meter(path0, mine)
+    if open(mine).read() != wrote:
+        raise BenchError(f"{csv} is not the power meter's reading of {path0}")
+    res = subprocess.run([sys.executable, "-m", "ammlevelpa.trim", csv], capture_output=True,
+                         text=True, cwd=folder, env=dict(os.environ, PYTHONPATH=ROOT))
+    if res.returncode != 0:
+        raise BenchError("the trim procedure refused this part: " + res.stderr.strip())
+    codes = parse_codes(res.stdout)
+    for n in range(2, 8):
+        emit(f"trim{n}", codes[n])
+    err0 = ratio_errors(amps0)
+    for n in range(2, 8):
+        emit(f"ratio{n}", amps0[n] / amps0[1])
+    emit("untrimmed_err_pct", m.worst(list(err0.values())))
+    emit("meter_dft_pct", m.worst([abs(100 * (math.sqrt(meter0[n] / meter0[1])
+                                              / (amps0[n] / amps0[1]) - 1))
+                                   for n in range(2, 8)]))
+    drifts = list(drift0.values())
+    worst_err = []
+    for k, (vdd, temp) in enumerate(TRIM_CONDITIONS, start=1):
+        path = os.path.join(folder, f"sweep{k}.txt")
+        t, cols, _, amps, drift, _ = read_sweep(path, codes, vdd)
+        drifts += list(drift.values())
+        err = m.worst(list(ratio_errors(amps).values()))
+        worst_err.append(err)
+        tag = f"{round(vdd * 100)}v_{temp}c"
+        emit(f"ratio_err_{tag}_pct", err)
+        a, b = sweep_window(7)
+        p7 = m.dbm_from_peak(amps[7])
+        emit(f"p7_{tag}_dbm", p7)
+        s0, s1 = sweep_slot(7)
+        emit(f"vcpk7_{tag}_v", m.worst([m.peak_value(t, col(cols, c, path), s0, s1)
+                                        for c in COLLECTORS]))
+        pdc = m.window_mean(t, -col(cols, "i(vcc)", path), a, b) * vdd
+        emit(f"pae7_{tag}_pct", m.pae_pct(m.dbm_to_w(p7), P_IN_W, pdc))
+    emit("drift_pct", m.worst([abs(d) for d in drifts]))
+    emit("ratio_err_pct", m.worst(worst_err))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -340,8 +546,16 @@ BENCHES = {"levels": levels, "walk": walk, "stab": stab, "quiet": quiet, "trim":
 
 
 def main(argv):
+    if len(argv) == 4 and argv[1] == "meter":
+        try:
+            meter(argv[2], argv[3])
+        except (BenchError, ValueError, FileNotFoundError, OSError) as exc:
+            sys.stderr.write(f"ammlevelpa.post meter: {exc}\n")
+            return 1
+        return 0
     if len(argv) < 2 or argv[1] not in BENCHES:
         sys.stderr.write("usage: python3 -m ammlevelpa.post {%s} [FOLDER]\n"
+                         "       python3 -m ammlevelpa.post meter SWEEP.txt LEVELS.csv\n"
                          % "|".join(sorted(BENCHES)))
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", os.getcwd())

@@ -1,64 +1,110 @@
-quiet: output power with the carrier removed, after a power-up kick, at every code
-* Bench "quiet" (architecture, "Benches and figures"; design review R7). The RF chain
-* (ammlevelpa_rf) with no carrier: rf_in is 50 ohm to ground, rf_out 50 ohm. The kick: the
-* supply ramps from 0 to vdd in 100 ps (the lines, held by sources for each state, ramp with
-* it), and 10 ps current pulses of 1 mA (10 fC) go into PD3's base at 2 ns and the PA's base
-* at 2.5 ns. States: levels 0..7 at trim code 7 on the active level, and level 7 at trim 0
-* (every switch off). Each state is a 40 ns transient with steps of at most 5 ps, written to
-* quietK.txt; the post script (python3 -m ammlevelpa.post quiet) takes the total output power
-* (variance / 50 ohm) in 2 ns windows over 20..40 ns, extrapolates a growing tail to 1 us, and
-* prints the highest over the states as pout_dbm.
+quiet: output power with the carrier removed, after power-up, a carrier burst and kicks, at every code
+* Bench "quiet" (architecture, "Benches and figures"; design review R7, L4). The RF chain
+* (ammlevelpa_rf), its output 50 ohm to ground. Each state is one 40 ns transient from an
+* unpowered start:
+*   0 ns       the supply ramps from 0 to vdd in 100 ps (the lines with it);
+*   2, 2.5 ns  10 ps current pulses of 1 mA (10 fC) into PD3's base and the PA's base, while
+*              the bias is still starting (vb4 takes about 12 ns: 5 pF from 400 uA);
+*   13-16 ns   a -20 dBm carrier burst through the 50 ohm source (100 ps envelope ramps), with
+*              the lines at level 7 (trim code 7), the bias settled;
+*   16 ns      the carrier is gone and the lines switch (60 ps edges, through the decoder's
+*              1.5 kohm output resistance) to the state's code;
+*   16.5, 17 ns the same kicks into PD3's and the PA's bases, with every stage biased;
+*   20-40 ns   the window: the post script (python3 -m ammlevelpa.post quiet) takes the total
+*              output power (variance / 50 ohm) in 2 ns windows, extrapolates a growing tail to
+*              1 us, and prints the highest over the states as pout_dbm.
+* States: levels 0..7 at trim code 7 on the active level, and level 7 at trim 0 (every switch
+* off). Steps of at most 5 ps, written to quietK.txt.
 .include cells/ammlevelpa_rf.sp
 
 * supply ramp 0 -> vdd in 100 ps
 Vcc vcc gnd pwl(0 0 100p {vdd})
 * reference current for the bias mirrors, from the bench (100 uA into the iref pin)
 Iref vcc iref 100u
-* no carrier: the source's 50 ohm alone; 50 ohm load
-Rrf rf_in gnd 50
+* carrier burst: -20 dBm available from 50 ohm (63.2 mV peak open-circuit) from 13 to 16 ns,
+* 100 ps envelope ramps; otherwise the source's 50 ohm alone. 50 ohm load.
+Venv env gnd pwl(0 0 12.9n 0 13n 1 15.9n 1 16n 0)
+Brf rf_src gnd V = 63.25m * V(env) * sin(2 * 3.141592653589793 * 16.8e9 * time)
+Rrf rf_src rf_in 50
 Rload rf_out gnd 50
-* kicks into the bases of PD3 and the PA
+* kicks into the bases of PD3 and the PA: during start-up, and after the burst with the bias
+* settled
 Ik3 gnd xdut.xpd3.b pulse(0 1m 2n 2p 2p 8p 1)
 Ik4 gnd xdut.xpa.b pulse(0 1m 2.5n 2p 2p 8p 1)
+Ik3b gnd xdut.xpd3.b pulse(0 1m 16.5n 2p 2p 8p 1)
+Ik4b gnd xdut.xpa.b pulse(0 1m 17n 2p 2p 8p 1)
 
-Xdut rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 ammlevelpa_rf
-* decoder lines (st*, sg*: 1 = line high), ramped with the supply; they hold static levels
-* through each state (no edge is under test here), so they need no source impedance
+Xdut rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13
++ g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 ammlevelpa_rf
+* decoder lines (st*, sg*: 1 = line high in the state), through the decoder's 1.5 kohm output
+* resistance: they ramp with the supply at level 7 (trim code 7), hold it through the burst,
+* and switch to the state at 16 ns with 60 ps edges
 .param st0=1 st1=1 st2=1 st3=1 st4=1 st5=1 st6=1
 .param sg0=0 sg1=0 sg2=0 sg3=0 sg4=0 sg5=0 sg6=0 sg7=0 sg8=0 sg9=0 sg10=0 sg11=0 sg12=0 sg13=0 sg14=0 sg15=0 sg16=0 sg17=0 sg18=0 sg19=0 sg20=0 sg21=0 sg22=0 sg23=0
-Vt0 t0 gnd pwl(0 0 100p {vdd*st0})
-Vt1 t1 gnd pwl(0 0 100p {vdd*st1})
-Vt2 t2 gnd pwl(0 0 100p {vdd*st2})
-Vt3 t3 gnd pwl(0 0 100p {vdd*st3})
-Vt4 t4 gnd pwl(0 0 100p {vdd*st4})
-Vt5 t5 gnd pwl(0 0 100p {vdd*st5})
-Vt6 t6 gnd pwl(0 0 100p {vdd*st6})
-Vg0 g0 gnd pwl(0 0 100p {vdd*sg0})
-Vg1 g1 gnd pwl(0 0 100p {vdd*sg1})
-Vg2 g2 gnd pwl(0 0 100p {vdd*sg2})
-Vg3 g3 gnd pwl(0 0 100p {vdd*sg3})
-Vg4 g4 gnd pwl(0 0 100p {vdd*sg4})
-Vg5 g5 gnd pwl(0 0 100p {vdd*sg5})
-Vg6 g6 gnd pwl(0 0 100p {vdd*sg6})
-Vg7 g7 gnd pwl(0 0 100p {vdd*sg7})
-Vg8 g8 gnd pwl(0 0 100p {vdd*sg8})
-Vg9 g9 gnd pwl(0 0 100p {vdd*sg9})
-Vg10 g10 gnd pwl(0 0 100p {vdd*sg10})
-Vg11 g11 gnd pwl(0 0 100p {vdd*sg11})
-Vg12 g12 gnd pwl(0 0 100p {vdd*sg12})
-Vg13 g13 gnd pwl(0 0 100p {vdd*sg13})
-Vg14 g14 gnd pwl(0 0 100p {vdd*sg14})
-Vg15 g15 gnd pwl(0 0 100p {vdd*sg15})
-Vg16 g16 gnd pwl(0 0 100p {vdd*sg16})
-Vg17 g17 gnd pwl(0 0 100p {vdd*sg17})
-Vg18 g18 gnd pwl(0 0 100p {vdd*sg18})
-Vg19 g19 gnd pwl(0 0 100p {vdd*sg19})
-Vg20 g20 gnd pwl(0 0 100p {vdd*sg20})
-Vg21 g21 gnd pwl(0 0 100p {vdd*sg21})
-Vg22 g22 gnd pwl(0 0 100p {vdd*sg22})
-Vg23 g23 gnd pwl(0 0 100p {vdd*sg23})
+Vt0 t0_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st0})
+Rt0 t0_s t0 1.5k
+Vt1 t1_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st1})
+Rt1 t1_s t1 1.5k
+Vt2 t2_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st2})
+Rt2 t2_s t2 1.5k
+Vt3 t3_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st3})
+Rt3 t3_s t3 1.5k
+Vt4 t4_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st4})
+Rt4 t4_s t4 1.5k
+Vt5 t5_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st5})
+Rt5 t5_s t5 1.5k
+Vt6 t6_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st6})
+Rt6 t6_s t6 1.5k
+Vg0 g0_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg0})
+Rg0 g0_s g0 1.5k
+Vg1 g1_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg1})
+Rg1 g1_s g1 1.5k
+Vg2 g2_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg2})
+Rg2 g2_s g2 1.5k
+Vg3 g3_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg3})
+Rg3 g3_s g3 1.5k
+Vg4 g4_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg4})
+Rg4 g4_s g4 1.5k
+Vg5 g5_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg5})
+Rg5 g5_s g5 1.5k
+Vg6 g6_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg6})
+Rg6 g6_s g6 1.5k
+Vg7 g7_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg7})
+Rg7 g7_s g7 1.5k
+Vg8 g8_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg8})
+Rg8 g8_s g8 1.5k
+Vg9 g9_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg9})
+Rg9 g9_s g9 1.5k
+Vg10 g10_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg10})
+Rg10 g10_s g10 1.5k
+Vg11 g11_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg11})
+Rg11 g11_s g11 1.5k
+Vg12 g12_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg12})
+Rg12 g12_s g12 1.5k
+Vg13 g13_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg13})
+Rg13 g13_s g13 1.5k
+Vg14 g14_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg14})
+Rg14 g14_s g14 1.5k
+Vg15 g15_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg15})
+Rg15 g15_s g15 1.5k
+Vg16 g16_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg16})
+Rg16 g16_s g16 1.5k
+Vg17 g17_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg17})
+Rg17 g17_s g17 1.5k
+Vg18 g18_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg18})
+Rg18 g18_s g18 1.5k
+Vg19 g19_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg19})
+Rg19 g19_s g19 1.5k
+Vg20 g20_s gnd pwl(0 0 100p {vdd*1} 16n {vdd*1} 16.06n {vdd*sg20})
+Rg20 g20_s g20 1.5k
+Vg21 g21_s gnd pwl(0 0 100p {vdd*1} 16n {vdd*1} 16.06n {vdd*sg21})
+Rg21 g21_s g21 1.5k
+Vg22 g22_s gnd pwl(0 0 100p {vdd*1} 16n {vdd*1} 16.06n {vdd*sg22})
+Rg22 g22_s g22 1.5k
+Vg23 g23_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg23})
+Rg23 g23_s g23 1.5k
 
-.save v(rf_out) v(vcc)
+.save v(rf_out) v(vcc) v(xdut.vb4) v(env)
 .control
 set numdgt=12
 set wr_singlescale
@@ -92,7 +138,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet0.txt v(rf_out) v(vcc)
+wrdata quiet0.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 * state 1: level 1, trim code 7 on the active level
 alterparam st0=0 st1=1 st2=1 st3=1 st4=1 st5=1 st6=1
@@ -123,7 +169,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet1.txt v(rf_out) v(vcc)
+wrdata quiet1.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 * state 2: level 2, trim code 7 on the active level
 alterparam st0=0 st1=0 st2=1 st3=1 st4=1 st5=1 st6=1
@@ -154,7 +200,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet2.txt v(rf_out) v(vcc)
+wrdata quiet2.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 * state 3: level 3, trim code 7 on the active level
 alterparam st0=0 st1=0 st2=0 st3=1 st4=1 st5=1 st6=1
@@ -185,7 +231,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet3.txt v(rf_out) v(vcc)
+wrdata quiet3.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 * state 4: level 4, trim code 7 on the active level
 alterparam st0=0 st1=0 st2=0 st3=0 st4=1 st5=1 st6=1
@@ -216,7 +262,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet4.txt v(rf_out) v(vcc)
+wrdata quiet4.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 * state 5: level 5, trim code 7 on the active level
 alterparam st0=0 st1=0 st2=0 st3=0 st4=0 st5=1 st6=1
@@ -247,7 +293,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet5.txt v(rf_out) v(vcc)
+wrdata quiet5.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 * state 6: level 6, trim code 7 on the active level
 alterparam st0=0 st1=0 st2=0 st3=0 st4=0 st5=0 st6=1
@@ -278,7 +324,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet6.txt v(rf_out) v(vcc)
+wrdata quiet6.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 * state 7: level 7, trim code 7 on the active level
 alterparam st0=0 st1=0 st2=0 st3=0 st4=0 st5=0 st6=0
@@ -309,7 +355,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet7.txt v(rf_out) v(vcc)
+wrdata quiet7.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 * state 8: level 7, trim code 0 on the active level (every switch off)
 alterparam st0=0 st1=0 st2=0 st3=0 st4=0 st5=0 st6=0
@@ -340,7 +386,7 @@ alterparam sg23=0
 reset
 tran 5p 40n 0 5p
 linearize
-wrdata quiet8.txt v(rf_out) v(vcc)
+wrdata quiet8.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 .endc
 .end

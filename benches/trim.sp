@@ -1,99 +1,76 @@
-trim: levels 1..7 at the untrimmed state, for the level ratios against sqrt(N), per seed
-* Bench "trim" (architecture, "Benches and figures"): the RF chain (ammlevelpa_rf) with a
-* -20 dBm carrier through 50 ohm, its 50 ohm load, and the decoder's 31 lines driven by
-* sources with 60 ps edges through 1.5 kohm (the decoder's flip-flop output resistance, as in
-* cells/decoder_cosim.sp), trim code 7 (0111) on every level. Level 7 from 0 to 3 ns (a
-* lead-in that brings the PA near its operating temperature), then levels 1..7, 1.5 ns each
-* (the lines change at 3 + 1.5 (N-1) ns). The run is one mismatch sample at 27 C, 1.2 V (the
-* typical corner). The post script (python3 -m ammlevelpa.post trim) reads each level's carrier
-* amplitude in the last 0.6 ns (10 carrier cycles) of its 1.5 ns and prints the ratios to
-* level 1 and untrimmed_err_pct, the worst |A_N / A_1 / sqrt(N) - 1|.
-* Not built yet: the trim procedure (python -m ammlevelpa.trim), and with it the trimmed
-* sweeps at 1.14 and 1.26 V, 0 and 85 C that print ratio_err_pct. With it comes a rule from
-* the design review (S1): level 7 is also run at each corner at the code that trimming at
-* 27 C, 1.2 V found, and the worse power, collector peak and PAE of the two codes is
-* reported, since a trimmed part runs level 7 at that code.
+trim: each seed trimmed at 27 C, 1.2 V by the trim procedure, then checked at 1.14 / 1.26 V, 0 / 85 C
+* Bench "trim" (architecture, "Benches and figures"), one mismatch sample a run. The circuit is
+* benches/sweep.sp: the RF chain holding levels 1..7 in turn. In one ngspice run, which keeps the
+* sample's mismatch across alterparam and reset:
+*   1. levels 1..7 at the untrimmed code 7, 27 C, 1.2 V (sweep0.txt);
+*   2. a power meter's reading of each held level (total power over the read window, python3 -m
+*      ammlevelpa.post meter) into levels.csv, and the trim procedure on it, called as a user
+*      calls it (python3 -m ammlevelpa.trim levels.csv); its six codes set c2..c7;
+*   3. levels 1..7 at those codes at 1.14 and 1.26 V, each at 0 and 85 C (sweep1..4.txt).
+* The command (python3 -m ammlevelpa.command trim) writes the run's deck from this one with the
+* run's models and cells, runs it, and prints the figures (ammlevelpa/post.py, trim):
+* ratio_err_pct (worst |A_N/A_1/sqrt(N) - 1| over N = 2..7 and the four conditions, carrier
+* amplitudes), untrimmed_err_pct (the same at 27 C, 1.2 V, code 7), the codes, each slot's
+* drift over its read window, and the trimmed level 7's power, collector peak and PAE at each
+* condition.
 .include cells/ammlevelpa_rf.sp
+.include benches/sweep.sp
 
-Vcc vcc gnd {vdd}
-Iref vcc iref 100u
-* carrier: -20 dBm available from 50 ohm (63.2 mV peak open-circuit); 50 ohm load
-Vrf rf_src gnd sin(0 63.25m 16.8e9)
-Rrf rf_src rf_in 50
-Rload rf_out gnd 50
-
-Xdut rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 ammlevelpa_rf
-* decoder lines through the flip-flop output resistance
-Vt0 t0_s gnd pwl(0 0)
-Rt0 t0_s t0 1.5k
-Vt1 t1_s gnd pwl(0 0 3n 0 3.06n {vdd} 4.5n {vdd} 4.56n 0)
-Rt1 t1_s t1 1.5k
-Vt2 t2_s gnd pwl(0 0 3n 0 3.06n {vdd} 6n {vdd} 6.06n 0)
-Rt2 t2_s t2 1.5k
-Vt3 t3_s gnd pwl(0 0 3n 0 3.06n {vdd} 7.5n {vdd} 7.56n 0)
-Rt3 t3_s t3 1.5k
-Vt4 t4_s gnd pwl(0 0 3n 0 3.06n {vdd} 9n {vdd} 9.06n 0)
-Rt4 t4_s t4 1.5k
-Vt5 t5_s gnd pwl(0 0 3n 0 3.06n {vdd} 10.5n {vdd} 10.56n 0)
-Rt5 t5_s t5 1.5k
-Vt6 t6_s gnd pwl(0 0 3n 0 3.06n {vdd} 12n {vdd} 12.06n 0)
-Rt6 t6_s t6 1.5k
-Vg0 g0_s gnd pwl(0 0 4.5n 0 4.56n {vdd} 6n {vdd} 6.06n 0)
-Rg0 g0_s g0 1.5k
-Vg1 g1_s gnd pwl(0 0 4.5n 0 4.56n {vdd} 6n {vdd} 6.06n 0)
-Rg1 g1_s g1 1.5k
-Vg2 g2_s gnd pwl(0 0 4.5n 0 4.56n {vdd} 6n {vdd} 6.06n 0)
-Rg2 g2_s g2 1.5k
-Vg3 g3_s gnd pwl(0 0)
-Rg3 g3_s g3 1.5k
-Vg4 g4_s gnd pwl(0 0 6n 0 6.06n {vdd} 7.5n {vdd} 7.56n 0)
-Rg4 g4_s g4 1.5k
-Vg5 g5_s gnd pwl(0 0 6n 0 6.06n {vdd} 7.5n {vdd} 7.56n 0)
-Rg5 g5_s g5 1.5k
-Vg6 g6_s gnd pwl(0 0 6n 0 6.06n {vdd} 7.5n {vdd} 7.56n 0)
-Rg6 g6_s g6 1.5k
-Vg7 g7_s gnd pwl(0 0)
-Rg7 g7_s g7 1.5k
-Vg8 g8_s gnd pwl(0 0 7.5n 0 7.56n {vdd} 9n {vdd} 9.06n 0)
-Rg8 g8_s g8 1.5k
-Vg9 g9_s gnd pwl(0 0 7.5n 0 7.56n {vdd} 9n {vdd} 9.06n 0)
-Rg9 g9_s g9 1.5k
-Vg10 g10_s gnd pwl(0 0 7.5n 0 7.56n {vdd} 9n {vdd} 9.06n 0)
-Rg10 g10_s g10 1.5k
-Vg11 g11_s gnd pwl(0 0)
-Rg11 g11_s g11 1.5k
-Vg12 g12_s gnd pwl(0 0 9n 0 9.06n {vdd} 10.5n {vdd} 10.56n 0)
-Rg12 g12_s g12 1.5k
-Vg13 g13_s gnd pwl(0 0 9n 0 9.06n {vdd} 10.5n {vdd} 10.56n 0)
-Rg13 g13_s g13 1.5k
-Vg14 g14_s gnd pwl(0 0 9n 0 9.06n {vdd} 10.5n {vdd} 10.56n 0)
-Rg14 g14_s g14 1.5k
-Vg15 g15_s gnd pwl(0 0)
-Rg15 g15_s g15 1.5k
-Vg16 g16_s gnd pwl(0 0 10.5n 0 10.56n {vdd} 12n {vdd} 12.06n 0)
-Rg16 g16_s g16 1.5k
-Vg17 g17_s gnd pwl(0 0 10.5n 0 10.56n {vdd} 12n {vdd} 12.06n 0)
-Rg17 g17_s g17 1.5k
-Vg18 g18_s gnd pwl(0 0 10.5n 0 10.56n {vdd} 12n {vdd} 12.06n 0)
-Rg18 g18_s g18 1.5k
-Vg19 g19_s gnd pwl(0 0)
-Rg19 g19_s g19 1.5k
-Vg20 g20_s gnd pwl(0 {vdd} 3n {vdd} 3.06n 0 12n 0 12.06n {vdd})
-Rg20 g20_s g20 1.5k
-Vg21 g21_s gnd pwl(0 {vdd} 3n {vdd} 3.06n 0 12n 0 12.06n {vdd})
-Rg21 g21_s g21 1.5k
-Vg22 g22_s gnd pwl(0 {vdd} 3n {vdd} 3.06n 0 12n 0 12.06n {vdd})
-Rg22 g22_s g22 1.5k
-Vg23 g23_s gnd pwl(0 0)
-Rg23 g23_s g23 1.5k
-
-.save v(rf_out) v(vcc) v(t1) v(t6)
 .control
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-tran 2p 13.5n 0 2p
+* 1. the procedure's input: levels 1..7 at code 7 (untrimmed), 27 C, 1.2 V
+alterparam vdd=1.2
+reset
+option temp=27
+tran 2p 20n 0 2p
 linearize
-wrdata trim.txt v(rf_out) v(vcc) v(t1) v(t6)
+wrdata sweep0.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
+destroy all
+* 2. the power meter's reading of each held level, then the trim procedure as a user calls it
+shell python3 -m ammlevelpa.post meter sweep0.txt levels.csv
+set codes = ( `python3 -m ammlevelpa.trim levels.csv` )
+echo trim procedure: $codes
+* its six lines "trimN = CODE" are 18 words; anything else stops the run
+if $#codes <> 18
+  echo Error: the trim procedure gave no codes
+  quit 1
+end
+alterparam c2 = $codes[3]
+alterparam c3 = $codes[6]
+alterparam c4 = $codes[9]
+alterparam c5 = $codes[12]
+alterparam c6 = $codes[15]
+alterparam c7 = $codes[18]
+* 3. the same part at those codes at 1.14 and 1.26 V, each at 0 and 85 C
+alterparam vdd=1.14
+reset
+option temp=0
+tran 2p 20n 0 2p
+linearize
+wrdata sweep1.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
+destroy all
+alterparam vdd=1.14
+reset
+option temp=85
+tran 2p 20n 0 2p
+linearize
+wrdata sweep2.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
+destroy all
+alterparam vdd=1.26
+reset
+option temp=0
+tran 2p 20n 0 2p
+linearize
+wrdata sweep3.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
+destroy all
+alterparam vdd=1.26
+reset
+option temp=85
+tran 2p 20n 0 2p
+linearize
+wrdata sweep4.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
+destroy all
 .endc
 .end

@@ -1,15 +1,23 @@
-walk: the whole driver through a 16-chip level walk at 400 Mchip/s
-* Bench "walk" (architecture, "Benches and figures"). The whole driver (ammlevelpa: decoder
-* in the loop), -20 dBm carrier through 50 ohm, 400 MHz clock with 50 ps edges through 50 ohm,
-* trim code 7 (0111, the untrimmed state) on every level. After reset and level 0, sixteen
+walk: the whole driver through a 16-chip level walk at 400 Mchip/s, untrimmed and trimmed
+* Bench "walk" (architecture, "Benches and figures"), run by python3 -m ammlevelpa.command walk:
+* first benches/trim_sweep.sp trims a part of this corner's process (no mismatch) at 27 C,
+* 1.2 V with the trim procedure, which gives the codes as .param c2t .. c7t; then this deck, at
+* the corner. The whole driver (ammlevelpa: decoder in the loop), -20 dBm carrier through
+* 50 ohm, 400 MHz clock with 50 ps edges through 50 ohm. After reset and level 0, sixteen
 * chips of one clock each:
 *     0 7 0 1 2 3 4 5 6 7 5 3 1 6 2 4
 * the code changing half a clock from its sampling edge (on the clock's falling edge), then
-* code 0. The transient goes to walk.txt; the post script (python3 -m ammlevelpa.post walk)
-* places each chip's window by the decoder's latency and prints t1090_ps (worst 10-90 %
-* envelope step of the 15) and chip_err_pct (worst chip N >= 1 against sqrt(N) times the mean
-* of the level-1 chips, last 40 % of each chip). Chip k's code changes at 3.75 + 2.5 k ns and
-* is sampled at 5 + 2.5 k ns; ammlevelpa/post.py checks the code pins against this.
+* code 0. Two transients: trim code 7 (0111, the untrimmed state) on every level (walk.txt),
+* then the part's trimmed codes (walk_trimmed.txt). The post script (python3 -m
+* ammlevelpa.post walk) places each chip's window by the decoder's latency and prints t1090_ps
+* (worst 10-90 % envelope step of the 15, untrimmed), chip_err_pct (worst chip N >= 1 against
+* sqrt(N) times the mean of the level-1 chips, last 40 % of each chip, untrimmed),
+* chip_err_trimmed_pct (the same, trimmed), each chip's amplitude change over its window
+* (chipK_drift_pct) and the highest collector voltage of both walks. Chip k's code changes at
+* 3.75 + 2.5 k ns and is sampled at 5 + 2.5 k ns; ammlevelpa/post.py checks the code pins
+* against this.
+* trimmed = 0 selects code 7 on every level, 1 the codes c2t .. c7t.
+.param c2t=7 c3t=7 c4t=7 c5t=7 c6t=7 c7t=7 trimmed=0
 .include cells/ammlevelpa.sp
 
 * supplies: vcc = vdd, the decoder's vddd follows it
@@ -39,54 +47,55 @@ Rcode0 code0_s code0 50
 Rcode1 code1_s code1 50
 Rcode2 code2_s code2 50
 
-* trim pins: static, code 7 (0111) on every level; trim[(N-2)*4 + b] = trimN[b]
-Vtrim0 trim0_s gnd {vddd}
+* trim pins: static, code 7 (0111) on every level in the first walk, the trimmed codes in the
+* second; trim[(N-2)*4 + b] = trimN[b]
+Vtrim0 trim0_s gnd {vddd*(floor((7+trimmed*(c2t-7))/1)-2*floor((7+trimmed*(c2t-7))/2))}
 Rtrim0 trim0_s trim0 50
-Vtrim1 trim1_s gnd {vddd}
+Vtrim1 trim1_s gnd {vddd*(floor((7+trimmed*(c2t-7))/2)-2*floor((7+trimmed*(c2t-7))/4))}
 Rtrim1 trim1_s trim1 50
-Vtrim2 trim2_s gnd {vddd}
+Vtrim2 trim2_s gnd {vddd*(floor((7+trimmed*(c2t-7))/4)-2*floor((7+trimmed*(c2t-7))/8))}
 Rtrim2 trim2_s trim2 50
-Vtrim3 trim3_s gnd 0
+Vtrim3 trim3_s gnd {vddd*(floor((7+trimmed*(c2t-7))/8)-2*floor((7+trimmed*(c2t-7))/16))}
 Rtrim3 trim3_s trim3 50
-Vtrim4 trim4_s gnd {vddd}
+Vtrim4 trim4_s gnd {vddd*(floor((7+trimmed*(c3t-7))/1)-2*floor((7+trimmed*(c3t-7))/2))}
 Rtrim4 trim4_s trim4 50
-Vtrim5 trim5_s gnd {vddd}
+Vtrim5 trim5_s gnd {vddd*(floor((7+trimmed*(c3t-7))/2)-2*floor((7+trimmed*(c3t-7))/4))}
 Rtrim5 trim5_s trim5 50
-Vtrim6 trim6_s gnd {vddd}
+Vtrim6 trim6_s gnd {vddd*(floor((7+trimmed*(c3t-7))/4)-2*floor((7+trimmed*(c3t-7))/8))}
 Rtrim6 trim6_s trim6 50
-Vtrim7 trim7_s gnd 0
+Vtrim7 trim7_s gnd {vddd*(floor((7+trimmed*(c3t-7))/8)-2*floor((7+trimmed*(c3t-7))/16))}
 Rtrim7 trim7_s trim7 50
-Vtrim8 trim8_s gnd {vddd}
+Vtrim8 trim8_s gnd {vddd*(floor((7+trimmed*(c4t-7))/1)-2*floor((7+trimmed*(c4t-7))/2))}
 Rtrim8 trim8_s trim8 50
-Vtrim9 trim9_s gnd {vddd}
+Vtrim9 trim9_s gnd {vddd*(floor((7+trimmed*(c4t-7))/2)-2*floor((7+trimmed*(c4t-7))/4))}
 Rtrim9 trim9_s trim9 50
-Vtrim10 trim10_s gnd {vddd}
+Vtrim10 trim10_s gnd {vddd*(floor((7+trimmed*(c4t-7))/4)-2*floor((7+trimmed*(c4t-7))/8))}
 Rtrim10 trim10_s trim10 50
-Vtrim11 trim11_s gnd 0
+Vtrim11 trim11_s gnd {vddd*(floor((7+trimmed*(c4t-7))/8)-2*floor((7+trimmed*(c4t-7))/16))}
 Rtrim11 trim11_s trim11 50
-Vtrim12 trim12_s gnd {vddd}
+Vtrim12 trim12_s gnd {vddd*(floor((7+trimmed*(c5t-7))/1)-2*floor((7+trimmed*(c5t-7))/2))}
 Rtrim12 trim12_s trim12 50
-Vtrim13 trim13_s gnd {vddd}
+Vtrim13 trim13_s gnd {vddd*(floor((7+trimmed*(c5t-7))/2)-2*floor((7+trimmed*(c5t-7))/4))}
 Rtrim13 trim13_s trim13 50
-Vtrim14 trim14_s gnd {vddd}
+Vtrim14 trim14_s gnd {vddd*(floor((7+trimmed*(c5t-7))/4)-2*floor((7+trimmed*(c5t-7))/8))}
 Rtrim14 trim14_s trim14 50
-Vtrim15 trim15_s gnd 0
+Vtrim15 trim15_s gnd {vddd*(floor((7+trimmed*(c5t-7))/8)-2*floor((7+trimmed*(c5t-7))/16))}
 Rtrim15 trim15_s trim15 50
-Vtrim16 trim16_s gnd {vddd}
+Vtrim16 trim16_s gnd {vddd*(floor((7+trimmed*(c6t-7))/1)-2*floor((7+trimmed*(c6t-7))/2))}
 Rtrim16 trim16_s trim16 50
-Vtrim17 trim17_s gnd {vddd}
+Vtrim17 trim17_s gnd {vddd*(floor((7+trimmed*(c6t-7))/2)-2*floor((7+trimmed*(c6t-7))/4))}
 Rtrim17 trim17_s trim17 50
-Vtrim18 trim18_s gnd {vddd}
+Vtrim18 trim18_s gnd {vddd*(floor((7+trimmed*(c6t-7))/4)-2*floor((7+trimmed*(c6t-7))/8))}
 Rtrim18 trim18_s trim18 50
-Vtrim19 trim19_s gnd 0
+Vtrim19 trim19_s gnd {vddd*(floor((7+trimmed*(c6t-7))/8)-2*floor((7+trimmed*(c6t-7))/16))}
 Rtrim19 trim19_s trim19 50
-Vtrim20 trim20_s gnd {vddd}
+Vtrim20 trim20_s gnd {vddd*(floor((7+trimmed*(c7t-7))/1)-2*floor((7+trimmed*(c7t-7))/2))}
 Rtrim20 trim20_s trim20 50
-Vtrim21 trim21_s gnd {vddd}
+Vtrim21 trim21_s gnd {vddd*(floor((7+trimmed*(c7t-7))/2)-2*floor((7+trimmed*(c7t-7))/4))}
 Rtrim21 trim21_s trim21 50
-Vtrim22 trim22_s gnd {vddd}
+Vtrim22 trim22_s gnd {vddd*(floor((7+trimmed*(c7t-7))/4)-2*floor((7+trimmed*(c7t-7))/8))}
 Rtrim22 trim22_s trim22 50
-Vtrim23 trim23_s gnd 0
+Vtrim23 trim23_s gnd {vddd*(floor((7+trimmed*(c7t-7))/8)-2*floor((7+trimmed*(c7t-7))/16))}
 Rtrim23 trim23_s trim23 50
 
 Xdut rf_in rf_out vcc vddd gnd iref clk rst_n code0 code1 code2
@@ -94,13 +103,22 @@ Xdut rf_in rf_out vcc vddd gnd iref clk rst_n code0 code1 code2
 + ammlevelpa
 
 .save v(rf_out) v(vcc) v(code0) v(code1) v(code2)
+.save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23)
 .save v(xdut.xrf.n1) v(xdut.xrf.n2) v(xdut.xrf.n3) v(xdut.xrf.xpa.c)
 .control
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
+* the untrimmed walk
 tran 2p 47.7n 0 2p
 linearize
-wrdata walk.txt v(rf_out) v(vcc) v(code0) v(code1) v(code2) v(xdut.xrf.n1) v(xdut.xrf.n2) v(xdut.xrf.n3) v(xdut.xrf.xpa.c)
+wrdata walk.txt v(rf_out) v(vcc) v(code0) v(code1) v(code2) v(xdut.xrf.n1) v(xdut.xrf.n2) v(xdut.xrf.n3) v(xdut.xrf.xpa.c) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23)
+destroy all
+* the trimmed walk: the same part at the codes the trim procedure gave
+alterparam trimmed=1
+reset
+tran 2p 47.7n 0 2p
+linearize
+wrdata walk_trimmed.txt v(rf_out) v(vcc) v(code0) v(code1) v(code2) v(xdut.xrf.n1) v(xdut.xrf.n2) v(xdut.xrf.n3) v(xdut.xrf.xpa.c) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23)
 .endc
 .end

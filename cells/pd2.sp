@@ -10,10 +10,16 @@ XCc in x cap_cmim w=18.2u l=18.2u
 XRs x b gnd rsil w=1.5u l=0.9u b=0
 * base feed from vb2: 2 kohm; bias.sp copies its drop
 XRf vb b gnd rppd w=0.5u l=3.66u b=0
-* HBT Nx=4 at 3.0 mA at 27 C (0.75 mA per unit, fT about 280 GHz): the small device
+* HBT Nx=4 in all at 3.0 mA at 27 C (0.75 mA per unit, fT about 280 GHz): the small device
 * keeps its Cbc feedback, and so its output conductance on the attenuator node, low;
-* 3 mA keeps the current swing near 40% at level 7, where the node carries about 0.15 V
-XQ out b e gnd npn13G2 Nx=4
+* 3 mA keeps the current swing near 40% at level 7, where the node carries about 0.15 V.
+* Drawn as four Nx=1 devices in parallel: the kit gives each npn13G2 instance its own 10 %
+* (one sigma) area draw whatever its Nx, and this device sets part of the attenuator node's
+* admittance, which the level ratios divide against; four draws average it to 5 %
+XQ1 out b e gnd npn13G2 Nx=1
+XQ2 out b e gnd npn13G2 Nx=1
+XQ3 out b e gnd npn13G2 Nx=1
+XQ4 out b e gnd npn13G2 Nx=1
 * emitter degeneration 0.6 nH (wLe = 63 ohm): sets the transconductance (about
 * 1/63 ohm) independent of temperature, and raises the output impedance
 XLe e gnd ind_q12 l=0.6n

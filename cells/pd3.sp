@@ -9,11 +9,20 @@ XCc in x cap_cmim w=18.2u l=18.2u
 XRs x b gnd rsil w=1.5u l=0.9u b=0
 * base feed from vb3: 2 kohm; bias.sp copies its drop
 XRf vb b gnd rppd w=0.5u l=3.66u b=0
-* HBT Nx=8 at 7.0 mA at 27 C (0.875 mA per unit): the PA's input needs about 0.25 V on
-* the L3 node (about 75 ohm) at level 7, a current swing of about 40% of 7 mA (the
+* HBT Nx=8 in all at 7.0 mA at 27 C (0.875 mA per unit): the PA's input needs about 0.25 V
+* on the L3 node (about 75 ohm) at level 7, a current swing of about 40% of 7 mA (the
 * architecture's budget at fast); the small Nx keeps the Miller load on the attenuator
-* node low
-XQ out b e gnd npn13G2 Nx=8
+* node low. Drawn as eight Nx=1 devices in parallel: each npn13G2 instance gets its own 10 %
+* area draw in the kit, and this input is part of the attenuator node's admittance; eight
+* draws average it to 3.5 %
+XQ1 out b e gnd npn13G2 Nx=1
+XQ2 out b e gnd npn13G2 Nx=1
+XQ3 out b e gnd npn13G2 Nx=1
+XQ4 out b e gnd npn13G2 Nx=1
+XQ5 out b e gnd npn13G2 Nx=1
+XQ6 out b e gnd npn13G2 Nx=1
+XQ7 out b e gnd npn13G2 Nx=1
+XQ8 out b e gnd npn13G2 Nx=1
 * emitter degeneration 0.5 nH (wLe = 53 ohm): linear transconductance, and an input
 * resistance high against the attenuator node's R_n
 XLe e gnd ind_q12 l=0.5n

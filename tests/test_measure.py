@@ -189,6 +189,27 @@ def test_steady_tone_returns_highest_window(f):
         assert got == pytest.approx(m.dbm_from_peak(0.01), abs=0.1)
 
 
+def test_slow_turning_drift_is_not_extrapolated_but_a_growing_tone_is():
+    """A slow settling whose slope turns (two exponentials of opposite sign, as the PA's bias
+    and temperature settle together) has window variances that rise through the later half;
+    it is no oscillation and must not be extrapolated. A growing tone at 1.5 GHz, just
+    resolved in 2 ns windows, still is."""
+    t = grid(40e-9)
+    x = t - 20e-9
+    drift = 2e-7 * (np.exp(-x / 18.2e-9) - np.exp(-x / 6.07e-9))     # slope turns at 30 ns
+    tc, p = m.window_powers(t, drift)
+    assert p[-1] > 3 * p[len(p) // 2]                # the flat window variance rises late
+    # read through the flat (not detrended) Hann windows, the same drift fits as a growth
+    flat = [m._hann_power(t, drift, a, a + 2e-9, 50.0) for a in tc[len(tc) // 2:] - 1e-9]
+    assert all(b > a for a, b in zip(flat, flat[1:]))
+    assert not m.growth_fit(t, drift)[0]
+    assert m.total_power_dbm(t, drift) == pytest.approx(10 * math.log10(p.max() / 1e-3),
+                                                        abs=1e-9)
+    tone = growing_tone(t, 10e-9, -90.0, f=1.5e9)
+    assert m.growth_fit(t, tone + drift)[0]
+    assert m.total_power_dbm(t, tone + drift) > -40
+
+
 def test_numerical_noise_is_not_extrapolated():
     t = grid(40e-9, seed=4)
     v = 1e-9 * np.random.default_rng(5).standard_normal(len(t))
