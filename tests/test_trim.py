@@ -4,8 +4,8 @@ A part whose level N reads sqrt(N) / law(N, c) against level 1 at code 7 must ge
 The cases/trim_*.csv files are of two kinds:
 
 * built from the law table (the codes, skew and 20-log cases): made by the BUILT table below,
-  P_1 = -1.52 dBm and P_N = P_1 + 20 log10(ratio_N), four decimals. Their expected codes hold
-  for the provisional law table; when the level-law generator's table replaces it,
+  P_1 = -1.52 dBm and P_N = P_1 + 20 log10(ratio_N), four decimals, from the table that
+  design/trim_law.py generates. When that table is generated again,
   test_built_cases_match_the_law_table fails, and ``PYTHONPATH=. python3 tests/test_trim.py``
   (from the project's top folder) writes them again; then check the expected codes by hand;
 * hand-written faults: a missing, repeated or unknown level, a level or power that is text,
@@ -64,13 +64,14 @@ BUILT = {
     "trim_codes_1.csv": (at_codes(every(1)), every(1)),
     "trim_codes_14.csv": (at_codes(every(14)), every(14)),
     "trim_codes_mix.csv": (at_codes(MIX), MIX),
-    # 8 % high needs law 1/1.08 = 0.9259: code 11 (0.9192, 0.73 % off) before 10 (1.31 %);
-    # 8 % low needs 1/0.92 = 1.0870: code 3 (1.0964, 0.86 % off) before 4 (1.52 %)
+    # 8 % high needs law 1/1.08 = 0.9259: code 11 (level 2: 0.9206, 0.57 % off) before 10
+    # (0.9396, 1.46 %); 8 % low needs 1/0.92 = 1.0870: code 3 (1.0966, 0.89 % off) before 4
+    # (1.0711, 1.47 %); the other levels' laws give the same codes
     "trim_skew_up.csv": (skewed(0.08), every(11)),
     "trim_skew_down.csv": (skewed(-0.08), every(3)),
-    # level 2 at 1.25 (11.6 % low; 1.938 dB over level 1): 20 log gives code 2 (law 1.1234
-    # against the needed 1.1314); 10 log would read 1.5625 and give code 12, and would put
-    # levels 3..7 (read as N against sqrt(N)) out of range
+    # level 2 at 1.25 (11.6 % low; 1.938 dB over level 1): 20 log gives code 2 (law 1.1244
+    # against the needed 1.1314); 10 log would read 1.5625 and give code 12 (0.9029 against
+    # 0.9051), and would put levels 3..7 (read as N against sqrt(N)) out of range
     "trim_20log.csv": ({**at_codes(every(7)), 2: 1.25}, {**every(7), 2: 2}),
 }
 
