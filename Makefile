@@ -6,7 +6,9 @@
 #   make mc         the trim bench's 20 mismatch seeds at typical
 #   make test       the project's tests (pytest), then `signoff run` on every configuration
 #                   in signoff/ (the sign-off; only a last line SIGNOFF PASS is signed off)
-#   make layout, make model, make datasheet: not built yet (see signoff/pending)
+#   make layout     draw the attenuator array (layout/att_array.py), then DRC, LVS, extraction
+#                   and its row (signoff/att_array.toml)
+#   make model, make datasheet: not built yet (see signoff/pending)
 #
 # Simulations go through `signoff sim`, which supplies the kit's models at each corner; each
 # run leaves its deck, log and figures under build/.
@@ -16,7 +18,7 @@ PYTHON  ?= python3
 CONFIG   = signoff/ammlevelpa.toml
 CORNERS  = tt slow cold fast
 
-.PHONY: all typ corners mc test pytest signoff layout model datasheet clean
+.PHONY: all typ corners mc test pytest signoff model datasheet clean
 
 all: decoder
 
@@ -37,16 +39,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ but the locked limits it includes
-signoff: decoder
+signoff: decoder layout-gds
 	@mkdir -p build; set -e; for f in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$f"; $(SIGNOFF) run $$f | tee build/signoff-$$(basename $$f .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$f .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' \
 	    || { echo "make: $$f did not pass or stand open"; exit 1; }; done
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
 clean:
 	rm -rf build
 
 include logic/decoder.mk
+include layout/layout.mk

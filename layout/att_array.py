@@ -1,0 +1,843 @@
+#!/usr/bin/env python3
+"""Layout of att_array, the attenuator array of ammlevelpa, drawn with klayout.db.
+
+Run with the kit's Python and PCells:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/att_array.py \
+        [--cell cells/att_array.sp] [--gds build/layout/att_array.gds] [--png doc/att_array_layout.png]
+
+Everything that is sized comes from the cell at run time: Catt, the hold resistor, every
+element's switch (finger count), its rppd and rhigh (w, l), its line driver and the driver
+classes' transistors.  Capacitor lines (estimated wire loads) are skipped: the drawing replaces
+them.  The script stops with a message when the cell holds something it cannot draw.
+
+Floor plan (x = 0 is the array's axis of symmetry, y grows upwards):
+
+  * line drivers in one row at the top (two CMOS inverters each, kit nmos and pmos PCells, one
+    ptap rail for gnd, one ntap rail for vcc); each line's input is a Metal2 pin at the top edge;
+  * the gate channel: one Metal4 line per element joins its gate tracks to its driver's Metal5
+    drop (one gate line per line);
+  * the switch array: NP pairs of rows of unit fingers (kit nmos, 0.15/0.13 um a finger, every
+    finger drawn in the same orientation; the upper row of a pair is the lower one mirrored about
+    the pair's shared drain collector), a ptap strip between pairs and a dummy segment at both
+    ends of every row.  Each element has a column, or (branches s1..s6 and the trim LSBs, bit 0
+    of each level) two columns at mirrored x, so these share one centroid on the axis.  An
+    element uses whole pairs centred on the Metal5 spine of the array node na, so every element
+    sees the same drain wire to that node; pairs an element does not need hold dummies.  In a
+    column: Metal2 drain collector, Metal5 tooth to the spine; poly bar, Metal2 gate strap and
+    Metal3 gate track; Metal1 source rail and Metal4 source track;
+  * under the array, a Metal3 join line for each element with more than one source track;
+  * the resistors side by side in one row, each under its own column (rppd, and under it the
+    rhigh where the element has one); a dummy of the same size under the left column of each
+    mirrored element and under the row-end columns; a ptap gnd bar under them;
+  * the hold resistor (rhigh) and Catt (cap_cmim) on the axis below, Catt's Metal5 bottom plate on
+    a Metal5 strap from the spine, its TopMetal1 top plate labelled att.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
+
+# ---------------------------------------------------------------------------------------------
+# Kit PCells
+# ---------------------------------------------------------------------------------------------
+def load_kit():
+    kp = os.environ.get('KLAYOUT_PATH', '')
+    py = os.path.join(kp, 'python')
+    if not os.path.isdir(os.path.join(py, 'sg13g2_pycell_lib')):
+        sys.exit('att_array.py: KLAYOUT_PATH must be $PDK_ROOT/ihp-sg13g2/libs.tech/klayout')
+    sys.path += [py, os.path.join(py, 'pycell4klayout-api', 'source', 'python')]
+    import pya  # noqa: F401  (the kit's PCell library is written against pya)
+    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    if db.Library.library_by_name('SG13_dev') is None:
+        sys.exit('att_array.py: the kit library SG13_dev did not load')
+
+
+# GDS layers of SG13G2 (layer, datatype)
+L = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'pSD': (14, 0),
+     'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'Via3': (49, 0),
+     'Metal4': (50, 0), 'Via4': (66, 0), 'Metal5': (67, 0), 'NWell': (31, 0),
+     'TopMetal1': (126, 0)}
+PIN = {'Metal1': (8, 2), 'Metal2': (10, 2), 'Metal3': (30, 2), 'Metal4': (50, 2),
+       'Metal5': (67, 2), 'TopMetal1': (126, 2)}
+
+VIA = 0.19          # Via1..Via4 size
+PAD = 0.38          # Metal2..Metal5 landing pad (0.38 x 0.38 = 0.144 um^2, the least area)
+TW = 0.26           # track width of Metal2..Metal5 lines
+CH = 0.60           # gate channel pitch (Metal width 0.26, space 0.34)
+JCH = 1.40          # source join pitch: wider, so that one element's source node couples little
+                    # into the next one's
+
+
+def um(s):
+    """'0.15u' -> 0.15 (micrometres)"""
+    m = re.fullmatch(r'([0-9.eE+-]+)([munpf]?)', s)
+    if not m:
+        raise ValueError(s)
+    v = float(m.group(1))
+    return v * {'': 1e6, 'm': 1e3, 'u': 1.0, 'n': 1e-3, 'p': 1e-6, 'f': 1e-9}[m.group(2)]
+
+
+def snap(v, g=0.005):
+    """a coordinate on the kit's 5 nm grid"""
+    return round(round(v / g) * g, 3)
+
+
+def fmt(v):
+    """micrometres -> PCell string, on the 5 nm grid"""
+    return '%gu' % round(v, 3)
+
+
+# ---------------------------------------------------------------------------------------------
+# The schematic
+# ---------------------------------------------------------------------------------------------
+def read_cell(path):
+    """Instance lines of att_array and of its driver subcircuits, from the SPICE file."""
+    with open(path) as f:
+        raw = f.read().splitlines()
+    lines = []
+    for ln in raw:
+        ln = ln.split(';')[0].rstrip()
+        if not ln.strip() or ln.lstrip().startswith('*'):
+            continue
+        if ln.startswith('+') and lines:
+            lines[-1] += ' ' + ln[1:].strip()
+        else:
+            lines.append(ln.strip())
+    subs, cur, skipped = {}, None, []
+    for ln in lines:
+        tok = ln.split()
+        if tok[0].lower() == '.subckt':
+            cur = tok[1]
+            subs[cur] = {'ports': tok[2:], 'inst': []}
+        elif tok[0].lower() == '.ends':
+            cur = None
+        elif cur and tok[0][0] in 'Xx':
+            nets = [t for t in tok[1:] if '=' not in t]
+            par = dict(t.split('=', 1) for t in tok[1:] if '=' in t)
+            subs[cur]['inst'].append({'name': tok[0], 'nets': nets[:-1], 'model': nets[-1],
+                                      'par': par})
+        elif cur == 'att_array' and tok[0][0] in 'Cc':
+            skipped.append(tok[0])
+        elif cur:
+            sys.exit('att_array.py: cannot draw %r in %s' % (ln, cur))
+    if 'att_array' not in subs:
+        sys.exit('att_array.py: no .subckt att_array in %s' % path)
+    return subs, skipped
+
+
+def elements(subs):
+    """The array's elements, Catt and the hold resistor, traced by net from the instances."""
+    top = subs['att_array']['inst']
+    catt = hold = None
+    sws, res, drv = [], [], {}
+    for i in top:
+        m = i['model']
+        if m == 'cap_cmim':
+            catt = i
+        elif m == 'sg13_lv_nmos':
+            sws.append(i)
+        elif m in ('rppd', 'rhigh'):
+            res.append(i)
+        elif m in subs:
+            drv[i['nets'][1]] = i
+        else:
+            sys.exit('att_array.py: unknown model %s in att_array' % m)
+    if catt is None or catt['nets'][:2] != ['att', 'na']:
+        sys.exit('att_array.py: Catt must be XCATT att na cap_cmim')
+    holds = [r for r in res if r['nets'][0] == 'na']
+    if len(holds) != 1 or holds[0]['model'] != 'rhigh' or holds[0]['nets'][1] != 'gnd':
+        sys.exit('att_array.py: expected one rhigh hold resistor from na to gnd')
+    hold = holds[0]
+    out = []
+    for s in sws:
+        d, g, src, b = s['nets']
+        if d != 'na' or b != 'gnd':
+            sys.exit('att_array.py: switch %s must have drain na and bulk gnd' % s['name'])
+        if float(s['par'].get('m', '1')) != 1:
+            sys.exit('att_array.py: switch %s has m != 1' % s['name'])
+        ng = int(s['par']['ng'])
+        w, l = um(s['par']['w']), um(s['par']['l'])
+        if abs(w / ng - 0.15) > 1e-6 or abs(l - 0.13) > 1e-6:
+            sys.exit('att_array.py: switch %s is not ng unit fingers of 0.15/0.13 um' % s['name'])
+        chain, node = [], src
+        while node != 'gnd':
+            nxt = [r for r in res if r['nets'][0] == node]
+            if len(nxt) != 1:
+                sys.exit('att_array.py: no single resistor from %s' % node)
+            chain.append(nxt[0])
+            node = nxt[0]['nets'][1]
+        if not chain or chain[0]['model'] != 'rppd' or len(chain) > 2 or \
+                (len(chain) == 2 and chain[1]['model'] != 'rhigh'):
+            sys.exit('att_array.py: element %s must be rppd or rppd + rhigh' % s['name'])
+        if g not in drv:
+            sys.exit('att_array.py: no line driver drives %s' % g)
+        line = drv[g]['nets'][0]
+        name = g[2:] if g.startswith('g_') else g
+        kind = 'split' if re.fullmatch(r't\d+', line) or re.fullmatch(r'g\d+_0', line) else 'single'
+        out.append({'name': name, 'line': line, 'gate': g, 'src': src, 'ng': ng,
+                    'sw': s, 'rppd': chain[0], 'rhigh': chain[1] if len(chain) > 1 else None,
+                    'drv': drv[g], 'kind': kind})
+    return catt, hold, out
+
+
+def driver_stages(sub):
+    """Stages of a line-driver subcircuit: [(gate net, out net, nmos, pmos)] from in to out."""
+    inst = sub['inst']
+    stages, net = [], sub['ports'][0]
+    while net != sub['ports'][1]:
+        n = [i for i in inst if i['model'] == 'sg13_lv_nmos' and i['nets'][1] == net]
+        p = [i for i in inst if i['model'] == 'sg13_lv_pmos' and i['nets'][1] == net]
+        if len(n) != 1 or len(p) != 1 or n[0]['nets'][0] != p[0]['nets'][0]:
+            sys.exit('att_array.py: driver stage on %s is not one CMOS inverter' % net)
+        stages.append((net, n[0]['nets'][0], n[0], p[0]))
+        net = n[0]['nets'][0]
+        if len(stages) > 4:
+            sys.exit('att_array.py: driver has no path from in to out')
+    for net_in, net_out, n, p in stages:
+        if n['nets'][2:] != [sub['ports'][3], sub['ports'][3]] or \
+                p['nets'][2:] != [sub['ports'][2], sub['ports'][2]]:
+            sys.exit('att_array.py: driver inverter on %s must sit on gnd and vcc' % net_in)
+    return stages
+
+
+# ---------------------------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------------------------
+class Drawer:
+    def __init__(self, name):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(name)
+        self.li = {k: self.ly.layer(*v) for k, v in L.items()}
+        self.pin = {k: self.ly.layer(*v) for k, v in PIN.items()}
+        self.cache = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
+        if x2 < x1:
+            x1, x2 = x2, x1
+        if y2 < y1:
+            y1, y2 = y2, y1
+        self.top.shapes(self.li[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y, w=0.4, h=0.4):
+        """A port: pin shape and text on the metal's pin purpose, over drawn metal."""
+        x, y = snap(x), snap(y)
+        self.top.shapes(self.pin[layer]).insert(db.DBox(x - w / 2, y - h / 2, x + w / 2, y + h / 2))
+        self.top.shapes(self.pin[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            c = self.ly.create_cell(name, 'SG13_dev', params)
+            if c is None:
+                sys.exit('att_array.py: PCell %s %s failed' % (name, params))
+            self.cache[key] = c
+        return self.cache[key]
+
+    def place(self, cell, x, y):
+        x, y = snap(x), snap(y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def shapes_of(self, cell, layer):
+        out = []
+        it = cell.begin_shapes_rec(self.li[layer])
+        while not it.at_end():
+            if it.shape().is_box() or it.shape().is_polygon():
+                out.append(it.shape().dbbox().transformed(it.dtrans()))
+            it.next()
+        return out
+
+    def via(self, cut, x, y):
+        x, y = snap(x), snap(y)
+        self.box(cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def pad(self, metal, x, y, s=PAD):
+        x, y = snap(x), snap(y)
+        self.box(metal, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
+
+    def stack(self, x, y, lo, hi):
+        """Vias and pads from Metal<lo> up to Metal<hi> at (x, y); pads on the metals between."""
+        for k in range(lo, hi):
+            self.via('Via%d' % k, x, y)
+            if k > lo:
+                self.pad('Metal%d' % k, x, y)
+
+
+def mos_info(d, cell):
+    """Source/drain strips (x centres), their Metal1 y range, gate x ranges, activ box."""
+    m1 = sorted(d.shapes_of(cell, 'Metal1'), key=lambda b: b.left)
+    strips, seen = [], set()
+    for b in m1:
+        c = round((b.left + b.right) / 2, 3)
+        if c not in seen:
+            seen.add(c)
+            strips.append((c, b.bottom, b.top))
+    gates = sorted({(round(b.left, 3), round(b.right, 3), round(b.bottom, 3), round(b.top, 3))
+                    for b in d.shapes_of(cell, 'GatPoly')})
+    act = db.DBox()
+    for b in d.shapes_of(cell, 'Activ'):
+        act += b
+    return strips, gates, act
+
+
+# ---------------------------------------------------------------------------------------------
+# Floor plan
+# ---------------------------------------------------------------------------------------------
+NP = 3              # row pairs (odd: one pair straddles the spine)
+FMIN = 2            # least fingers in a segment where an element has enough
+LANE = 0.6          # gate, source and node lanes of a column, in that order, this far apart
+LANES_EVERY = 3.0   # one more lane triple for every this much of segment width
+COL_GAP = 0.9       # between columns
+AXIS_GAP = 2.5      # half the free gap on the axis (Catt's strap passes here)
+DUMMY_F = 2         # fingers of each row-end dummy
+
+# A row pair (y relative to the lower row's activ bottom): the lower row B as the PCell draws
+# it, the upper row A mirrored about YV, the drain collector between them on YV.  Gate bar,
+# gate strap and source rail of each row lie on its outer (source) side.
+YV = 0.495          # collector centre; A's activ starts at 2*YV - 0.30 = 0.69 (poly ends 0.18 apart)
+Y_BAR = (-0.44, -0.10)      # poly gate bar under B (B's poly ends at -0.105)
+Y_GC = -0.29                # gate contacts (over drain strips), 0.21 from activ
+Y_GS = (-0.45, -0.13)       # Metal2 gate strap
+Y_SRC = (-0.98, -0.72)      # Metal1 source rail
+Y_SRCV = -0.85              # source stack centre
+Y_TAP = -1.90               # ptap strip bottom (0.78 tall), shared with the next pair
+P_PAIR = 2 * YV - 2 * Y_TAP - 0.78   # pair pitch, ptap strips shared (4.01)
+
+
+def pair_order(npairs):
+    """Pairs by distance from the spine: centre, then the next above and below, ..."""
+    c = npairs // 2
+    out = [c]
+    for j in range(1, c + 1):
+        out += [c + j, c - j]
+    return out
+
+
+def plan_columns(els):
+    """Columns of each element: per column the finger count of each row it uses.
+
+    Rows are (pair, 'B' or 'A'); an element uses k whole pairs centred on the spine (k odd),
+    so its rows lie in equal numbers above and below it."""
+    porder = pair_order(NP)
+    c = NP // 2
+    for e in els:
+        if e['kind'] == 'split':
+            halves = [(e['ng'] + 1) // 2, e['ng'] // 2]     # left, right
+        else:
+            halves = [e['ng']]
+        h = halves[0]
+        k = 1
+        while k + 2 <= NP and h >= 2 * (k + 2) * FMIN:
+            k += 2
+        pairs = porder[:k]
+        # rows by distance from the spine (B of the centre pair is just below it, A just above)
+        rows = [(c, 'B'), (c, 'A')]
+        for j in range(1, (k - 1) // 2 + 1):
+            rows += [(c + j, 'B'), (c - j, 'A'), (c + j, 'A'), (c - j, 'B')]
+        cols = []
+        for hh in halves:
+            base, rem = divmod(hh, len(rows))
+            cols.append({r: base + (1 if i < rem else 0) for i, r in enumerate(rows)})
+        e['cols'] = cols
+        e['pairs'] = sorted(pairs)
+        e['f'] = max(max(cc.values()) for cc in cols)
+        if min(min(cc.values()) for cc in cols) < 1:
+            sys.exit('att_array.py: element %s has an empty segment' % e['name'])
+
+
+def seg_width(f, fp):
+    return f * fp + 0.30
+
+
+def lane_centres(x0, w):
+    m = max(1, int(w // LANES_EVERY))
+    return [snap(x0 + w * (j + 0.5) / m) for j in range(m)]
+
+
+# ---------------------------------------------------------------------------------------------
+# Main drawing
+# ---------------------------------------------------------------------------------------------
+def draw(cell_path, gds_path, png_path=None):
+    load_kit()
+    subs, skipped = read_cell(cell_path)
+    catt, hold, els = elements(subs)
+    plan_columns(els)
+    d = Drawer('att_array')
+
+    # the unit finger, measured from the kit's PCell
+    u2 = d.pcell('nmos', {'model': 'sg13_lv_nmos', 'w': '0.3u', 'l': '0.13u', 'ng': '2'})
+    st, gt, act = mos_info(d, u2)
+    FP = st[1][0] - st[0][0]                # strip pitch of 0.15 um fingers
+    S0 = st[0][0]                           # first strip centre from the PCell origin
+    if abs(act.top - 0.30) > 1e-6 or abs(gt[0][3] - 0.405) > 1e-6 or abs(gt[0][2] + 0.105) > 1e-6:
+        sys.exit('att_array.py: the unit finger is not drawn as this script expects (activ 0.30, '
+                 'poly -0.105..0.405 um)')
+
+    # ---- columns: x positions (right side; the left side mirrors split elements) ----
+    splits = [e for e in els if e['kind'] == 'split']
+    lsb = sorted([e for e in splits if e['line'].startswith('g')], key=lambda e: e['line'])
+    br = sorted([e for e in splits if e['line'].startswith('t')], key=lambda e: int(e['line'][1:]))
+    singles = sorted([e for e in els if e['kind'] == 'single'], key=lambda e: -e['ng'])
+    slots = [('split', e) for e in lsb + br]
+    for i in range(0, len(singles), 2):
+        slots.append(('pair', singles[i:i + 2]))
+    def rfoot(i):
+        return um(i['par']['w']) + 0.4          # rppd or rhigh with its SalBlock
+
+    def slot_w(e):
+        w = rfoot(e['rppd'])
+        if e['rhigh'] is not None:
+            w = max(w, rfoot(e['rhigh']))
+        return w
+
+    cols = []          # (element, column index in e['cols'], x0 of segment, width)
+    x = AXIS_GAP
+    for kind, item in slots:
+        group = [item] if kind == 'split' else item
+        # a column is as wide as its segment, its lanes and the resistor under it
+        w = max(max(seg_width(e['f'], FP), 2 * LANE + PAD + 0.2, slot_w(e)) for e in group)
+        if kind == 'split':
+            e = item
+            ws = seg_width(e['f'], FP)
+            cols.append((e, 1, snap(x + (w - ws) / 2), ws))             # right
+            cols.append((e, 0, snap(-x - w + (w - ws) / 2), ws))        # left, same offset
+        else:
+            for side, e in zip((1, -1), group):
+                ws = seg_width(e['f'], FP)
+                x0 = x + (w - ws) / 2 if side > 0 else -x - w + (w - ws) / 2
+                cols.append((e, 0, snap(x0), ws))
+        x += w + COL_GAP
+    x_arr = x - COL_GAP                                  # array half width (columns)
+    # row-end dummies
+    wd = seg_width(DUMMY_F, FP)
+    x_dum = x_arr + COL_GAP
+    x_half = x_dum + wd                                  # half width incl. dummies
+
+    y_pair = [p * P_PAIR for p in range(NP)]              # B's activ bottom in each pair
+
+    def Yf(yp, flip, yrel):
+        return yp + (2 * YV - yrel if flip else yrel)
+
+    lanes = {}   # element -> {'g': [x], 's': [x]}
+    teeth = []   # (x, y_lo, y_hi)
+
+    def place_mos(c, x, yp, flip):
+        if flip:
+            d.top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(
+                db.DTrans.M0, db.DVector(snap(x), snap(yp + 2 * YV)))))
+        else:
+            d.place(c, x, yp)
+
+    def draw_row(x0, f, yp, flip, dummy=False):
+        """One segment of f unit fingers (kit nmos PCell), activ left edge x0, in row B (flip
+        False) or A (flip True) of the pair at yp.  Returns the drain and source strip x."""
+        x0 = snap(x0)
+        c = d.pcell('nmos', {'model': 'sg13_lv_nmos', 'w': fmt(0.15 * f), 'l': '0.13u',
+                             'ng': str(f)})
+        place_mos(c, x0, yp, flip)
+        strips = [x0 + s_[0] for s_ in mos_info(d, c)[0]]
+        if len(strips) != f + 1:
+            sys.exit('att_array.py: nmos PCell with ng=%d has %d strips' % (f, len(strips)))
+        ws = seg_width(f, FP)
+        y = lambda v: Yf(yp, flip, v)
+        d.box('GatPoly', x0, y(Y_BAR[0]), x0 + ws, y(Y_BAR[1]))
+        srcs, drns = strips[0::2], strips[1::2]
+        for xc in drns:
+            d.box('Cont', xc - 0.08, y(Y_GC - 0.08), xc + 0.08, y(Y_GC + 0.08))
+        if dummy:
+            # gates, sources and drains on gnd: one Metal1 sheet from the ptap strip
+            d.box('Metal1', x0, y(Y_TAP + 0.3), x0 + ws, y(0.28))
+            return drns, srcs
+        for xc in drns:
+            d.box('Metal1', xc - 0.18, y(Y_GC - 0.13), xc + 0.18, y(Y_GC + 0.13))
+            d.via('Via1', xc, y(Y_GC))
+            d.box('Metal1', xc - 0.08, y(0.1), xc + 0.08, y(YV))         # drain to collector
+        for xc in srcs:
+            d.box('Metal1', xc - 0.08, y(Y_SRC[0]), xc + 0.08, y(0.1))   # source to its rail
+        return drns, srcs
+
+    def dummy_pair(x0, ws, yp):
+        fd = max(1, int((ws - 0.30) // FP))
+        for flip in (False, True):
+            draw_row(x0 + (ws - seg_width(fd, FP)) / 2, fd, yp, flip, dummy=True)
+
+    for e, ci, x0, ws in cols:
+        counts = e['cols'][ci]
+        xc_lanes = lane_centres(x0, ws)
+        gl = [xc - LANE for xc in xc_lanes]
+        sl = list(xc_lanes)
+        nl = [xc + LANE for xc in xc_lanes]
+        lanes.setdefault(e['name'], {'g': [], 's': []})
+        lanes[e['name']]['g'] += gl
+        lanes[e['name']]['s'] += sl
+        xl = min(x0, gl[0] - PAD / 2 - 0.05)
+        xr = max(x0 + ws, nl[-1] + PAD / 2 + 0.05)
+        for p in range(NP):
+            yp = y_pair[p]
+            if p not in e['pairs']:
+                dummy_pair(x0, ws, yp)
+                continue
+            dx = set()
+            for flip, tag in ((False, 'B'), (True, 'A')):
+                f = counts[(p, tag)]
+                dx |= set(draw_row(x0, f, yp, flip)[0])
+                y = lambda v: Yf(yp, flip, v)
+                xe = x0 + seg_width(f, FP)
+                d.box('Metal1', min(x0, sl[0] - PAD / 2), y(Y_SRC[0]), max(xe, sl[-1] + PAD / 2),
+                      y(Y_SRC[1]))
+                d.box('Metal2', xl, y(Y_GS[0]), xr, y(Y_GS[1]))
+                for x_ in gl:
+                    d.via('Via2', x_, y((Y_GS[0] + Y_GS[1]) / 2))
+                for x_ in sl:
+                    d.via('Via1', x_, y(Y_SRCV))
+                    d.pad('Metal2', x_, y(Y_SRCV))
+                    d.via('Via2', x_, y(Y_SRCV))
+                    d.pad('Metal3', x_, y(Y_SRCV))
+                    d.via('Via3', x_, y(Y_SRCV))
+            # the pair's drain collector: Via1 on every drain, stacks up to the Metal5 teeth
+            for xc in sorted(dx):
+                d.box('Metal1', xc - 0.105, yp + YV - 0.145, xc + 0.105, yp + YV + 0.145)
+                d.via('Via1', xc, yp + YV)
+            d.box('Metal2', xl, yp + YV - 0.15, xr, yp + YV + 0.15)
+            for x_ in nl:
+                d.stack(x_, yp + YV, 2, 5)
+        plo, phi = y_pair[e['pairs'][0]], y_pair[e['pairs'][-1]]
+        for x_ in nl:
+            teeth.append((x_, plo + YV - PAD / 2, phi + YV + PAD / 2))
+        e.setdefault('track_lo', {})
+        e.setdefault('track_hi', {})
+        for x_ in gl:
+            e['track_lo'][('g', x_)] = plo + (Y_GS[0] + Y_GS[1]) / 2 - 0.2
+        for x_ in sl:
+            e['track_hi'][('s', x_)] = phi + 2 * YV - Y_SRCV + 0.2
+
+    # row-end dummies
+    for p in range(NP):
+        for xd in (x_dum, -x_dum - wd):
+            dummy_pair(xd, wd, y_pair[p])
+
+    # Metal5 spine of na on the centre pair's collector, teeth from every column's lanes
+    y_sp = y_pair[NP // 2] + YV
+    for x_, y0, y1 in teeth:
+        d.box('Metal5', x_ - PAD / 2, y0, x_ + PAD / 2, y1)
+    tx = [t[0] for t in teeth]
+    d.box('Metal5', min(tx) - PAD / 2, y_sp - 0.6, max(tx) + PAD / 2, y_sp + 0.6)
+
+    y_arr_lo = y_pair[0] + Y_TAP
+    y_arr_hi = y_pair[-1] + 2 * YV - Y_TAP
+
+    # ---- line drivers: geometry of each class ----
+    drv_cells = {}
+    for sname, sub in subs.items():
+        if sname.startswith('att_array_drv'):
+            drv_cells[sname] = driver_stages(sub)
+
+    # driver layout constants (relative to the driver row's base)
+    DY_TAP = 0.0                    # ptap gnd rail (0.78 tall)
+    DY_N = 1.30                     # nmos activ bottom
+
+    def dev_cell(i):
+        p = i['par']
+        return d.pcell('nmos' if i['model'] == 'sg13_lv_nmos' else 'pmos',
+                       {'model': i['model'], 'w': p['w'], 'l': p['l'], 'ng': p.get('ng', '1')})
+
+    def fwidth(i):
+        return um(i['par']['w']) / int(i['par'].get('ng', '1'))
+
+    wn_max = max(fwidth(st_[2]) for stg in drv_cells.values() for st_ in stg)
+    wp_max = max(fwidth(st_[3]) for stg in drv_cells.values() for st_ in stg)
+    DY_NB = (DY_N + wn_max + 0.175, DY_N + wn_max + 0.475)        # nmos gate bar
+    DY_O = (DY_NB[1] + 0.36, DY_NB[1] + 0.62)                     # Metal1 output bar
+    DY_PB = (DY_O[1] + 0.36, DY_O[1] + 0.66)                      # pmos gate bar
+    DY_P = DY_PB[1] + 0.175                                       # pmos activ bottom
+    DY_NT = DY_P + wp_max + 0.75                                  # ntap vcc rail bottom (1 um)
+    DY_TOP = DY_NT + 1.0 + 0.6                                    # top edge (input pins)
+
+    def stage_width(n, p):
+        return max(mos_info(d, dev_cell(n))[2].width(), mos_info(d, dev_cell(p))[2].width())
+
+    def driver_width(cls):
+        w = 0.0
+        for net_in, net_out, n, p in drv_cells[cls]:
+            w += stage_width(n, p) + 1.4
+        return w + 0.8
+
+    # driver order: by the mean x of the element's gate lanes; packed, then centred
+    order = sorted(els, key=lambda e: (sum(lanes[e['name']]['g']) / len(lanes[e['name']]['g'])))
+    widths = [driver_width(e['drv']['model']) for e in order]
+    tot = sum(widths) + 0.4 * (len(order) - 1)
+    xd = -tot / 2
+    for e, w in zip(order, widths):
+        e['drv_x'] = xd
+        xd += w + 0.4
+    x_drv_half = tot / 2
+
+    # ---- resistors: each under its own column (split elements: under the right column, a
+    # dummy of the same size under the left one); dummies under the row-end columns ----
+    res_dummies = []   # (x centre, rppd, rhigh or None)
+    for e, ci, x0, ws in cols:
+        if e['kind'] == 'split' and ci == 0:
+            res_dummies.append((x0 + ws / 2, e['rppd'], e['rhigh']))
+        else:
+            e['res_x'] = x0 + ws / 2
+    dum = {'model': 'rppd', 'par': {'w': '0.5u', 'l': '1u', 'b': '0'}}
+    dh = {'model': 'rhigh', 'par': {'w': '0.5u', 'l': '0.96u', 'b': '0'}}
+    has_rh = any(e['rhigh'] is not None for e in els)
+    for xd_ in (x_dum + wd / 2, -x_dum - wd / 2):
+        res_dummies.append((xd_, dum, dh if has_rh else None))
+    x_res_half = x_half
+
+    # ---- channels ----
+    # source side: a join line (Metal3) for each element with more than one source track
+    y_j_hi = y_arr_lo - 0.8
+    joined = [e for e in els if len(lanes[e['name']]['s']) > 1]
+    joined.sort(key=lambda e: -(max(lanes[e['name']]['s']) - min(lanes[e['name']]['s'])))
+    for k, e in enumerate(joined):
+        e['y_src'] = y_j_hi - k * JCH
+    y_j_lo = y_j_hi - max(0, len(joined) - 1) * JCH
+    n_el = len(els)
+    y_gch_lo = y_arr_hi + 0.8                                 # gate channel, bottom line
+    gate_order = sorted(els, key=lambda e: -(max(lanes[e['name']]['g']) - min(lanes[e['name']]['g'])))
+    for k, e in enumerate(gate_order):
+        e['y_gate'] = y_gch_lo + k * CH
+    y_gch_hi = y_gch_lo + (n_el - 1) * CH
+    y_drv = y_gch_hi + 1.2                                    # driver row base
+
+    # gate tracks (Metal3) from each column up to its element's line, line (Metal4) to the
+    # driver's Metal5 drop
+    for e in els:
+        yl = e['y_gate']
+        for (kind, x_), ylo in e['track_lo'].items():
+            d.box('Metal3', x_ - TW / 2, ylo, x_ + TW / 2, yl + TW / 2 + 0.05)
+            d.via('Via3', x_, yl)
+
+    # ---- resistor row: every rppd's top head on one line just under the join lines ----
+    def rcell(i):
+        p = i['par']
+        return d.pcell(i['model'], {'model': 'res_' + i['model'], 'w': p['w'], 'l': p['l'],
+                                    'b': p.get('b', '0'), 'ps': '0.18u'})
+
+    y_th = (y_j_lo if joined else y_arr_lo) - 0.13 - 0.3 - PAD / 2   # top head centre
+    RH_GAP = 2.2                    # rppd body bottom to rhigh body top
+
+    def res_pair(xc, ir, ih):
+        """rppd with its top head on y_th, rhigh (if any) under it; returns lowest body y."""
+        w, l = um(ir['par']['w']), um(ir['par']['l'])
+        yb = y_th - 0.28 - l
+        d.place(rcell(ir), xc - w / 2, yb)
+        if ih is None:
+            return yb, w, None
+        wh, lh = um(ih['par']['w']), um(ih['par']['l'])
+        d.place(rcell(ih), xc - wh / 2, yb - RH_GAP - lh)
+        return yb - RH_GAP - lh, w, (wh, lh, yb)
+
+    items = [(e['res_x'], e['rppd'], e['rhigh'], e) for e in els] + \
+        [(xd_, ir, ih, None) for xd_, ir, ih in res_dummies]
+    placed = [(xc, e, res_pair(xc, ir, ih)) for xc, ir, ih, e in items]
+    y_low = min(p_[2][0] for p_ in placed)
+    y_gnd = y_low - 0.61 - 0.5 - 0.81   # ptap gnd bar bottom: its pSD 0.5 um from the resistors'
+    for xc, e, (ylow_, w, rh) in placed:
+        if e is None:
+            # a dummy: one Metal1 sheet from the gnd bar over both heads of rppd (and rhigh)
+            d.box('Metal1', xc - w / 2 + 0.02, y_gnd + 0.4, xc + w / 2 - 0.02, y_th + 0.15)
+            continue
+        yb = y_th - 0.28 - um(e['rppd']['par']['l'])          # rppd body bottom
+        y_bot_head = yb - 0.28
+        if rh is not None:
+            wh, lh, _ = rh
+            # rppd bottom head to rhigh top head, rhigh bottom head to the gnd bar
+            d.box('Metal1', xc - w / 2 + 0.02, yb - RH_GAP + 0.15, xc + w / 2 - 0.02,
+                  y_bot_head + 0.15)
+            d.box('Metal1', xc - wh / 2 + 0.02, y_gnd + 0.4, xc + wh / 2 - 0.02,
+                  yb - RH_GAP - lh - 0.15)
+        else:
+            d.box('Metal1', xc - w / 2 + 0.02, y_gnd + 0.4, xc + w / 2 - 0.02, y_bot_head + 0.15)
+        # the source node: tracks (Metal4) down to the join line or straight to the top head
+        sx = lanes[e['name']]['s']
+        d.stack(xc, y_th, 1, 4)
+        if e in joined:
+            yl = e['y_src']
+            for (kind, x_), yhi in e['track_hi'].items():
+                d.box('Metal4', x_ - TW / 2, yl - TW / 2 - 0.05, x_ + TW / 2, yhi)
+                d.via('Via3', x_, yl)
+            d.box('Metal3', min(sx + [xc]) - 0.2, yl - TW / 2, max(sx + [xc]) + 0.2, yl + TW / 2)
+            d.via('Via3', xc, yl)
+            d.box('Metal4', xc - TW / 2, y_th - PAD / 2, xc + TW / 2, yl + TW / 2 + 0.05)
+        else:
+            if len(sx) != 1 or abs(sx[0] - xc) > 0.01:
+                sys.exit('att_array.py: %s: its source track is not over its resistor' % e['name'])
+            (kind, x_), yhi = list(e['track_hi'].items())[0]
+            d.box('Metal4', xc - TW / 2, y_th - PAD / 2, xc + TW / 2, yhi)
+
+    # ---- hold resistor and Catt on the axis, below the gnd bar ----
+    wh, lh = um(hold['par']['w']), um(hold['par']['l'])
+    x_hold = 3.0
+    y_hold_top = y_gnd - 1.6                      # body top
+    d.place(rcell(hold), x_hold - wh / 2, y_hold_top - lh)
+    # top head to na: stack Metal1..Metal5 and a Metal5 arm to the strap
+    y_hh = y_hold_top + 0.28
+    d.stack(x_hold, y_hh, 1, 5)
+    d.box('Metal1', x_hold - 0.23, y_hh - 0.13, x_hold + 0.23, y_hh + 0.13)
+    d.box('Metal5', 0, y_hh - 0.4, x_hold + 0.3, y_hh + 0.4)
+    # bottom head to gnd: Metal1 up beside the body to the gnd bar
+    y_hl = y_hold_top - lh - 0.28
+    d.box('Metal1', x_hold - 0.23, y_hl - 0.13, x_hold + 1.3, y_hl + 0.13)
+    d.box('Metal1', x_hold + 0.9, y_hl - 0.13, x_hold + 1.3, y_gnd + 0.4)
+    wc, lc = um(catt['par']['w']), um(catt['par']['l'])
+    y_catt_top = y_hl - 2.0
+    d.place(d.pcell('cmim', {'model': 'cap_cmim', 'w': catt['par']['w'], 'l': catt['par']['l']}),
+            -wc / 2, y_catt_top - lc)
+    # Metal5 strap from the spine to Catt's bottom plate, on the axis
+    d.box('Metal5', -1.5, y_catt_top - 1.0, 1.5, y_sp)
+    d.label('TopMetal1', 'att', 0, y_catt_top - lc / 2, 1.0, 1.0)
+
+    # ---- drivers ----
+    y_in_top = None
+    for e in els:
+        cls = e['drv']['model']
+        x0 = e['drv_x'] + 0.4
+        yb = y_drv
+        prev_out = None
+        stages = drv_cells[cls]
+        for si, (net_in, net_out, n, p) in enumerate(stages):
+            cn, cp = dev_cell(n), dev_cell(p)
+            sn, gn, an = mos_info(d, cn)
+            sp_, gp, ap = mos_info(d, cp)
+            sw = max(an.width(), ap.width())
+            x0 = snap(x0)
+            xn = snap(x0 + (sw - an.width()) / 2)
+            xp = snap(x0 + (sw - ap.width()) / 2)
+            d.place(cn, xn, yb + DY_N)
+            d.place(cp, xp, yb + DY_P)
+            wn, wp = fwidth(n), fwidth(p)
+            # gate bars; poly from each finger to its bar
+            d.box('GatPoly', x0, yb + DY_NB[0], x0 + sw, yb + DY_NB[1])
+            d.box('GatPoly', x0, yb + DY_PB[0], x0 + sw, yb + DY_PB[1])
+            for g in gn:
+                d.box('GatPoly', xn + g[0], yb + DY_N + g[3] - 0.01, xn + g[1], yb + DY_NB[0] + 0.01)
+            for g in gp:
+                d.box('GatPoly', xp + g[0], yb + DY_PB[1] - 0.01, xp + g[1], yb + DY_P + g[2] + 0.01)
+            nsrc = [xn + s[0] for s in sn][0::2]
+            ndrn = [xn + s[0] for s in sn][1::2]
+            psrc = [xp + s[0] for s in sp_][0::2]
+            pdrn = [xp + s[0] for s in sp_][1::2]
+            # sources to the rails
+            for xc in nsrc:
+                d.box('Metal1', xc - 0.08, yb + DY_TAP + 0.3, xc + 0.08, yb + DY_N + 0.1)
+            for xc in psrc:
+                d.box('Metal1', xc - 0.08, yb + DY_P + wp - 0.1, xc + 0.08, yb + DY_NT + 0.3)
+            # drains to the output bar
+            for xc in ndrn:
+                d.box('Metal1', xc - 0.08, yb + DY_N + 0.1, xc + 0.08, yb + DY_O[1])
+            for xc in pdrn:
+                d.box('Metal1', xc - 0.08, yb + DY_O[0], xc + 0.08, yb + DY_P + 0.1)
+            x_ob0 = min(ndrn + pdrn) - 0.08
+            x_ob1 = max(ndrn + pdrn) + 0.08
+            # gate contacts over source strips, pads, Via1, Metal2 straps
+            for xs_, (yb0, yb1) in ((nsrc, DY_NB), (psrc, DY_PB)):
+                yc = (yb0 + yb1) / 2
+                for xc in xs_:
+                    d.box('Cont', xc - 0.08, yb + yc - 0.08, xc + 0.08, yb + yc + 0.08)
+                    d.box('Metal1', xc - 0.18, yb + yc - 0.13, xc + 0.18, yb + yc + 0.13)
+                    d.via('Via1', xc, yb + yc)
+            x_gl = x0 - 0.5                       # this stage's gate vertical (Metal2)
+            for (yb0, yb1) in (DY_NB, DY_PB):
+                d.box('Metal2', x_gl - TW / 2, yb + yb0, x0 + sw, yb + yb1 + 0.01)
+            d.box('Metal2', x_gl - TW / 2, yb + DY_NB[0], x_gl + TW / 2, yb + DY_PB[1] + 0.01)
+            if si == 0:
+                # the line's input: Metal2 up to the top edge, pin there
+                d.box('Metal2', x_gl - TW / 2, yb + DY_PB[0], x_gl + TW / 2, yb + DY_TOP)
+                d.label('Metal2', e['line'], x_gl, yb + DY_TOP - 0.25, TW, 0.4)
+                y_in_top = yb + DY_TOP
+            else:
+                # previous stage's output bar reaches this gate vertical
+                x_pa, y_o = prev_out
+                d.box('Metal1', x_pa, yb + DY_O[0], x_gl + 0.145, yb + DY_O[1])
+                d.box('Metal1', x_gl - 0.145, yb + (DY_O[0] + DY_O[1]) / 2 - 0.145,
+                      x_gl + 0.145, yb + (DY_O[0] + DY_O[1]) / 2 + 0.145)
+                d.via('Via1', x_gl, yb + (DY_O[0] + DY_O[1]) / 2)
+            d.box('Metal1', x_ob0, yb + DY_O[0], x_ob1, yb + DY_O[1])
+            prev_out = (x_ob0, x_ob1)
+            x0 += sw + 1.4
+        # last stage's output: Metal1 bar out to the right, stack up to Metal5, drop down
+        x_pa, x_pb = prev_out
+        x_out = x0 - 0.7
+        y_o = yb + (DY_O[0] + DY_O[1]) / 2
+        d.box('Metal1', x_pa, yb + DY_O[0], x_out + 0.145, yb + DY_O[1])
+        d.box('Metal1', x_out - 0.145, y_o - 0.145, x_out + 0.145, y_o + 0.145)
+        d.stack(x_out, y_o, 1, 5)
+        d.box('Metal5', x_out - 0.2, e['y_gate'] - 0.2, x_out + 0.2, y_o + PAD / 2)
+        # the element's gate line (Metal4) from its tracks to this drop
+        gx = lanes[e['name']]['g'] + [x_out]
+        xa_, xb_ = min(gx) - 0.2, max(gx) + 0.2
+        if xb_ - xa_ < 0.6:                    # Metal4 least area (0.144 um^2 at 0.26 wide)
+            xa_, xb_ = (xa_ + xb_) / 2 - 0.3, (xa_ + xb_) / 2 + 0.3
+        d.box('Metal4', xa_, e['y_gate'] - TW / 2, xb_, e['y_gate'] + TW / 2)
+        d.via('Via4', x_out, e['y_gate'])
+        e['drv_end'] = x0
+    # driver rails: ptap (gnd) and ntap (vcc) across the whole row, one NWell
+    x_half_all = max(x_half, x_drv_half, x_res_half, wc / 2) + 2.0
+    xa, xb = -x_half_all, x_half_all
+    d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.78u'}), xa, y_drv + DY_TAP)
+    d.place(d.pcell('ntap1', {'w': fmt(xb - xa - 1.0), 'l': '1u'}), xa + 0.5, y_drv + DY_NT)
+    d.box('NWell', xa + 0.2, y_drv + DY_P - 0.45, xb - 0.2, y_drv + DY_NT + 1.24)
+    d.label('Metal1', 'vcc', xb - 1.5, y_drv + DY_NT + 0.5, 0.4, 0.4)
+
+    # ptap strips of the array rows, the gnd bar of the resistors, gnd straps at both edges
+    for p in range(NP + 1):
+        d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.78u'}), xa, p * P_PAIR + Y_TAP)
+    d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.78u'}), xa, y_gnd)
+    for xs_ in (xa + 0.2, xb - 1.2):
+        d.box('Metal1', xs_, y_gnd + 0.2, xs_ + 1.0, y_drv + DY_TAP + 0.6)
+    d.label('Metal1', 'gnd', xa + 0.7, y_drv + DY_TAP + 0.39, 0.4, 0.4)
+
+    d.ly.write(gds_path)
+    info = {'elements': len(els), 'skipped': skipped, 'fingers': sum(e['ng'] for e in els),
+            'bbox': d.top.dbbox()}
+    if png_path:
+        write_png(d, gds_path, png_path)
+    return info
+
+
+def write_png(d, gds_path, png_path):
+    """A small picture of the layout for the documentation (the kit's layer colours)."""
+    import klayout.lay as lay
+    v = lay.LayoutView()
+    v.set_config('background-color', '#ffffff')
+    v.set_config('grid-visible', 'false')
+    v.load_layout(gds_path, True)
+    lyp = os.path.join(os.environ['KLAYOUT_PATH'], 'tech', 'sg13g2.lyp')
+    if os.path.exists(lyp):
+        v.load_layer_props(lyp)
+    v.max_hier()
+    b = d.top.dbbox().enlarged(0.04 * d.top.dbbox().width(), 0.04 * d.top.dbbox().height())
+    v.zoom_box(b)
+    w = 1000
+    v.save_image(png_path, w, max(200, int(w * b.height() / b.width())))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
+    ap.add_argument('--cell', default=os.path.join(ROOT, 'cells', 'att_array.sp'))
+    ap.add_argument('--gds', default=os.path.join(ROOT, 'build', 'layout', 'att_array.gds'))
+    ap.add_argument('--png', default=None)
+    a = ap.parse_args()
+    os.makedirs(os.path.dirname(os.path.abspath(a.gds)), exist_ok=True)
+    info = draw(a.cell, a.gds, a.png)
+    b = info['bbox']
+    print('att_array.py: %d elements, %d switch fingers, %.1f x %.1f um, wrote %s'
+          % (info['elements'], info['fingers'], b.width(), b.height(), a.gds))
+    if info['skipped']:
+        print('att_array.py: not drawn (estimated wire loads the layout replaces): %s'
+              % ' '.join(info['skipped']))
+
+
+if __name__ == '__main__':
+    main()
