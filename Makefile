@@ -3,7 +3,8 @@
 #   make            build what the benches need (the decoder's Icarus image for d_cosim)
 #   make typ        the whole driver, with carrier and code stream, at 27 C (levels and walk)
 #   make corners    levels, walk, quiet and stab at the four locked corners
-#   make mc         the trim bench's 20 mismatch seeds at typical
+#   make mc         the trim bench's 20 mismatch seeds at typical, and 20 each of ss and ff
+#   make crossings  the crossings of the ranges outside the locked corners, once
 #   make test       the project's tests (pytest), then `signoff run` on every configuration
 #                   in signoff/ (the sign-off; only a last line SIGNOFF PASS is signed off)
 #   make layout     draw the attenuator array (layout/att_array.py), then DRC, LVS, extraction
@@ -18,20 +19,40 @@ PYTHON  ?= python3
 CONFIG   = signoff/ammlevelpa.toml
 CORNERS  = tt slow cold fast
 
-.PHONY: all typ corners mc test pytest signoff model datasheet clean
+.PHONY: all typ corners mc crossings test pytest signoff model datasheet clean
 
 all: decoder
 
+# levels and walk side by side (one ngspice thread each), then their figures against the rows
 typ: decoder
-	$(SIGNOFF) sim $(CONFIG) levels --corner tt --out build/typ/levels
-	$(SIGNOFF) sim $(CONFIG) walk --corner tt --out build/typ/walk
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) levels walk --corner tt -j 2 --out build/typ > build/typ.log 2>&1 \
+	  || { tail -n 20 build/typ.log; exit 1; }
+	@cat build/typ/spec/table.md
 
+# the benches of every row at the four locked corners, 8 simulations at a time
 corners: decoder
-	@set -e; for c in $(CORNERS); do for b in levels walk quiet stab; do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out build/corners/$$b-$$c; done; done
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) levels walk quiet stab --corner tt,slow,cold,fast -j 8 \
+	  --out build/corners > build/corners.log 2>&1 || { tail -n 20 build/corners.log; exit 1; }
+	@cat build/corners/spec/table.md
 
-mc:
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --out build/mc/trim
+# the trim bench's 20 mismatch seeds at typical (as in CI), and 20 seeds each of the ss and ff
+# processes (the trim bench at the slow and fast corners: it trims at 27 C, 1.2 V and checks at
+# 1.14 / 1.26 V, 0 / 85 C, so the corner gives the process); one table for each
+mc: decoder
+	@mkdir -p build; set -e; for c in tt slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) trim --corner $$c --samples 20 -j 8 --out build/mc/$$c \
+	    > build/mc-$$c.log 2>&1 || { tail -n 20 build/mc-$$c.log; exit 1; }; \
+	  $(PYTHON) -m ammlevelpa.post mc build/mc/$$c/spec/trim; done
+
+# crossings of the ranges outside the locked corners (design/crossings.toml), run once
+crossings: decoder
+	@mkdir -p build
+	$(SIGNOFF) sim design/crossings.toml levels stab array_ac \
+	  --corner cold,fast_hot_low,ss_bcs,ff_wcs -j 8 --out build/crossings \
+	  > build/crossings.log 2>&1 || { tail -n 20 build/crossings.log; exit 1; }
+	@cat build/crossings/spec/table.md
 
 test: pytest signoff
 

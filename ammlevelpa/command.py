@@ -14,7 +14,8 @@ ngspice on it in the run's folder (one thread: the start-up file that the sign-o
   called from inside the run (so the sample keeps its mismatch), the four trimmed sweeps.
 * levels: benches/trim_sweep.sp (levels 1..7 at 27 C, 1.2 V, code 7, this corner's process),
   the power meter's reading and the trim procedure (python3 -m ammlevelpa.trim), then
-  benches/levels.sp at the corner with level 7's trimmed code as `.param c7t`.
+  benches/levels.sp at the corner with level 7's trimmed code as `.param c7t`. A part that the
+  procedure refuses runs at code 7 and prints trim_refused = 1 (a row holds it at 0).
 * walk: the same sweep and procedure, then benches/walk.sp at the corner, whose control section
   walks at code 7 and again at the six trimmed codes (`.param c2t .. c7t`).
 
@@ -121,7 +122,15 @@ def run(bench):
         post.trim(folder)
     elif bench in ("levels", "walk"):
         ngspice(folder, write_deck(folder, "benches/trim_sweep.sp", "sweep.sp"), "sweep.log")
-        codes = trim_codes(folder)
+        # a part that the procedure refuses runs untrimmed, and says so as a figure
+        # (trim_refused, held by a row), so that the bench's other rows are still judged
+        try:
+            codes = trim_codes(folder)
+            post.emit("trim_refused", 0)
+        except CommandError as exc:
+            sys.stderr.write(f"ammlevelpa.command {bench}: {exc}; the part runs untrimmed\n")
+            codes = {n: 7 for n in range(2, 8)}
+            post.emit("trim_refused", 1)
         with open(os.path.join(folder, "codes.txt"), "w") as fh:
             fh.write("".join(f"trim{n} = {codes[n]}\n" for n in range(2, 8)))
         params = {f"c{n}t": codes[n] for n in range(2, 8)}

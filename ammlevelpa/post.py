@@ -540,12 +540,49 @@ def trim(folder):
     emit("ratio_err_pct", m.worst(worst_err))
 
 
+def mc_table(folder):
+    """A table of the trim bench's samples under `folder` (signoff sim's spec/trim): each seed's
+    trim codes, untrimmed and trimmed ratio errors, trimmed level-7 power, collector peak and
+    PAE at the four conditions, read from the figures its run printed (command.log)."""
+    runs = sorted((d for d in os.listdir(folder) if re.search(r"_sample_(\d+)$", d)),
+                  key=lambda d: int(d.rsplit("_", 1)[1]))
+    if not runs:
+        raise BenchError(f"{folder}: no sample runs of the trim bench")
+    cols = ["trim2", "trim3", "trim4", "trim5", "trim6", "trim7", "untrimmed_err_pct",
+            "ratio_err_pct"]
+    print("| seed | " + " | ".join(cols) + " | p7 dBm (min) | vcpk7 V (max) | pae7 % (min) |")
+    print("|" + "---|" * (len(cols) + 4))
+    for d in runs:
+        path = os.path.join(folder, d, "command.log")
+        try:
+            text = open(path).read()
+        except OSError:
+            raise BenchError(f"{path}: the sample left no figures") from None
+        fig = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+        missing = [c for c in cols if c not in fig]
+        if missing:
+            raise BenchError(f"{path}: no {missing[0]}: the sample failed")
+        tags = [f"{round(v * 100)}v_{t}c" for v, t in TRIM_CONDITIONS]
+        print(f"| {d.rsplit('_', 1)[1]} | " + " | ".join(
+            f"{fig[c]:.0f}" if c.startswith("trim") else f"{fig[c]:.2f}" for c in cols)
+            + f" | {min(fig[f'p7_{t}_dbm'] for t in tags):.2f}"
+            + f" | {max(fig[f'vcpk7_{t}_v'] for t in tags):.3f}"
+            + f" | {min(fig[f'pae7_{t}_pct'] for t in tags):.2f} |")
+
+
 # ----------------------------------------------------------------------------------------------
 
 BENCHES = {"levels": levels, "walk": walk, "stab": stab, "quiet": quiet, "trim": trim}
 
 
 def main(argv):
+    if len(argv) == 3 and argv[1] == "mc":
+        try:
+            mc_table(argv[2])
+        except (BenchError, OSError) as exc:
+            sys.stderr.write(f"ammlevelpa.post mc: {exc}\n")
+            return 1
+        return 0
     if len(argv) == 4 and argv[1] == "meter":
         try:
             meter(argv[2], argv[3])

@@ -388,7 +388,7 @@ def geometry(k, rr, ron, tcs, family):
     wp = W_FAMILY[family]
     lp = snap((rr - rc / wp) * (wp + dw) / rsh)
     if lp < RMIN_L:
-        fail('%.1f ohm is too little for an rppd %.3f um wide (length %.3f um): narrow the '
+        fail('%.1f ohm is too little for an rppd %.3f um wide (length %.3f um): widen the '
              '%s family' % (rr, wp, lp, family))
     rp = res_value(k, 'rppd', wp, lp)
     resid = (ron * d_sw + (rc / wp) * d_head) / (ron + rp)
@@ -848,6 +848,119 @@ def design_mode(pre):
 
 
 # ----------------------------------------------------------------------------------------------
+# Extracted mode: the law on the drawn array's extracted netlist, and the resistors resized on it
+# ----------------------------------------------------------------------------------------------
+EXTRACTED = os.path.join(ROOT, 'build', 'extracted', 'att_array.spice')
+LINES = ['t%d' % k for k in range(1, 7)] + ['g%d_%d' % (n, b) for n in range(2, 8) for b in range(4)]
+
+
+def element_line(e):
+    return 't' + e[1] if e in BRANCHES else 'g%s_%s' % (e[1], e[3])
+
+
+def extracted_admittances(path, temp=27, vdd=VDD, mos='mos_tt'):
+    """Y_base, dY_e and Catt's impedance of the drawn array, from its extracted netlist: the array
+    driven at att (1 V AC, att at vdd DC as the L2 node is), every line low, then each element's
+    line alone high; the admittance behind Catt is the current over v(na)."""
+    if not os.path.isfile(path):
+        fail('%s is missing: draw and extract the array first (make layout-gds; signoff '
+             'extract signoff/att_array.toml att_array)' % os.path.relpath(path, ROOT))
+    lines = ['* the drawn array, extracted', kit_header(mos), '.include %s' % path,
+             'Vcc vcc 0 %g' % vdd, 'Vatt att 0 dc %g ac 1' % vdd]
+    lines += ['V%s %s 0 0' % (ln, ln) for ln in LINES]
+    lines.append('XDUT att %s vcc 0 att_array' % ' '.join(LINES))
+    lines.append('.option method=gear reltol=1e-4\n.temp %g\n.control' % temp)
+    names = []
+    states = [('off', None)] + [(e, element_line(e)) for e in ELEMENTS]
+    for tag, ln in states:
+        if ln:
+            lines.append('alter V%s dc = %g' % (ln, vdd))
+        lines.append('ac lin 1 %g %g' % (F0, F0))
+        lines.append('let i = -i(Vatt)\nlet zc = (1 - v(xdut.na))/i\nlet y = i/v(xdut.na)')
+        for part, fn in (('re', 'real'), ('im', 'imag')):
+            lines.append('let x = %s(y)\necho "y%s_%s = $&x"' % (fn, part, tag))
+            names.append('y%s_%s' % (part, tag))
+        if tag == 'off':
+            for part, fn in (('re', 'real'), ('im', 'imag')):
+                lines.append('let x = %s(zc)\necho "zc_%s = $&x"' % (fn, part))
+                names.append('zc_' + part)
+        if ln:
+            lines.append('alter V%s dc = 0' % ln)
+    lines.append('.endc\n.end\n')
+    v = spice('\n'.join(lines), names)
+    yoff = complex(v['yre_off'], v['yim_off'])
+    dy = {e: complex(v['yre_' + e], v['yim_' + e]) - yoff for e in ELEMENTS}
+    return yoff, dy, complex(v['zc_re'], v['zc_im'])
+
+
+def redraw_and_extract():
+    """Draw the array from the cell as it now is, and extract it (layout/layout.mk, signoff)."""
+    for cmd in (['make', '-s', '-B', '-f', 'layout/layout.mk', 'layout-gds'],
+                ['signoff', 'extract', 'signoff/att_array.toml', 'att_array']):
+        r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        if r.returncode != 0:
+            fail('%s failed:\n%s' % (' '.join(cmd), (r.stdout + r.stderr)[-2000:]))
+
+
+def extracted_mode(pre, rounds, write):
+    """Resize every element's rppd on the extracted array until the law meets its targets there;
+    the finger counts and the rppd widths stay as the cell has them."""
+    k = kit()
+    rf = k['rf'][(27, VDD)]
+    tcs = {'sw': tc(k['rf'][(0, VDD)], rf, k['rf'][(85, VDD)]),
+           'body': tc(*[k['rppd'][T][0] for T in (0, 27, 85)]),
+           'head': tc(*[k['rppd'][T][2] for T in (0, 27, 85)])}
+    _, section, _ = read_cell()
+    text = '\n'.join(section)
+    design = {}
+    for e in ELEMENTS:
+        tag = 'S' + e[1] if e in BRANCHES else 'T%s%s' % (e[1], e[3])
+        sw = re.search(r'^XSW%s\s.*\sng=(\d+)' % tag, text, re.M)
+        rp = re.search(r'^XRP%s\s+\S+\s+gnd\s+gnd\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u' % tag,
+                       text, re.M)
+        if not (sw and rp):
+            fail('cells/att_array.sp: element %s is not one switch and one rppd to gnd' % e)
+        ng, wp, lp = int(sw.group(1)), float(rp.group(1)), float(rp.group(2))
+        ron = rf / ng
+        design[e] = {'ng': ng, 'drv': driver_class(ng), 'ron': ron,
+                     'rt': ron + res_value(k, 'rppd', wp, lp)}
+
+    def realise(e):
+        d = design[e]
+        wp, lp, resid, why = geometry(k, d['rt'] - d['ron'], d['ron'], tcs,
+                                      'branch' if e in BRANCHES else 'trim')
+        d.update(wp=wp, lp=lp, resid=resid, why=why)
+
+    for e in ELEMENTS:
+        realise(e)
+    design['_rf'] = rf
+    for rnd in range(rounds):
+        ybase, dy, zc = extracted_admittances(EXTRACTED)
+        g = solve_targets(ybase, dy, zc, pre)
+        errs = {e: dy[e].real / g[e] - 1 for e in ELEMENTS}
+        worst = max(ELEMENTS, key=lambda e: abs(errs[e]))
+        print('# extracted round %d: worst element conductance error %.3f %% (%s)'
+              % (rnd + 1, 100 * errs[worst], worst))
+        if abs(errs[worst]) < 1e-3 or not write:
+            break
+        for e in ELEMENTS:
+            design[e]['rt'] *= 1 + errs[e]
+            realise(e)
+            design[e]['g'] = g[e]
+        law = Law(ybase, dy, zc)
+        write_cell(section_lines(design, k, tcs, law, pre))
+        redraw_and_extract()
+    law = Law(ybase, dy, zc)
+    for e in ELEMENTS:
+        design[e]['g'] = dy[e].real
+    report_node(law, '')
+    report_law(law, 'law', pre)
+    c_off = ybase.imag / W0
+    print('off_c_behind_catt_ff = %.1f' % (1e15 * c_off))
+    return law
+
+
+# ----------------------------------------------------------------------------------------------
 # Bench mode: the law with the admittances printed by benches/array_ac.sp
 # ----------------------------------------------------------------------------------------------
 def bench_mode(path, pre):
@@ -920,6 +1033,9 @@ def main():
     ap.add_argument('--slope', metavar='N=S,...',
                     help='output slopes s_N (design/trim_law.py prints them); the node LSB is '
                          '2.15 %% / s_N')
+    ap.add_argument('--extracted', type=int, metavar='ROUNDS',
+                    help='resize the rppds on the extracted array (build/extracted), at most '
+                         'ROUNDS rounds of drawing and extracting; with --write')
     ap.add_argument('--node', action='store_true',
                     help='simulate the chain without the array; write design/attenuator_node.txt')
     a = ap.parse_args()
@@ -932,6 +1048,10 @@ def main():
             SLOPE[int(m.group(1))] = float(m.group(2))
     if a.node:
         node_mode()
+        return
+    if a.extracted:
+        read_cell()
+        extracted_mode(pre, a.extracted, a.write)
         return
     if a.bench and a.write:
         fail('--bench and --write do not go together')

@@ -73,6 +73,25 @@ Output-power window
    2026-12-20, schematic). The rows are met with 0.3 dB and 27 mV of margin; the trimmed
    level 7 (design review, S1) is not covered.
 
+Level ratios spread by the kit's per-instance HBT area draw
+   Cause: the kit's mismatch model draws each npn13G2 instance's area with 10 % sigma whatever
+   its Nx, and PD2 and PD3 were one instance each; their admittance is part of the attenuator
+   node's, against which the level ratios divide. The level-7 to level-1 ratio spread by 2.9 %
+   (one sigma, the trim bench's 20 tt seeds, sample run before this change). Mismatch on in one
+   block at a time (8 seeds each, exploration runs): the array alone 0.3 %, the pre-drivers
+   1.5 %, the bias cell 0.8 %, the PA 0.2 %. Fix: PD2 as four and PD3 as eight Nx=1 devices
+   (each its own draw); the same 20-seed run then read 1.8 %.
+
+The first level-7 chip after level 0 rose within its chip
+   Cause: two memories of the PA (exploration transients of the chain at tt, level 0 for 6 ns
+   then level 7): its bias vb4 droops under the class-AB base current that level 7 draws from
+   the 400 uA replica and recovers in about 0.8 ns (-2.4 % at 0.5 ns after the step, -0.5 % at
+   2.5 ns with the PA's self-heating switched off in a copy); and the PA's self-heating
+   (rth 1.75 kK/W, 5.4 ns per Nx=8 device) adds about 1 % over the next 10 ns. PD2's 2 kohm
+   base feed adds 0.5 % in the first nanosecond after level 0 (a copy with 500 ohm). PD3's
+   base feed does not take part (a copy with 500 ohm read the same). Fix: see "The PA's bias
+   droop" below; the walk prints each chip's drift over its window (chipK_drift_pct).
+
 Attenuator array
 ----------------
 
@@ -106,6 +125,23 @@ The s1 line driver was too small for the resized switch
 Idle current read 64 nA
    Cause: the window sat 1.2 ns after the edge while the array node settled through Catt
    (about 0.4 ns). Fix: read it 3 ns after the edge (5.0 nA).
+
+One rppd width per family did not converge at 5.4 um
+   Cause: with every branch at s1's width, the high-value branches (s5, s6) grew to 20 um and
+   more of rppd, whose own capacitance bends their admittance at 16.8 GHz: the sizing loop's
+   error grew from 3.7 % to 7.8 % over its passes. Fix: the branch family at 3.0 um, about the
+   narrowest at which s1 still reaches the least length; the trim family at 1.6 um (at 1.0 um
+   the largest trim bit was 0.38 um long). The elements' TC then no longer cancels switch by
+   switch (branches -132..+161 ppm/K, trim bits +270..+460 ppm/K off rppd body); the law's
+   drift at the worst end (85 C, 1.14 V) reads 0.90 % (design run).
+
+The trim step read 1.6-1.9 % at the output
+   Cause: PD3 and the PA pass a change of the node's amplitude on with an exponent s_N of
+   0.93-0.94 (design/trim_law.py on the chain at tt, each level held at codes 0 and 15), and
+   the levels bench reads the step in a one-clock slot that the PA's bias droop has not left.
+   Fix: the node's LSB sized as 2.15 % / s_N (2.28-2.31 %), so that the step at the output is
+   2.02-2.14 % at code 7 (trim law run); the trim procedure inverts each level's law at the
+   output, the node law to the power s_N.
 
 Decoder and its co-simulation
 -----------------------------
@@ -161,3 +197,37 @@ Apparent growth in quiet power from window ripple
 The last step's window ran past the envelope
    Cause: the envelope ends half a carrier cycle before the data. Fix: the step window stops
    at the envelope's end.
+
+The trim bench read level 1 high
+   Cause: it read level 1 right after a 3 ns level-7 lead-in, while the PA still cooled: every
+   ratio read 1.7-2.1 % low against the levels bench (design review, L1). Fix: the sweep rises
+   from level 1 (5 ns lead-in from the operating point) one level at a time, so each step
+   carries one level's heating; each slot's drift over its read window is printed, and a row
+   holds the sweep's untrimmed ratios to the levels bench's at tt.
+
+The sweep's ratios moved with the time step
+   Cause: the trapezoidal method at a 3 ps step read the level ratios up to 0.6 % apart from
+   level to level; 2.5 ps read them 0.2 % lower than 2 ps, and 2 ps 0.15-0.35 % lower than 1 ps
+   (the chain at tt, exploration runs). Fix: the benches keep 2 ps.
+
+quiet read 1322 dBm
+   Cause: after the new carrier burst, the output settled with a slow, non-oscillating drift of
+   about 50 nV whose slope turned near 31 ns; the flat window variances then rose over the
+   later half of the window, and the growth fit extrapolated them to 1 us. Fix: the growth fit
+   removes each window's straight-line trend (a drift too slow to complete a cycle in 2 ns is
+   no mode); the window powers it reports are still total powers. A test holds a turning
+   drift, which must not be extrapolated, beside a growing 1.5 GHz tone, which must.
+
+quiet's bias had not settled at the burst
+   Cause: vb4 takes about 16 ns to settle from power-up (5 pF charged from the mirror), so a
+   burst at 13 ns met a bias still rising (quiet at tt, vb4 0.74-0.81 V at 12-14 ns against
+   0.836 V). Fix: see "The PA's bias droop"; quiet prints vb4's move between the burst and the
+   end of the window (vb4_settle_mv).
+
+The whole-driver decks start at level 7
+   Cause: the co-simulated decoder holds its lines low until the reset reaches them (190 ps),
+   so the first 0.2 ns run at level 7 with the carrier on from the no-carrier operating point:
+   the PA's collector peaked at 1.492 V at tt and 1.609 V at fast there (levels, exploration
+   runs), a start that no part makes (its reset holds level 0 from power-up). Fix: collector
+   peaks are judged from 1 ns on, over every later sample, steps included; the first
+   nanosecond is printed apart (vcpk_start_v).
