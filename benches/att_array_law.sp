@@ -10,7 +10,8 @@ att_array_law: the level law of the attenuator array alone at 16.8 GHz, node sta
 * the drawn array does to the law once L2 follows it:
 *   A_L = 1 / | Y_dev + Y_L2 + Y(L) |,  Im(Y_dev + Y_L2 + Y(7)) = 0
 * Prints (ohm, nH, fF, %, dB):
-*   l2_nh            L2 that tunes the node at level 7 with this array (the schematic's law: 0.498)
+*   l2_nh            L2 that tunes the node at level 7 with this array (the schematic's law:
+*                    0.53672, cells/ammlevelpa_rf.sp .param l2_nh)
 *   c7_ff            capacitance into att at level 7 (array, its wiring, Catt in series)
 *   coff_ff          capacitance into att with every switch off
 *   err_lN_pct       A_N/A_1 against sqrt(N) p_N, N = 2..7 (p_N: the predistortion the array
@@ -23,7 +24,8 @@ att_array_law: the level law of the attenuator array alone at 16.8 GHz, node sta
 * Only catt_x_ohm is held by a row (signoff/att_array.toml); the law's figures are printed for
 * the record of what the drawn array does to the law.
 
-.param rdev = 124.642 cdev = 52.43f
+* node stand-in: design/attenuator_node.txt at 27 C, 1.2 V (G = 8.063030e-3 S, C = 52.6052 fF)
+.param rdev = 124.023 cdev = 52.605f
 .param p2 = 1.0174 p3 = 1.0293 p4 = 1.0368 p5 = 1.0422 p6 = 1.0470 p7 = 1.0511
 .csparam rdev = {rdev}
 .csparam cdev = {cdev}

@@ -11,7 +11,14 @@ element's switch (finger count), its rppd and rhigh (w, l), its line driver and 
 classes' transistors.  Capacitor lines (estimated wire loads) are skipped: the drawing replaces
 them.  The script stops with a message when the cell holds something it cannot draw.
 
-Floor plan (x = 0 is the array's axis of symmetry, y grows upwards):
+The drawing keeps the capacitance of the array node na and of the source nodes (switch to
+rppd) small.  What remains on na mostly scales with the finger count (Magic, about 64 aF a unit
+finger: some 25 aF between the kit's own drain and source contact strips and from the drain
+contacts to the poly, 31 aF from the drain collector that joins the strips, 23 of it to the
+substrate) or is Catt's own bottom plate (15 fF to the substrate); the spine, the teeth and the
+strap add about 26 fF.
+
+Floor plan (x = 0 is the axis of Catt's strap, y grows upwards):
 
   * line drivers in one row at the top (two CMOS inverters each, kit nmos and pmos PCells, one
     ptap rail for gnd, one ntap rail for vcc); each line's input is a Metal2 pin at the top edge;
@@ -19,22 +26,26 @@ Floor plan (x = 0 is the array's axis of symmetry, y grows upwards):
     drop (one gate line per line);
   * the switch array: NP pairs of rows of unit fingers (kit nmos, 0.15/0.13 um a finger, every
     finger drawn in the same orientation; the upper row of a pair is the lower one mirrored about
-    the pair's shared drain collector), a ptap strip between pairs and a dummy segment at both
-    ends of every row.  Each element has a column, or (branches s1..s6 and the trim LSBs, bit 0
-    of each level) two columns at mirrored x, so these share one centroid on the axis.  An
-    element uses whole pairs centred on the Metal5 spine of the array node na, so every element
-    sees the same drain wire to that node; pairs an element does not need hold dummies.  In a
-    column: Metal2 drain collector, Metal5 tooth to the spine; poly bar, Metal2 gate strap and
-    Metal3 gate track; Metal1 source rail and Metal4 source track;
-  * under the array, a Metal3 join line for each element with more than one source track;
-  * the resistors side by side in one row, each under its own column (rppd, and under it the
-    rhigh where the element has one); a dummy of the same size under the left column of each
-    mirrored element and under the row-end columns; a ptap gnd bar under them;
-  * the hold resistor (rhigh) and Catt (cap_cmim) on the axis below, Catt's Metal5 bottom plate on
-    a Metal5 strap from the spine, its TopMetal1 top plate labelled att.
+    the pair's shared drain collector), a ptap strip between pairs, 1 um from the source rails,
+    and a dummy segment at both ends of every row.  An element uses the centre pair, or (KMIN
+    fingers a column and more) all pairs, so its rows are symmetric about the Metal5 spine of na
+    on the centre pair's collector, and every element sees the same drain wire to na (collector,
+    stack up to Metal5 at its node lanes, and for the outer pairs a Metal5 tooth).  The largest
+    element (SPLIT_MIN fingers and more: s1) has two columns at mirrored x, joined under the
+    array; every other element is one column, the largest nearest the axis.  In a column, left
+    to right: the gate contact at the left end of each row's poly bar and the Metal3 gate track;
+    the segment (drain strips up to the Metal2 collector; source strips down across the bar to
+    a Metal1 rail); the Metal2 source track at the rails' right ends.  Apart from the kit's own
+    contacts, no gate or source metal runs beside the drain strips, the collector or the spine,
+    except where a track crosses the spine;
+  * the resistors side by side in one row, each right under its column's source track (rppd,
+    and under it the rhigh where the element has one); a dummy of the same size under the left
+    column of a split element, a small one at each row end; a ptap gnd bar under them;
+  * on the axis the hold resistor (rhigh) in the resistor row, and Catt (cap_cmim) under the gnd
+    bar, its Metal5 bottom plate on a Metal5 strap from the spine, its TopMetal1 top plate
+    labelled att.
 """
 import argparse
-import math
 import os
 import re
 import sys
@@ -70,8 +81,8 @@ VIA = 0.19          # Via1..Via4 size
 PAD = 0.38          # Metal2..Metal5 landing pad (0.38 x 0.38 = 0.144 um^2, the least area)
 TW = 0.26           # track width of Metal2..Metal5 lines
 CH = 0.60           # gate channel pitch (Metal width 0.26, space 0.34)
-JCH = 1.40          # source join pitch: wider, so that one element's source node couples little
-                    # into the next one's
+JCH = 2.00          # source join pitch: a Metal3 line in a bus at 1.4 um pitch has 82 aF/um,
+                    # at 2 um about 62, alone about 55
 
 
 def um(s):
@@ -290,25 +301,37 @@ def mos_info(d, cell):
 # ---------------------------------------------------------------------------------------------
 # Floor plan
 # ---------------------------------------------------------------------------------------------
-NP = 3              # row pairs (odd: one pair straddles the spine)
-FMIN = 2            # least fingers in a segment where an element has enough
-LANE = 0.6          # gate, source and node lanes of a column, in that order, this far apart
-LANES_EVERY = 3.0   # one more lane triple for every this much of segment width
-COL_GAP = 0.9       # between columns
-AXIS_GAP = 2.5      # half the free gap on the axis (Catt's strap passes here)
+NP = 3              # row pairs (odd: the centre pair carries the spine)
+KMIN = 24           # fingers in a column from which an element spreads over all NP pairs: its
+                    # Metal5 teeth (about 0.5 fF each on na) then cost about what the spine of a
+                    # 3 times wider single-pair column would (na flat within 2 fF for KMIN 12..60;
+                    # 24 keeps the row of columns narrow, 219 um, and the spine short)
+LANES_EVERY = 6.0   # one node lane (drain stack up to Metal5) for every this much of segment width
+X_GC = 0.25         # gate contact (left end of each row's poly bar) left of the segment's activ
+X_S = 0.35          # source track right of the segment's activ
+COL_GAP = 0.6       # between columns (a source track and the next column's gate track 0.65 apart)
+RES_GAP = 0.6       # between resistor footprints (EXTBlock to EXTBlock)
+AXIS_GAP = 3.8      # half the free gap on the axis: Catt's strap and the hold resistor
 DUMMY_F = 2         # fingers of each row-end dummy
+SPLIT_MIN = 200     # an element of this many fingers and more is split in two columns about the axis
+W_SP = 1.2          # Metal5 spine of na
+W_STRAP = 3.0       # Metal5 strap from the spine to Catt (88 mohm/sq: 1 ohm over its 33 um) ...
+W_STRAP_J = 2.0     # ... narrower where it crosses the source join lines
+G_TAP = 1.0         # source rail to ptap strip (Magic, a finger's source to gnd: 118 aF with the
+                    # rail 0.14 um from the strip, 48 aF at 1 um, 45 aF at 2 um)
 
 # A row pair (y relative to the lower row's activ bottom): the lower row B as the PCell draws
 # it, the upper row A mirrored about YV, the drain collector between them on YV.  Gate bar,
-# gate strap and source rail of each row lie on its outer (source) side.
+# gate contact and source rail of each row lie on its outer (source) side; nothing of the gate
+# and the source runs beside the drain strips or the collector.
 YV = 0.495          # collector centre; A's activ starts at 2*YV - 0.30 = 0.69 (poly ends 0.18 apart)
-Y_BAR = (-0.44, -0.10)      # poly gate bar under B (B's poly ends at -0.105)
-Y_GC = -0.29                # gate contacts (over drain strips), 0.21 from activ
-Y_GS = (-0.45, -0.13)       # Metal2 gate strap
-Y_SRC = (-0.98, -0.72)      # Metal1 source rail
-Y_SRCV = -0.85              # source stack centre
-Y_TAP = -1.90               # ptap strip bottom (0.78 tall), shared with the next pair
-P_PAIR = 2 * YV - 2 * Y_TAP - 0.78   # pair pitch, ptap strips shared (4.01)
+Y_BAR = (-0.30, -0.10)      # poly gate bar under B (B's poly ends at -0.105), 0.2 wide
+Y_GP = (-0.40, -0.10)       # poly pad of the gate contact (left end), and dummies' bars
+Y_GC = -0.25                # gate contact centre
+Y_SRC = (-0.65, -0.49)      # Metal1 source rail (0.16): 0.51 um from the drain strips' ends
+Y_SRCV = -0.57              # source via (rail end) centre
+Y_TAP = Y_SRC[0] - G_TAP - 0.30     # ptap strip bottom (0.30 tall), shared with the next pair
+P_PAIR = 2 * YV - 2 * Y_TAP - 0.30  # pair pitch (4.59)
 
 
 def pair_order(npairs):
@@ -323,21 +346,18 @@ def pair_order(npairs):
 def plan_columns(els):
     """Columns of each element: per column the finger count of each row it uses.
 
-    Rows are (pair, 'B' or 'A'); an element uses k whole pairs centred on the spine (k odd),
-    so its rows lie in equal numbers above and below it."""
+    Rows are (pair, 'B' or 'A'); an element uses the centre pair, or (KMIN fingers a column and
+    more) all NP pairs, so its rows lie in equal numbers above and below the spine."""
     porder = pair_order(NP)
     c = NP // 2
     for e in els:
+        e['kind'] = 'split' if e['ng'] >= SPLIT_MIN else 'single'
         if e['kind'] == 'split':
             halves = [(e['ng'] + 1) // 2, e['ng'] // 2]     # left, right
         else:
             halves = [e['ng']]
-        h = halves[0]
-        k = 1
-        while k + 2 <= NP and h >= 2 * (k + 2) * FMIN:
-            k += 2
+        k = NP if halves[0] >= KMIN else 1
         pairs = porder[:k]
-        # rows by distance from the spine (B of the centre pair is just below it, A just above)
         rows = [(c, 'B'), (c, 'A')]
         for j in range(1, (k - 1) // 2 + 1):
             rows += [(c + j, 'B'), (c - j, 'A'), (c + j, 'A'), (c - j, 'B')]
@@ -356,11 +376,6 @@ def seg_width(f, fp):
     return f * fp + 0.30
 
 
-def lane_centres(x0, w):
-    m = max(1, int(w // LANES_EVERY))
-    return [snap(x0 + w * (j + 0.5) / m) for j in range(m)]
-
-
 # ---------------------------------------------------------------------------------------------
 # Main drawing
 # ---------------------------------------------------------------------------------------------
@@ -375,50 +390,57 @@ def draw(cell_path, gds_path, png_path=None):
     u2 = d.pcell('nmos', {'model': 'sg13_lv_nmos', 'w': '0.3u', 'l': '0.13u', 'ng': '2'})
     st, gt, act = mos_info(d, u2)
     FP = st[1][0] - st[0][0]                # strip pitch of 0.15 um fingers
-    S0 = st[0][0]                           # first strip centre from the PCell origin
-    if abs(act.top - 0.30) > 1e-6 or abs(gt[0][3] - 0.405) > 1e-6 or abs(gt[0][2] + 0.105) > 1e-6:
+    if abs(act.top - 0.30) > 1e-6 or abs(gt[0][3] - 0.405) > 1e-6 or abs(gt[0][2] + 0.105) > 1e-6 \
+            or abs(st[0][0] - 0.15) > 1e-6:
         sys.exit('att_array.py: the unit finger is not drawn as this script expects (activ 0.30, '
-                 'poly -0.105..0.405 um)')
+                 'poly -0.105..0.405 um, first strip at 0.15 um)')
 
-    # ---- columns: x positions (right side; the left side mirrors split elements) ----
-    splits = [e for e in els if e['kind'] == 'split']
-    lsb = sorted([e for e in splits if e['line'].startswith('g')], key=lambda e: e['line'])
-    br = sorted([e for e in splits if e['line'].startswith('t')], key=lambda e: int(e['line'][1:]))
-    singles = sorted([e for e in els if e['kind'] == 'single'], key=lambda e: -e['ng'])
-    slots = [('split', e) for e in lsb + br]
-    for i in range(0, len(singles), 2):
-        slots.append(('pair', singles[i:i + 2]))
     def rfoot(i):
-        return um(i['par']['w']) + 0.4          # rppd or rhigh with its SalBlock
+        return um(i['par']['w']) + 0.4          # rppd or rhigh with its EXTBlock
 
-    def slot_w(e):
+    def res_w(e):
         w = rfoot(e['rppd'])
         if e['rhigh'] is not None:
             w = max(w, rfoot(e['rhigh']))
         return w
 
-    cols = []          # (element, column index in e['cols'], x0 of segment, width)
+    # ---- columns: x positions ----
+    # A column, left to right: gate contact and Metal3 gate track (x_gc), the segment, Metal2
+    # source track (x_s); the element's resistor lies under x_s, its top head on the track.
+    # Split elements (SPLIT_MIN fingers and more: s1) straddle the axis in two columns at
+    # mirrored x, joined under the array; every other element is one column, placed outwards
+    # on the side that is shorter so far, the largest first (the least spine to Catt's strap).
+    def col_w(e):
+        """width of a column from its gate contact's left edge to its source track's right edge,
+        at least its resistor's footprint (which ends 0.35 right of it) plus the gap"""
+        ws = seg_width(e['f'], FP)
+        return max(X_GC + 0.2 + ws + X_S + 0.15, res_w(e) + RES_GAP - COL_GAP)
+
+    cols = []          # (element, column index in e['cols'], x0 of segment, width, x_gc, x_s)
+
+    def put(e, ci, xr_):
+        """a column of e whose right edge is at xr_"""
+        x_s = snap(xr_ - 0.15)
+        ws = seg_width(e['f'], FP)
+        x0 = snap(x_s - X_S - ws)
+        cols.append((e, ci, x0, ws, snap(x0 - X_GC), x_s))
+
     x = AXIS_GAP
-    for kind, item in slots:
-        group = [item] if kind == 'split' else item
-        # a column is as wide as its segment, its lanes and the resistor under it
-        w = max(max(seg_width(e['f'], FP), 2 * LANE + PAD + 0.2, slot_w(e)) for e in group)
-        if kind == 'split':
-            e = item
-            ws = seg_width(e['f'], FP)
-            cols.append((e, 1, snap(x + (w - ws) / 2), ws))             # right
-            cols.append((e, 0, snap(-x - w + (w - ws) / 2), ws))        # left, same offset
-        else:
-            for side, e in zip((1, -1), group):
-                ws = seg_width(e['f'], FP)
-                x0 = x + (w - ws) / 2 if side > 0 else -x - w + (w - ws) / 2
-                cols.append((e, 0, snap(x0), ws))
+    for e in sorted([e for e in els if e['kind'] == 'split'], key=lambda e: -e['ng']):
+        w = col_w(e)
+        put(e, 1, x + w)
+        put(e, 0, -x)
         x += w + COL_GAP
-    x_arr = x - COL_GAP                                  # array half width (columns)
-    # row-end dummies
+    ext = {1: x, -1: x}                               # free distance from the axis, each side
+    for e in sorted([e for e in els if e['kind'] == 'single'], key=lambda e: -e['ng']):
+        w = col_w(e)
+        side = 1 if ext[1] <= ext[-1] else -1
+        put(e, 0, ext[1] + w if side > 0 else -ext[-1])
+        ext[side] += w + COL_GAP
+    # row-end dummies, one at each side's end
     wd = seg_width(DUMMY_F, FP)
-    x_dum = x_arr + COL_GAP
-    x_half = x_dum + wd                                  # half width incl. dummies
+    x_dums = [ext[1] + 0.2, -ext[-1] - wd - 0.2]
+    x_half = max(ext.values()) + wd + 0.2                # half width incl. dummies
 
     y_pair = [p * P_PAIR for p in range(NP)]              # B's activ bottom in each pair
 
@@ -427,6 +449,7 @@ def draw(cell_path, gds_path, png_path=None):
 
     lanes = {}   # element -> {'g': [x], 's': [x]}
     teeth = []   # (x, y_lo, y_hi)
+    nodes = []   # x of every node lane (the spine spans them)
 
     def place_mos(c, x, yp, flip):
         if flip:
@@ -447,17 +470,22 @@ def draw(cell_path, gds_path, png_path=None):
             sys.exit('att_array.py: nmos PCell with ng=%d has %d strips' % (f, len(strips)))
         ws = seg_width(f, FP)
         y = lambda v: Yf(yp, flip, v)
-        d.box('GatPoly', x0, y(Y_BAR[0]), x0 + ws, y(Y_BAR[1]))
         srcs, drns = strips[0::2], strips[1::2]
-        for xc in drns:
-            d.box('Cont', xc - 0.08, y(Y_GC - 0.08), xc + 0.08, y(Y_GC + 0.08))
         if dummy:
             # gates, sources and drains on gnd: one Metal1 sheet from the ptap strip
-            d.box('Metal1', x0, y(Y_TAP + 0.3), x0 + ws, y(0.28))
+            d.box('GatPoly', x0, y(Y_GP[0]), x0 + ws, y(Y_GP[1]))
+            for xc in drns:
+                d.box('Cont', xc - 0.08, y(Y_GC - 0.08), xc + 0.08, y(Y_GC + 0.08))
+            d.box('Metal1', x0, y(Y_TAP + 0.15), x0 + ws, y(0.28))
             return drns, srcs
+        # the poly bar, and its one contact at the left end (no gate metal beside the drains)
+        xg = x0 - X_GC
+        d.box('GatPoly', xg - 0.15, y(Y_BAR[0]), x0 + ws, y(Y_BAR[1]))
+        d.box('GatPoly', xg - 0.15, y(Y_GP[0]), xg + 0.15, y(Y_GP[1]))
+        d.box('Cont', xg - 0.08, y(Y_GC - 0.08), xg + 0.08, y(Y_GC + 0.08))
+        d.box('Metal1', xg - 0.13, y(Y_GC - 0.18), xg + 0.13, y(Y_GC + 0.18))
+        d.stack(xg, y(Y_GC), 1, 3)
         for xc in drns:
-            d.box('Metal1', xc - 0.18, y(Y_GC - 0.13), xc + 0.18, y(Y_GC + 0.13))
-            d.via('Via1', xc, y(Y_GC))
             d.box('Metal1', xc - 0.08, y(0.1), xc + 0.08, y(YV))         # drain to collector
         for xc in srcs:
             d.box('Metal1', xc - 0.08, y(Y_SRC[0]), xc + 0.08, y(0.1))   # source to its rail
@@ -468,17 +496,18 @@ def draw(cell_path, gds_path, png_path=None):
         for flip in (False, True):
             draw_row(x0 + (ws - seg_width(fd, FP)) / 2, fd, yp, flip, dummy=True)
 
-    for e, ci, x0, ws in cols:
+    for e, ci, x0, ws, x_gc, x_s in cols:
         counts = e['cols'][ci]
-        xc_lanes = lane_centres(x0, ws)
-        gl = [xc - LANE for xc in xc_lanes]
-        sl = list(xc_lanes)
-        nl = [xc + LANE for xc in xc_lanes]
+        # node lanes: drain strips about LANES_EVERY apart
+        m = max(1, int(ws // LANES_EVERY))
+        dr = [x0 + 0.15 + FP * (2 * j + 1) for j in range(e['f'] // 2 + e['f'] % 2)]
+        dr = [x_ for x_ in dr if x_ < x0 + seg_width(min(counts.values()), FP)]
+        nl = sorted({snap(min(dr, key=lambda v: abs(v - (x0 + ws * (j + 0.5) / m))))
+                     for j in range(m)})
+        nodes.extend(nl)
         lanes.setdefault(e['name'], {'g': [], 's': []})
-        lanes[e['name']]['g'] += gl
-        lanes[e['name']]['s'] += sl
-        xl = min(x0, gl[0] - PAD / 2 - 0.05)
-        xr = max(x0 + ws, nl[-1] + PAD / 2 + 0.05)
+        lanes[e['name']]['g'].append(x_gc)
+        lanes[e['name']]['s'].append(x_s)
         for p in range(NP):
             yp = y_pair[p]
             if p not in e['pairs']:
@@ -489,19 +518,14 @@ def draw(cell_path, gds_path, png_path=None):
                 f = counts[(p, tag)]
                 dx |= set(draw_row(x0, f, yp, flip)[0])
                 y = lambda v: Yf(yp, flip, v)
-                xe = x0 + seg_width(f, FP)
-                d.box('Metal1', min(x0, sl[0] - PAD / 2), y(Y_SRC[0]), max(xe, sl[-1] + PAD / 2),
-                      y(Y_SRC[1]))
-                d.box('Metal2', xl, y(Y_GS[0]), xr, y(Y_GS[1]))
-                for x_ in gl:
-                    d.via('Via2', x_, y((Y_GS[0] + Y_GS[1]) / 2))
-                for x_ in sl:
-                    d.via('Via1', x_, y(Y_SRCV))
-                    d.pad('Metal2', x_, y(Y_SRCV))
-                    d.via('Via2', x_, y(Y_SRCV))
-                    d.pad('Metal3', x_, y(Y_SRCV))
-                    d.via('Via3', x_, y(Y_SRCV))
+                # source rail from the first strip to the source track, via up to Metal2
+                d.box('Metal1', x0 + 0.07, y(Y_SRC[0]), x_s + 0.145, y(Y_SRC[1]))
+                d.box('Metal1', x_s - 0.145, y(Y_SRCV - 0.145), x_s + 0.145, y(Y_SRCV + 0.145))
+                d.via('Via1', x_s, y(Y_SRCV))
             # the pair's drain collector: Via1 on every drain, stacks up to the Metal5 teeth
+            xl, xr = min(dx) - 0.15, max(dx) + 0.15
+            if xr - xl < 0.48:                  # Metal2 least area (0.144 um^2 at 0.30 wide),
+                xl = xr - 0.48                  # grown inwards, away from the source track
             for xc in sorted(dx):
                 d.box('Metal1', xc - 0.105, yp + YV - 0.145, xc + 0.105, yp + YV + 0.145)
                 d.via('Via1', xc, yp + YV)
@@ -511,24 +535,22 @@ def draw(cell_path, gds_path, png_path=None):
         plo, phi = y_pair[e['pairs'][0]], y_pair[e['pairs'][-1]]
         for x_ in nl:
             teeth.append((x_, plo + YV - PAD / 2, phi + YV + PAD / 2))
-        e.setdefault('track_lo', {})
-        e.setdefault('track_hi', {})
-        for x_ in gl:
-            e['track_lo'][('g', x_)] = plo + (Y_GS[0] + Y_GS[1]) / 2 - 0.2
-        for x_ in sl:
-            e['track_hi'][('s', x_)] = phi + 2 * YV - Y_SRCV + 0.2
+        e.setdefault('g_lo', {})
+        e.setdefault('s_hi', {})
+        e['g_lo'][x_gc] = plo + Y_GC - 0.2
+        e['s_hi'][x_s] = phi + 2 * YV - Y_SRCV + 0.2
 
     # row-end dummies
     for p in range(NP):
-        for xd in (x_dum, -x_dum - wd):
+        for xd in x_dums:
             dummy_pair(xd, wd, y_pair[p])
 
-    # Metal5 spine of na on the centre pair's collector, teeth from every column's lanes
+    # Metal5 spine of na on the centre pair's collector, teeth up and down from its lanes
     y_sp = y_pair[NP // 2] + YV
     for x_, y0, y1 in teeth:
-        d.box('Metal5', x_ - PAD / 2, y0, x_ + PAD / 2, y1)
-    tx = [t[0] for t in teeth]
-    d.box('Metal5', min(tx) - PAD / 2, y_sp - 0.6, max(tx) + PAD / 2, y_sp + 0.6)
+        if y1 - y0 > PAD + 0.01:
+            d.box('Metal5', x_ - PAD / 2, y0, x_ + PAD / 2, y1)
+    d.box('Metal5', min(nodes) - PAD / 2, y_sp - W_SP / 2, max(nodes) + PAD / 2, y_sp + W_SP / 2)
 
     y_arr_lo = y_pair[0] + Y_TAP
     y_arr_hi = y_pair[-1] + 2 * YV - Y_TAP
@@ -569,7 +591,7 @@ def draw(cell_path, gds_path, png_path=None):
             w += stage_width(n, p) + 1.4
         return w + 0.8
 
-    # driver order: by the mean x of the element's gate lanes; packed, then centred
+    # driver order: by the mean x of the element's gate tracks; packed, then centred
     order = sorted(els, key=lambda e: (sum(lanes[e['name']]['g']) / len(lanes[e['name']]['g'])))
     widths = [driver_width(e['drv']['model']) for e in order]
     tot = sum(widths) + 0.4 * (len(order) - 1)
@@ -579,24 +601,27 @@ def draw(cell_path, gds_path, png_path=None):
         xd += w + 0.4
     x_drv_half = tot / 2
 
-    # ---- resistors: each under its own column (split elements: under the right column, a
-    # dummy of the same size under the left one); dummies under the row-end columns ----
+    # ---- resistors: each under its own column's source track (split elements: under the
+    # right column, a dummy of the same size under the left one); dummies under the row-end
+    # columns.  The track lands on the top head 0.30 um inside its right end.
     res_dummies = []   # (x centre, rppd, rhigh or None)
-    for e, ci, x0, ws in cols:
+    for e, ci, x0, ws, x_gc, x_s in cols:
+        xc_ = x_s + 0.30 - um(e['rppd']['par']['w']) / 2
         if e['kind'] == 'split' and ci == 0:
-            res_dummies.append((x0 + ws / 2, e['rppd'], e['rhigh']))
+            res_dummies.append((xc_, e['rppd'], e['rhigh']))
         else:
-            e['res_x'] = x0 + ws / 2
+            e['res_x'] = xc_
+            e['x_s'] = x_s
     dum = {'model': 'rppd', 'par': {'w': '0.5u', 'l': '1u', 'b': '0'}}
     dh = {'model': 'rhigh', 'par': {'w': '0.5u', 'l': '0.96u', 'b': '0'}}
     has_rh = any(e['rhigh'] is not None for e in els)
-    for xd_ in (x_dum + wd / 2, -x_dum - wd / 2):
-        res_dummies.append((xd_, dum, dh if has_rh else None))
+    for xd_ in x_dums:
+        res_dummies.append((xd_ + wd / 2, dum, dh if has_rh else None))
     x_res_half = x_half
 
     # ---- channels ----
-    # source side: a join line (Metal3) for each element with more than one source track
-    y_j_hi = y_arr_lo - 0.8
+    # source side: a join line (Metal3) for each split element, across the axis
+    y_j_hi = y_arr_lo - 1.0
     joined = [e for e in els if len(lanes[e['name']]['s']) > 1]
     joined.sort(key=lambda e: -(max(lanes[e['name']]['s']) - min(lanes[e['name']]['s'])))
     for k, e in enumerate(joined):
@@ -610,11 +635,11 @@ def draw(cell_path, gds_path, png_path=None):
     y_gch_hi = y_gch_lo + (n_el - 1) * CH
     y_drv = y_gch_hi + 1.2                                    # driver row base
 
-    # gate tracks (Metal3) from each column up to its element's line, line (Metal4) to the
-    # driver's Metal5 drop
+    # gate tracks (Metal3) from each column's lowest gate contact up to its element's line
+    # (Metal4), which runs to the driver's Metal5 drop
     for e in els:
         yl = e['y_gate']
-        for (kind, x_), ylo in e['track_lo'].items():
+        for x_, ylo in e['g_lo'].items():
             d.box('Metal3', x_ - TW / 2, ylo, x_ + TW / 2, yl + TW / 2 + 0.05)
             d.via('Via3', x_, yl)
 
@@ -640,8 +665,21 @@ def draw(cell_path, gds_path, png_path=None):
 
     items = [(e['res_x'], e['rppd'], e['rhigh'], e) for e in els] + \
         [(xd_, ir, ih, None) for xd_, ir, ih in res_dummies]
+    foot = sorted((xc - res_w(e_ or {'rppd': ir, 'rhigh': ih}) / 2,
+                   xc + res_w(e_ or {'rppd': ir, 'rhigh': ih}) / 2) for xc, ir, ih, e_ in items)
+    for (a0, a1), (b0, b1) in zip(foot, foot[1:]):
+        if b0 - a1 < RES_GAP - 0.01:
+            sys.exit('att_array.py: resistors at x %.2f and %.2f are %.2f um apart' % (a1, b0, b0 - a1))
     placed = [(xc, e, res_pair(xc, ir, ih)) for xc, ir, ih, e in items]
-    y_low = min(p_[2][0] for p_ in placed)
+
+    # the hold resistor on the axis, beside Catt's strap, its top head on the same line
+    wh, lh = um(hold['par']['w']), um(hold['par']['l'])
+    x_hold = snap(W_STRAP / 2 + 0.9 + wh / 2)
+    if x_hold + wh / 2 + 0.2 + RES_GAP > min(a0 for a0, a1 in foot if a0 > 0) + 0.01:
+        sys.exit('att_array.py: the hold resistor does not fit in the axis gap')
+    y_hold_top = y_th - 0.28                      # body top
+    d.place(rcell(hold), x_hold - wh / 2, y_hold_top - lh)
+    y_low = min([p_[2][0] for p_ in placed] + [y_hold_top - lh])
     y_gnd = y_low - 0.61 - 0.5 - 0.81   # ptap gnd bar bottom: its pSD 0.5 um from the resistors'
     for xc, e, (ylow_, w, rh) in placed:
         if e is None:
@@ -651,51 +689,46 @@ def draw(cell_path, gds_path, png_path=None):
         yb = y_th - 0.28 - um(e['rppd']['par']['l'])          # rppd body bottom
         y_bot_head = yb - 0.28
         if rh is not None:
-            wh, lh, _ = rh
+            wh_, lh_, _ = rh
             # rppd bottom head to rhigh top head, rhigh bottom head to the gnd bar
             d.box('Metal1', xc - w / 2 + 0.02, yb - RH_GAP + 0.15, xc + w / 2 - 0.02,
                   y_bot_head + 0.15)
-            d.box('Metal1', xc - wh / 2 + 0.02, y_gnd + 0.4, xc + wh / 2 - 0.02,
-                  yb - RH_GAP - lh - 0.15)
+            d.box('Metal1', xc - wh_ / 2 + 0.02, y_gnd + 0.4, xc + wh_ / 2 - 0.02,
+                  yb - RH_GAP - lh_ - 0.15)
         else:
             d.box('Metal1', xc - w / 2 + 0.02, y_gnd + 0.4, xc + w / 2 - 0.02, y_bot_head + 0.15)
-        # the source node: tracks (Metal4) down to the join line or straight to the top head
-        sx = lanes[e['name']]['s']
-        d.stack(xc, y_th, 1, 4)
+        # the source node: Metal2 track(s) down to the join line, or straight onto the top head
+        x_s = e['x_s']
+        d.via('Via1', x_s, y_th)
         if e in joined:
             yl = e['y_src']
-            for (kind, x_), yhi in e['track_hi'].items():
-                d.box('Metal4', x_ - TW / 2, yl - TW / 2 - 0.05, x_ + TW / 2, yhi)
-                d.via('Via3', x_, yl)
-            d.box('Metal3', min(sx + [xc]) - 0.2, yl - TW / 2, max(sx + [xc]) + 0.2, yl + TW / 2)
-            d.via('Via3', xc, yl)
-            d.box('Metal4', xc - TW / 2, y_th - PAD / 2, xc + TW / 2, yl + TW / 2 + 0.05)
+            for x_, yhi in e['s_hi'].items():
+                ylo_ = y_th - 0.145 if x_ == x_s else yl - TW / 2 - 0.05
+                d.box('Metal2', x_ - 0.11, ylo_, x_ + 0.11, yhi)
+                d.via('Via2', x_, yl)
+            sx = lanes[e['name']]['s']
+            d.box('Metal3', min(sx) - 0.2, yl - TW / 2, max(sx) + 0.2, yl + TW / 2)
         else:
-            if len(sx) != 1 or abs(sx[0] - xc) > 0.01:
-                sys.exit('att_array.py: %s: its source track is not over its resistor' % e['name'])
-            (kind, x_), yhi = list(e['track_hi'].items())[0]
-            d.box('Metal4', xc - TW / 2, y_th - PAD / 2, xc + TW / 2, yhi)
+            (x_, yhi), = e['s_hi'].items()
+            d.box('Metal2', x_ - 0.11, y_th - 0.145, x_ + 0.11, yhi)
 
-    # ---- hold resistor and Catt on the axis, below the gnd bar ----
-    wh, lh = um(hold['par']['w']), um(hold['par']['l'])
-    x_hold = 3.0
-    y_hold_top = y_gnd - 1.6                      # body top
-    d.place(rcell(hold), x_hold - wh / 2, y_hold_top - lh)
-    # top head to na: stack Metal1..Metal5 and a Metal5 arm to the strap
+    # the hold resistor: top head up to Metal5 and an arm to the strap; bottom head to the gnd bar
     y_hh = y_hold_top + 0.28
     d.stack(x_hold, y_hh, 1, 5)
     d.box('Metal1', x_hold - 0.23, y_hh - 0.13, x_hold + 0.23, y_hh + 0.13)
     d.box('Metal5', 0, y_hh - 0.4, x_hold + 0.3, y_hh + 0.4)
-    # bottom head to gnd: Metal1 up beside the body to the gnd bar
     y_hl = y_hold_top - lh - 0.28
-    d.box('Metal1', x_hold - 0.23, y_hl - 0.13, x_hold + 1.3, y_hl + 0.13)
-    d.box('Metal1', x_hold + 0.9, y_hl - 0.13, x_hold + 1.3, y_gnd + 0.4)
+    d.box('Metal1', x_hold - 0.23, y_gnd + 0.4, x_hold + 0.23, y_hl + 0.13)
+
+    # ---- Catt under the gnd bar, on the axis; Metal5 strap from the spine to its bottom plate
     wc, lc = um(catt['par']['w']), um(catt['par']['l'])
-    y_catt_top = y_hl - 2.0
+    y_catt_top = y_gnd - 1.6
     d.place(d.pcell('cmim', {'model': 'cap_cmim', 'w': catt['par']['w'], 'l': catt['par']['l']}),
             -wc / 2, y_catt_top - lc)
-    # Metal5 strap from the spine to Catt's bottom plate, on the axis
-    d.box('Metal5', -1.5, y_catt_top - 1.0, 1.5, y_sp)
+    y_jl, y_jh = (y_j_lo - 0.8, y_j_hi + 0.8) if joined else (y_sp, y_sp)
+    d.box('Metal5', -W_STRAP / 2, y_catt_top - 1.0, W_STRAP / 2, y_jl)
+    d.box('Metal5', -W_STRAP_J / 2, y_jl, W_STRAP_J / 2, y_jh)
+    d.box('Metal5', -W_STRAP / 2, y_jh, W_STRAP / 2, y_sp)
     d.label('TopMetal1', 'att', 0, y_catt_top - lc / 2, 1.0, 1.0)
 
     # ---- drivers ----
@@ -792,7 +825,7 @@ def draw(cell_path, gds_path, png_path=None):
 
     # ptap strips of the array rows, the gnd bar of the resistors, gnd straps at both edges
     for p in range(NP + 1):
-        d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.78u'}), xa, p * P_PAIR + Y_TAP)
+        d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.3u'}), xa, p * P_PAIR + Y_TAP)
     d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.78u'}), xa, y_gnd)
     for xs_ in (xa + 0.2, xb - 1.2):
         d.box('Metal1', xs_, y_gnd + 0.2, xs_ + 1.0, y_drv + DY_TAP + 0.6)
@@ -804,6 +837,8 @@ def draw(cell_path, gds_path, png_path=None):
     if png_path:
         write_png(d, gds_path, png_path)
     return info
+
+
 
 
 def write_png(d, gds_path, png_path):
