@@ -60,7 +60,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ but the locked limits it includes
-signoff: decoder layout-gds
+signoff: decoder layout-extract
 	@mkdir -p build; set -e; for f in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$f"; $(SIGNOFF) run $$f | tee build/signoff-$$(basename $$f .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$f .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' \

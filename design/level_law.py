@@ -93,8 +93,15 @@ GRID = 0.005                    # um, drawing grid
 # length: a wider family lengthens the high-value resistors, whose capacitance then bends their
 # admittance at 16.8 GHz (at 5.4 um the sizing of s5 and s6 did not converge). The elements'
 # TC left over against rppd body (the heads no longer cancel each switch's) is printed, and
-# the drift figures carry it.
-W_FAMILY = {'branch': 3.0, 'trim': 1.6}
+# the drift figures carry it. On the drawn array the node is lossier (its wiring takes a
+# smaller L2, whose loss grows), so s1 and s2 need less resistance: at 3.0 um s1's would be
+# shorter than the least length; they form a wider family of their own.
+W_FAMILY = {'branch_wide': 4.5, 'branch': 3.0, 'trim': 2.0}
+WIDE = ('s1', 's2')
+
+
+def family(e):
+    return 'branch_wide' if e in WIDE else 'branch' if e in BRANCHES else 'trim'
 # Line driver classes in cells/att_array.sp (subcircuits att_array_drv<class>, hand-written):
 # the largest switch, in unit fingers, that each class drives within the 80 ps edge budget.
 DRIVER_CLASSES = (('a', 8), ('b', 24), ('c', 80), ('d', 160), ('e', 400))
@@ -502,8 +509,10 @@ def section_lines(design, k, tcs, law, pre):
            '* G = Re(Y_on - Y_off) of the element at 16.8 GHz; R at DC from the kit.',
            '* Kit (tt, 27 C, 1.2 V): unit finger Ron %.0f ohm, %+.0f ppm/K; rppd body %+.0f ppm/K,'
            % (design['_rf'], tsw, tcs['body']),
-           '* contact heads %+.0f ppm/K.  One rppd width a family: branches %s um, trim bits %s um'
-           % (thd, fmt_um(W_FAMILY['branch']), fmt_um(W_FAMILY['trim'])),
+           '* contact heads %+.0f ppm/K.  One rppd width a family: branches %s, trim bits %s um'
+           % (thd, '%s um (s1, s2) and %s um (s3..s6)' % (fmt_um(W_FAMILY['branch_wide']),
+                                                          fmt_um(W_FAMILY['branch'])),
+              fmt_um(W_FAMILY['trim'])),
            '* (about the narrowest at which the family\'s lowest resistor reaches the least length);'
            ' each',
            '* element\'s TC left over against rppd body is given beside it.']
@@ -521,7 +530,7 @@ def section_lines(design, k, tcs, law, pre):
             n = e[1]
             line, tag, what = 't' + n, 'S' + n, 'branch s' + n
             why_sw = '<= 10 %: Ron supply and TC drift stay small'
-            fam = 'branch'
+            fam = family(e).replace('_', ' ')
         else:
             n, b = e[1], e[3]
             line, tag = 'g%s_%s' % (n, b), 'T%s%s' % (n, b)
@@ -765,7 +774,7 @@ def design_mode(pre):
         dd = design[e]
         ron = rf / dd['ng']
         wp, lp, resid, why = geometry(k, dd['rt'] - ron, ron, tcs,
-                                      'branch' if e in BRANCHES else 'trim')
+                                      family(e))
         dd.update(wp=wp, lp=lp, resid=resid, why=why, ron=ron)
 
     SNAP[0] = False
@@ -850,7 +859,7 @@ def design_mode(pre):
 # ----------------------------------------------------------------------------------------------
 # Extracted mode: the law on the drawn array's extracted netlist, and the resistors resized on it
 # ----------------------------------------------------------------------------------------------
-EXTRACTED = os.path.join(ROOT, 'build', 'extracted', 'att_array.spice')
+EXTRACTED = os.path.join(ROOT, 'build', 'extracted', 'att_array_merged.spice')
 LINES = ['t%d' % k for k in range(1, 7)] + ['g%d_%d' % (n, b) for n in range(2, 8) for b in range(4)]
 
 
@@ -863,8 +872,8 @@ def extracted_admittances(path, temp=27, vdd=VDD, mos='mos_tt'):
     driven at att (1 V AC, att at vdd DC as the L2 node is), every line low, then each element's
     line alone high; the admittance behind Catt is the current over v(na)."""
     if not os.path.isfile(path):
-        fail('%s is missing: draw and extract the array first (make layout-gds; signoff '
-             'extract signoff/att_array.toml att_array)' % os.path.relpath(path, ROOT))
+        fail('%s is missing: draw and extract the array first (make layout-extract)'
+             % os.path.relpath(path, ROOT))
     lines = ['* the drawn array, extracted', kit_header(mos), '.include %s' % path,
              'Vcc vcc 0 %g' % vdd, 'Vatt att 0 dc %g ac 1' % vdd]
     lines += ['V%s %s 0 0' % (ln, ln) for ln in LINES]
@@ -894,9 +903,9 @@ def extracted_admittances(path, temp=27, vdd=VDD, mos='mos_tt'):
 
 
 def redraw_and_extract():
-    """Draw the array from the cell as it now is, and extract it (layout/layout.mk, signoff)."""
-    for cmd in (['make', '-s', '-B', '-f', 'layout/layout.mk', 'layout-gds'],
-                ['signoff', 'extract', 'signoff/att_array.toml', 'att_array']):
+    """Draw the array from the cell as it now is, extract it as the sign-off tool does and merge
+    each element's fingers (layout/layout.mk, layout-extract)."""
+    for cmd in (['make', '-s', '-B', '-f', 'layout/layout.mk', 'layout-extract'],):
         r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
         if r.returncode != 0:
             fail('%s failed:\n%s' % (' '.join(cmd), (r.stdout + r.stderr)[-2000:]))
@@ -928,7 +937,7 @@ def extracted_mode(pre, rounds, write):
     def realise(e):
         d = design[e]
         wp, lp, resid, why = geometry(k, d['rt'] - d['ron'], d['ron'], tcs,
-                                      'branch' if e in BRANCHES else 'trim')
+                                      family(e))
         d.update(wp=wp, lp=lp, resid=resid, why=why)
 
     for e in ELEMENTS:

@@ -2,9 +2,10 @@ Design review of the plan
 =========================
 
 This table keeps the findings of the design review of the plan (R1-R9), made before design
-work from the requirements and the plan alone, and of a second review of the plan (S1). Each
-finding keeps its failing case, its severity, the fix (or the reason for none) and the test or
-run that covers it in this project. "levels", "walk", "quiet", "stab" and "trim" are the benches
+work from the requirements and the plan alone, of a second review of the plan (S1), and of the
+review of the first landing (L1-L6: the netlists and a sign-off run's waveforms read, levels run
+at two more process points). Each finding keeps its failing case, its severity, the fix (or the
+reason for none) and the test or run that covers it in this project. "levels", "walk", "quiet", "stab" and "trim" are the benches
 of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run calls it.
 
 .. list-table::
@@ -107,8 +108,74 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        level 7 by 0.9 dB (below 4 dBm with the budgeted margin), at fast code 0 raises the
        peak by about 60 mV.
      - blocks pout_l7, pae_l7, vc_peak_l7 of a trimmed part
-     - Not built yet: it needs the trim procedure. The rule (levels runs level 7 also at the
-       code found by trimming at 27 C, 1.2 V, and reports the worse power, peak and PAE) is
-       written into the trim bench's description and stands in signoff/pending. The present
-       margins (slow: 0.3 dB of power, fast: 27 mV of peak) do not cover that shift.
-     - pending (signoff/pending: ``trim-procedure``, ``levels-trimmed-code``).
+     - levels trims a part of its corner's process (no mismatch) at 27 C and 1.2 V with the
+       trim procedure first, then reads level 7 at code 7 after level 6, at the trimmed code,
+       and right after level 0 at both codes; pout7_dbm and pae7_pct are the worst of the
+       four, vcpk7_v the highest collector voltage of any HBT over every sample from 1 ns on.
+       The measured shift runs the other way from the case's: the ss part trims level 7 up
+       (code 5, the power at slow rises) and the ff part down (code 10, the peak at fast
+       falls), so code 7 stays the worst reading at both ends.
+     - levels at every corner (``p7_code7_dbm``, ``p7_trimmed_dbm``, ``p7_trimmed_after0_dbm``,
+       ``p7_code7_after0_dbm``, their PAE and peaks); tests/test_post.py (the worst of the
+       readings, a spike between windows).
+   * - L1
+     - The trim bench read level 1 right after a 3 ns level-7 lead-in, still settling: the
+       20 seeds' mean ratio errors read -1.7 to -2.1 % where levels reads the same circuit
+       within 0.16 %; a part trimmed from such readings is left about 2 % off.
+     - blocks ratio_trimmed
+     - The trim bench is one ngspice run a seed (benches/trim.sp): the sweep rises from
+       level 1 (5 ns from the operating point) one level at a time, 2.5 ns each, every level
+       read in its last 20 carrier cycles; the power meter's reading goes to the trim
+       procedure, called from inside the run. Each slot's drift over its read window is
+       printed (drift_pct). The agreement with levels at tt is a row of the project
+       (trim_bench_agrees, 0.3 %); it is not met yet (0.58 % on the extracted array, the
+       sweep's levels still rising by 0.1-0.2 % over their windows) and stands in
+       signoff/pending.
+     - trim (``drift_pct``), levels at tt (``sweep_ratio_diff_pct``, row
+       trim_bench_agrees); tests/test_post.py (the meter, the codes the sweeps must run at).
+   * - L2
+     - Trim range against process and mismatch: ratio7 at 27 C, 1.2 V -7.0 % at ss and
+       +8.4 % at ff; a step of 1.6-1.9 % at the output; mismatch sigma of ratio7 2.8 %. A
+       1.5-sigma seed at ss or ff runs out of range.
+     - blocks ratio_trimmed at the process ends, model_yield
+     - The kit draws each npn13G2 instance's area with 10 % sigma whatever its Nx: PD2 and
+       PD3 as Nx=1 devices (four and eight draws), the bias cell's replicas as several
+       instances; the node's LSB sized for 2.15 % at the output (the output slope s_N of
+       each level measured on the chain); the trim procedure inverts each level's law at
+       the output. See the README's results for the codes at ss, tt and ff with 3 sigma.
+     - make mc (20 seeds each of tt, ss and ff); levels at slow and fast (the codes of the
+       corner's process); tests/test_trim_law.py (the output step within 10 % of 2.15 %).
+   * - L3
+     - Level 7 read only after a warm level 6: after level 0 it reads 0.08 dB lower at slow;
+       the collector peaks 5 mV higher than levels reported 90 ps after the 7-to-0 step; the
+       first level-7 chip after level 0 rises 3.7 % within the chip at fast.
+     - costs margin: pout_l7, vc_peak_l7, function
+     - The worst of the four level-7 readings is judged, the peak over every sample (S1).
+       The rise has two causes (see "Design failures"): the PA's bias droop under its
+       class-AB base current and the PA's self-heating; the walk prints each chip's drift.
+     - levels; walk (``chipK_drift_pct``, ``chip_err_trimmed_pct``).
+   * - L4
+     - quiet kicked PD3 and the PA at 2.0 and 2.5 ns, before vb4 settled (about 12-16 ns):
+       the PA, the only feedback loop, was never kicked while biased.
+     - a failing circuit could pass quiet
+     - Each state now also holds a -20 dBm carrier burst at level 7 from 13 to 16 ns, then
+       switches to its code and is kicked again at 16.5 and 17 ns; quiet prints how far vb4
+       still moves between the burst and the end of the window (vb4_settle_mv). The growth
+       fit no longer reads a slow turning drift as growth ("Design failures").
+     - quiet at every corner; tests/test_measure.py (a turning drift is not extrapolated, a
+       growing 1.5 GHz tone is).
+   * - L5
+     - Bias mirrors: MP3 had 0.197 V and MP2 0.228 V of Vsd at cold against the cell's own
+       0.25 V; PD3 ran at 5.74 mA against 7.0 mA.
+     - costs margin: ratios over supply
+     - The bias cell was redesigned (cells/bias.sp, its header): see the README's results and
+       benches/bias_dc.sp.
+     - benches/bias_dc.sp at the four corners (make crossings runs the blocks' benches);
+       levels prints each stage's current.
+   * - L6
+     - The README's run time predated the wire loads; make typ ran its two benches one after
+       the other (6.3 minutes from a fresh clone).
+     - documents, usability
+     - make typ runs levels and walk side by side and ends with the sign-off tool's table of
+       their rows; the README's run time is the last clean-clone CI run's.
+     - README.md ("Run time").

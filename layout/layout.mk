@@ -3,6 +3,10 @@
 #   make -f layout/layout.mk layout       draw, then signoff/att_array.toml: DRC, LVS, extraction,
 #                                         its row on the extracted netlist and its planted fault
 #   make -f layout/layout.mk layout-gds   draw only: build/layout/att_array.gds
+#   make -f layout/layout.mk layout-extract  draw, extract as the sign-off tool does (signoff
+#                                         extract), and merge each element's unit fingers
+#                                         (layout/merge_fingers.py): the netlist that the models
+#                                         configuration simulates
 #   make -f layout/layout.mk layout-drc   the kit's KLayout DRC deck alone, one thread
 #   make -f layout/layout.mk layout-png   doc/att_array_layout.png (commit it when the layout moves)
 #
@@ -15,7 +19,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_DIR    = build/layout
 KLAYOUT_RUN   = KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/att_array.py
 
-.PHONY: layout layout-gds layout-drc layout-png
+.PHONY: layout layout-gds layout-extract layout-drc layout-png
 
 layout: layout-gds
 	$(SIGNOFF) run signoff/att_array.toml
@@ -25,6 +29,12 @@ layout-gds: $(LAYOUT_DIR)/att_array.gds
 $(LAYOUT_DIR)/att_array.gds: layout/att_array.py cells/att_array.sp
 	@mkdir -p $(LAYOUT_DIR)
 	$(KLAYOUT_RUN) --cell cells/att_array.sp --gds $@
+
+layout-extract: build/extracted/att_array_merged.spice
+
+build/extracted/att_array_merged.spice: $(LAYOUT_DIR)/att_array.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/att_array.toml att_array
+	python3 layout/merge_fingers.py build/extracted/att_array.spice $@
 
 layout-drc: $(LAYOUT_DIR)/att_array.gds
 	rm -rf $(LAYOUT_DIR)/drc
