@@ -407,27 +407,30 @@ def quiet(folder):
 # ----------------------------------------------------------------------------------------------
 # sweep, meter, trim
 # ----------------------------------------------------------------------------------------------
-# benches/sweep.sp: level 1 from 0 to 5 ns, then levels 2..7 for 2.5 ns each, the lines changing
-# (through their sources, no decoder) at 5 + 2.5 (N - 2) ns; each level is read in the last 20
-# carrier cycles of its slot. benches/trim.sp runs it at 27 C, 1.2 V at code 7 (sweep0.txt),
-# then at the trimmed codes under the four conditions below (sweep1..4.txt).
-SWEEP_T0 = 5e-9
-SWEEP_TL = 2.5e-9
+# benches/sweep.sp: level 1 from 0 to 3.5 ns, then levels 2..7 for TL each, the lines changing
+# (through their sources, no decoder) at 3.5 ns + TL (N - 2); each level is read in the last 20
+# carrier cycles of its slot. benches/trim.sp runs it at 27 C, 1.2 V at code 7 with TL = 4 ns
+# (sweep0.txt, the procedure's input), then at the trimmed codes under the four conditions
+# below with TL = 2.5 ns (sweep1..4.txt); benches/trim_sweep.sp runs the first of these.
+SWEEP_T0 = 3.5e-9
+SWEEP_TL = 4e-9                # the procedure's input
+SWEEP_TL_CHECK = 2.5e-9        # the trimmed checks
 SWEEP_READ = 20                # carrier cycles read at the end of each slot
 TRIM_CONDITIONS = ((1.14, 0), (1.14, 85), (1.26, 0), (1.26, 85))   # (vdd, temp C)
 COLLECTORS = ("v(xdut.n1)", "v(xdut.n2)", "v(xdut.n3)", "v(xdut.xpa.c)")
 
 
-def sweep_slot(n):
-    """Start and end (s) of level n's slot in the sweep."""
+def sweep_slot(n, tl=None):
+    """Start and end (s) of level n's slot in a sweep whose later levels are held tl each."""
+    tl = SWEEP_TL if tl is None else tl
     if not 1 <= n <= 7:
         raise ValueError(f"no level {n} in the sweep")
-    start = 0.0 if n == 1 else SWEEP_T0 + SWEEP_TL * (n - 2)
-    return start, SWEEP_T0 + SWEEP_TL * (n - 1)
+    start = 0.0 if n == 1 else SWEEP_T0 + tl * (n - 2)
+    return start, SWEEP_T0 + tl * (n - 1)
 
 
-def sweep_window(n):
-    end = sweep_slot(n)[1]
+def sweep_window(n, tl=None):
+    end = sweep_slot(n, tl)[1]
     return end - SWEEP_READ / F0, end
 
 
@@ -444,7 +447,7 @@ def parse_codes(text):
     return codes
 
 
-def read_sweep(path, codes=None, vdd=None):
+def read_sweep(path, codes=None, vdd=None, tl=None):
     """A sweep's transient: checks the lines against the schedule and the trim codes (code 7 on
     every level unless given) and, if given, the supply; returns (t, cols, vdd, amps, drift,
     meter) with amps[n] the carrier amplitude (V), drift[n] its change over the read window (%)
@@ -455,7 +458,7 @@ def read_sweep(path, codes=None, vdd=None):
         raise BenchError(f"{path}: supply {got_vdd:.4f} V, the schedule says {vdd} V")
     codes = codes or {n: 7 for n in range(2, 8)}
     for n in range(1, 8):
-        a, b = sweep_window(n)
+        a, b = sweep_window(n, tl)
         mid = 0.5 * (a + b)
         high = {f"v(t{k})": n <= k for k in range(1, 7)}
         for m_ in range(2, 8):
@@ -470,7 +473,7 @@ def read_sweep(path, codes=None, vdd=None):
     out = col(cols, "v(rf_out)", path)
     amps, drift, meter_w = {}, {}, {}
     for n in range(1, 8):
-        a, b = sweep_window(n)
+        a, b = sweep_window(n, tl)
         amps[n] = m.amplitude(t, out, F0, a, b)
         drift[n] = m.drift_pct(t, out, F0, a, b)
         meter_w[n] = m.window_variance(t, out, a, b) / m.R_LOAD
@@ -522,16 +525,16 @@ def trim(folder):
     worst_err = []
     for k, (vdd, temp) in enumerate(TRIM_CONDITIONS, start=1):
         path = os.path.join(folder, f"sweep{k}.txt")
-        t, cols, _, amps, drift, _ = read_sweep(path, codes, vdd)
+        t, cols, _, amps, drift, _ = read_sweep(path, codes, vdd, SWEEP_TL_CHECK)
         drifts += list(drift.values())
         err = m.worst(list(ratio_errors(amps).values()))
         worst_err.append(err)
         tag = f"{round(vdd * 100)}v_{temp}c"
         emit(f"ratio_err_{tag}_pct", err)
-        a, b = sweep_window(7)
+        a, b = sweep_window(7, SWEEP_TL_CHECK)
         p7 = m.dbm_from_peak(amps[7])
         emit(f"p7_{tag}_dbm", p7)
-        s0, s1 = sweep_slot(7)
+        s0, s1 = sweep_slot(7, SWEEP_TL_CHECK)
         emit(f"vcpk7_{tag}_v", m.worst([m.peak_value(t, col(cols, c, path), s0, s1)
                                         for c in COLLECTORS]))
         pdc = m.window_mean(t, -col(cols, "i(vcc)", path), a, b) * vdd

@@ -3,17 +3,21 @@
 * run it). The RF chain (ammlevelpa_rf) with a -20 dBm carrier through 50 ohm and its 50 ohm
 * load; the decoder's 31 lines driven by sources with 60 ps edges through 1.5 kohm (the decoder's
 * flip-flop output resistance, as in cells/decoder_cosim.sp). The levels rise one at a time, as a
-* part is measured level by level on a power meter: level 1 from 0 to 5 ns (the bias starts
-* settled from the operating point; 5 ns lets the PA's self-heating approach level 1's state),
-* then levels 2..7 for 2.5 ns each, the lines changing at 5 + 2.5 (N - 2) ns. Each level is read
-* in the last 1.19 ns (20 carrier cycles) of its slot: about 1.3 ns after its lines change, when
-* the PA's bias (vb4, about 0.8 ns) has mostly settled; each step is one level, so the PA's
-* thermal memory (about 5 ns) carries only a fraction of one step's heating into the next slot.
-* The post script prints each slot's amplitude change over its read window (drift).
+* part is measured level by level on a power meter: level 1 from 0 to t0s (the bias starts
+* settled from the operating point, and the PA's self-heating at level 1 is close to its
+* quiescent state), then levels 2..7 for tls each, the lines changing at t0s + tls (N - 2).
+* Each level is read in the last 1.19 ns (20 carrier cycles) of its slot; each step is one
+* level, so the PA's bias droop (vb4, about 0.8 ns) and its thermal memory (about 5 ns) carry
+* only a fraction of one step into the next reading. The procedure's input is read with
+* tls = 4 ns: there the untrimmed ratios agree with the levels bench's (5 ns holds) within
+* 0.3 % at tt; the trimmed checks hold tls = 2.5 ns, which reads them 0.3-0.5 % lower (the
+* same sweep at 4 ns, at tt: see "Design failures"). The post script prints each slot's
+* amplitude change over its read window (drift).
 * Trim codes: .param c2..c7 (0..15), level N's code; bit b of cN drives line g[(N-2)*4 + b]
 * during level N's slot. The untrimmed state is 7 on every level.
-* Schedules are repeated in ammlevelpa/post.py (SWEEP_*), which checks the lines against them.
+* The slot times are repeated in ammlevelpa/post.py (SWEEP_*), which checks the lines against them.
 .param c2=7 c3=7 c4=7 c5=7 c6=7 c7=7
+.param t0s=3.5n tls=4n
 
 Vcc vcc gnd {vdd}
 * reference current for the bias mirrors, from the bench (100 uA into the iref pin)
@@ -30,65 +34,65 @@ Xdut rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g
 * stays low); g lines from the trim codes during their level's slot
 Vt0 t0_s gnd 0
 Rt0 t0_s t0 1.5k
-Vt1 t1_s gnd pwl(0 {vdd} 5n {vdd} 5.06n 0)
+Vt1 t1_s gnd pwl(0 {vdd} {t0s} {vdd} {t0s+60p} 0)
 Rt1 t1_s t1 1.5k
-Vt2 t2_s gnd pwl(0 {vdd} 7.5n {vdd} 7.56n 0)
+Vt2 t2_s gnd pwl(0 {vdd} {t0s+1*tls} {vdd} {t0s+1*tls+60p} 0)
 Rt2 t2_s t2 1.5k
-Vt3 t3_s gnd pwl(0 {vdd} 10n {vdd} 10.06n 0)
+Vt3 t3_s gnd pwl(0 {vdd} {t0s+2*tls} {vdd} {t0s+2*tls+60p} 0)
 Rt3 t3_s t3 1.5k
-Vt4 t4_s gnd pwl(0 {vdd} 12.5n {vdd} 12.56n 0)
+Vt4 t4_s gnd pwl(0 {vdd} {t0s+3*tls} {vdd} {t0s+3*tls+60p} 0)
 Rt4 t4_s t4 1.5k
-Vt5 t5_s gnd pwl(0 {vdd} 15n {vdd} 15.06n 0)
+Vt5 t5_s gnd pwl(0 {vdd} {t0s+4*tls} {vdd} {t0s+4*tls+60p} 0)
 Rt5 t5_s t5 1.5k
-Vt6 t6_s gnd pwl(0 {vdd} 17.5n {vdd} 17.56n 0)
+Vt6 t6_s gnd pwl(0 {vdd} {t0s+5*tls} {vdd} {t0s+5*tls+60p} 0)
 Rt6 t6_s t6 1.5k
-Vg0 g0_s gnd pwl(0 0 5n 0 5.06n {vdd*(floor(c2/1)-2*floor(c2/2))} 7.5n {vdd*(floor(c2/1)-2*floor(c2/2))} 7.56n 0)
+Vg0 g0_s gnd pwl(0 0 {t0s} 0 {t0s+60p} {vdd*(floor(c2/1)-2*floor(c2/2))} {t0s+1*tls} {vdd*(floor(c2/1)-2*floor(c2/2))} {t0s+1*tls+60p} 0)
 Rg0 g0_s g0 1.5k
-Vg1 g1_s gnd pwl(0 0 5n 0 5.06n {vdd*(floor(c2/2)-2*floor(c2/4))} 7.5n {vdd*(floor(c2/2)-2*floor(c2/4))} 7.56n 0)
+Vg1 g1_s gnd pwl(0 0 {t0s} 0 {t0s+60p} {vdd*(floor(c2/2)-2*floor(c2/4))} {t0s+1*tls} {vdd*(floor(c2/2)-2*floor(c2/4))} {t0s+1*tls+60p} 0)
 Rg1 g1_s g1 1.5k
-Vg2 g2_s gnd pwl(0 0 5n 0 5.06n {vdd*(floor(c2/4)-2*floor(c2/8))} 7.5n {vdd*(floor(c2/4)-2*floor(c2/8))} 7.56n 0)
+Vg2 g2_s gnd pwl(0 0 {t0s} 0 {t0s+60p} {vdd*(floor(c2/4)-2*floor(c2/8))} {t0s+1*tls} {vdd*(floor(c2/4)-2*floor(c2/8))} {t0s+1*tls+60p} 0)
 Rg2 g2_s g2 1.5k
-Vg3 g3_s gnd pwl(0 0 5n 0 5.06n {vdd*(floor(c2/8)-2*floor(c2/16))} 7.5n {vdd*(floor(c2/8)-2*floor(c2/16))} 7.56n 0)
+Vg3 g3_s gnd pwl(0 0 {t0s} 0 {t0s+60p} {vdd*(floor(c2/8)-2*floor(c2/16))} {t0s+1*tls} {vdd*(floor(c2/8)-2*floor(c2/16))} {t0s+1*tls+60p} 0)
 Rg3 g3_s g3 1.5k
-Vg4 g4_s gnd pwl(0 0 7.5n 0 7.56n {vdd*(floor(c3/1)-2*floor(c3/2))} 10n {vdd*(floor(c3/1)-2*floor(c3/2))} 10.06n 0)
+Vg4 g4_s gnd pwl(0 0 {t0s+1*tls} 0 {t0s+1*tls+60p} {vdd*(floor(c3/1)-2*floor(c3/2))} {t0s+2*tls} {vdd*(floor(c3/1)-2*floor(c3/2))} {t0s+2*tls+60p} 0)
 Rg4 g4_s g4 1.5k
-Vg5 g5_s gnd pwl(0 0 7.5n 0 7.56n {vdd*(floor(c3/2)-2*floor(c3/4))} 10n {vdd*(floor(c3/2)-2*floor(c3/4))} 10.06n 0)
+Vg5 g5_s gnd pwl(0 0 {t0s+1*tls} 0 {t0s+1*tls+60p} {vdd*(floor(c3/2)-2*floor(c3/4))} {t0s+2*tls} {vdd*(floor(c3/2)-2*floor(c3/4))} {t0s+2*tls+60p} 0)
 Rg5 g5_s g5 1.5k
-Vg6 g6_s gnd pwl(0 0 7.5n 0 7.56n {vdd*(floor(c3/4)-2*floor(c3/8))} 10n {vdd*(floor(c3/4)-2*floor(c3/8))} 10.06n 0)
+Vg6 g6_s gnd pwl(0 0 {t0s+1*tls} 0 {t0s+1*tls+60p} {vdd*(floor(c3/4)-2*floor(c3/8))} {t0s+2*tls} {vdd*(floor(c3/4)-2*floor(c3/8))} {t0s+2*tls+60p} 0)
 Rg6 g6_s g6 1.5k
-Vg7 g7_s gnd pwl(0 0 7.5n 0 7.56n {vdd*(floor(c3/8)-2*floor(c3/16))} 10n {vdd*(floor(c3/8)-2*floor(c3/16))} 10.06n 0)
+Vg7 g7_s gnd pwl(0 0 {t0s+1*tls} 0 {t0s+1*tls+60p} {vdd*(floor(c3/8)-2*floor(c3/16))} {t0s+2*tls} {vdd*(floor(c3/8)-2*floor(c3/16))} {t0s+2*tls+60p} 0)
 Rg7 g7_s g7 1.5k
-Vg8 g8_s gnd pwl(0 0 10n 0 10.06n {vdd*(floor(c4/1)-2*floor(c4/2))} 12.5n {vdd*(floor(c4/1)-2*floor(c4/2))} 12.56n 0)
+Vg8 g8_s gnd pwl(0 0 {t0s+2*tls} 0 {t0s+2*tls+60p} {vdd*(floor(c4/1)-2*floor(c4/2))} {t0s+3*tls} {vdd*(floor(c4/1)-2*floor(c4/2))} {t0s+3*tls+60p} 0)
 Rg8 g8_s g8 1.5k
-Vg9 g9_s gnd pwl(0 0 10n 0 10.06n {vdd*(floor(c4/2)-2*floor(c4/4))} 12.5n {vdd*(floor(c4/2)-2*floor(c4/4))} 12.56n 0)
+Vg9 g9_s gnd pwl(0 0 {t0s+2*tls} 0 {t0s+2*tls+60p} {vdd*(floor(c4/2)-2*floor(c4/4))} {t0s+3*tls} {vdd*(floor(c4/2)-2*floor(c4/4))} {t0s+3*tls+60p} 0)
 Rg9 g9_s g9 1.5k
-Vg10 g10_s gnd pwl(0 0 10n 0 10.06n {vdd*(floor(c4/4)-2*floor(c4/8))} 12.5n {vdd*(floor(c4/4)-2*floor(c4/8))} 12.56n 0)
+Vg10 g10_s gnd pwl(0 0 {t0s+2*tls} 0 {t0s+2*tls+60p} {vdd*(floor(c4/4)-2*floor(c4/8))} {t0s+3*tls} {vdd*(floor(c4/4)-2*floor(c4/8))} {t0s+3*tls+60p} 0)
 Rg10 g10_s g10 1.5k
-Vg11 g11_s gnd pwl(0 0 10n 0 10.06n {vdd*(floor(c4/8)-2*floor(c4/16))} 12.5n {vdd*(floor(c4/8)-2*floor(c4/16))} 12.56n 0)
+Vg11 g11_s gnd pwl(0 0 {t0s+2*tls} 0 {t0s+2*tls+60p} {vdd*(floor(c4/8)-2*floor(c4/16))} {t0s+3*tls} {vdd*(floor(c4/8)-2*floor(c4/16))} {t0s+3*tls+60p} 0)
 Rg11 g11_s g11 1.5k
-Vg12 g12_s gnd pwl(0 0 12.5n 0 12.56n {vdd*(floor(c5/1)-2*floor(c5/2))} 15n {vdd*(floor(c5/1)-2*floor(c5/2))} 15.06n 0)
+Vg12 g12_s gnd pwl(0 0 {t0s+3*tls} 0 {t0s+3*tls+60p} {vdd*(floor(c5/1)-2*floor(c5/2))} {t0s+4*tls} {vdd*(floor(c5/1)-2*floor(c5/2))} {t0s+4*tls+60p} 0)
 Rg12 g12_s g12 1.5k
-Vg13 g13_s gnd pwl(0 0 12.5n 0 12.56n {vdd*(floor(c5/2)-2*floor(c5/4))} 15n {vdd*(floor(c5/2)-2*floor(c5/4))} 15.06n 0)
+Vg13 g13_s gnd pwl(0 0 {t0s+3*tls} 0 {t0s+3*tls+60p} {vdd*(floor(c5/2)-2*floor(c5/4))} {t0s+4*tls} {vdd*(floor(c5/2)-2*floor(c5/4))} {t0s+4*tls+60p} 0)
 Rg13 g13_s g13 1.5k
-Vg14 g14_s gnd pwl(0 0 12.5n 0 12.56n {vdd*(floor(c5/4)-2*floor(c5/8))} 15n {vdd*(floor(c5/4)-2*floor(c5/8))} 15.06n 0)
+Vg14 g14_s gnd pwl(0 0 {t0s+3*tls} 0 {t0s+3*tls+60p} {vdd*(floor(c5/4)-2*floor(c5/8))} {t0s+4*tls} {vdd*(floor(c5/4)-2*floor(c5/8))} {t0s+4*tls+60p} 0)
 Rg14 g14_s g14 1.5k
-Vg15 g15_s gnd pwl(0 0 12.5n 0 12.56n {vdd*(floor(c5/8)-2*floor(c5/16))} 15n {vdd*(floor(c5/8)-2*floor(c5/16))} 15.06n 0)
+Vg15 g15_s gnd pwl(0 0 {t0s+3*tls} 0 {t0s+3*tls+60p} {vdd*(floor(c5/8)-2*floor(c5/16))} {t0s+4*tls} {vdd*(floor(c5/8)-2*floor(c5/16))} {t0s+4*tls+60p} 0)
 Rg15 g15_s g15 1.5k
-Vg16 g16_s gnd pwl(0 0 15n 0 15.06n {vdd*(floor(c6/1)-2*floor(c6/2))} 17.5n {vdd*(floor(c6/1)-2*floor(c6/2))} 17.56n 0)
+Vg16 g16_s gnd pwl(0 0 {t0s+4*tls} 0 {t0s+4*tls+60p} {vdd*(floor(c6/1)-2*floor(c6/2))} {t0s+5*tls} {vdd*(floor(c6/1)-2*floor(c6/2))} {t0s+5*tls+60p} 0)
 Rg16 g16_s g16 1.5k
-Vg17 g17_s gnd pwl(0 0 15n 0 15.06n {vdd*(floor(c6/2)-2*floor(c6/4))} 17.5n {vdd*(floor(c6/2)-2*floor(c6/4))} 17.56n 0)
+Vg17 g17_s gnd pwl(0 0 {t0s+4*tls} 0 {t0s+4*tls+60p} {vdd*(floor(c6/2)-2*floor(c6/4))} {t0s+5*tls} {vdd*(floor(c6/2)-2*floor(c6/4))} {t0s+5*tls+60p} 0)
 Rg17 g17_s g17 1.5k
-Vg18 g18_s gnd pwl(0 0 15n 0 15.06n {vdd*(floor(c6/4)-2*floor(c6/8))} 17.5n {vdd*(floor(c6/4)-2*floor(c6/8))} 17.56n 0)
+Vg18 g18_s gnd pwl(0 0 {t0s+4*tls} 0 {t0s+4*tls+60p} {vdd*(floor(c6/4)-2*floor(c6/8))} {t0s+5*tls} {vdd*(floor(c6/4)-2*floor(c6/8))} {t0s+5*tls+60p} 0)
 Rg18 g18_s g18 1.5k
-Vg19 g19_s gnd pwl(0 0 15n 0 15.06n {vdd*(floor(c6/8)-2*floor(c6/16))} 17.5n {vdd*(floor(c6/8)-2*floor(c6/16))} 17.56n 0)
+Vg19 g19_s gnd pwl(0 0 {t0s+4*tls} 0 {t0s+4*tls+60p} {vdd*(floor(c6/8)-2*floor(c6/16))} {t0s+5*tls} {vdd*(floor(c6/8)-2*floor(c6/16))} {t0s+5*tls+60p} 0)
 Rg19 g19_s g19 1.5k
-Vg20 g20_s gnd pwl(0 0 17.5n 0 17.56n {vdd*(floor(c7/1)-2*floor(c7/2))})
+Vg20 g20_s gnd pwl(0 0 {t0s+5*tls} 0 {t0s+5*tls+60p} {vdd*(floor(c7/1)-2*floor(c7/2))})
 Rg20 g20_s g20 1.5k
-Vg21 g21_s gnd pwl(0 0 17.5n 0 17.56n {vdd*(floor(c7/2)-2*floor(c7/4))})
+Vg21 g21_s gnd pwl(0 0 {t0s+5*tls} 0 {t0s+5*tls+60p} {vdd*(floor(c7/2)-2*floor(c7/4))})
 Rg21 g21_s g21 1.5k
-Vg22 g22_s gnd pwl(0 0 17.5n 0 17.56n {vdd*(floor(c7/4)-2*floor(c7/8))})
+Vg22 g22_s gnd pwl(0 0 {t0s+5*tls} 0 {t0s+5*tls+60p} {vdd*(floor(c7/4)-2*floor(c7/8))})
 Rg22 g22_s g22 1.5k
-Vg23 g23_s gnd pwl(0 0 17.5n 0 17.56n {vdd*(floor(c7/8)-2*floor(c7/16))})
+Vg23 g23_s gnd pwl(0 0 {t0s+5*tls} 0 {t0s+5*tls+60p} {vdd*(floor(c7/8)-2*floor(c7/16))})
 Rg23 g23_s g23 1.5k
 
 .save v(rf_out) v(vcc) i(Vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)

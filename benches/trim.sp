@@ -2,11 +2,12 @@ trim: each seed trimmed at 27 C, 1.2 V by the trim procedure, then checked at 1.
 * Bench "trim" (architecture, "Benches and figures"), one mismatch sample a run. The circuit is
 * benches/sweep.sp: the RF chain holding levels 1..7 in turn. In one ngspice run, which keeps the
 * sample's mismatch across alterparam and reset:
-*   1. levels 1..7 at the untrimmed code 7, 27 C, 1.2 V (sweep0.txt);
+*   1. levels 1..7 at the untrimmed code 7, 27 C, 1.2 V, each held 4 ns (sweep0.txt);
 *   2. a power meter's reading of each held level (total power over the read window, python3 -m
 *      ammlevelpa.post meter) into levels.csv, and the trim procedure on it, called as a user
 *      calls it (python3 -m ammlevelpa.trim levels.csv); its six codes set c2..c7;
-*   3. levels 1..7 at those codes at 1.14 and 1.26 V, each at 0 and 85 C (sweep1..4.txt).
+*   3. levels 1..7 at those codes at 1.14 and 1.26 V, each at 0 and 85 C, each level held
+*      2.5 ns (sweep1..4.txt).
 * The command (python3 -m ammlevelpa.command trim) writes the run's deck from this one with the
 * run's models and cells, runs it, and prints the figures (ammlevelpa/post.py, trim):
 * ratio_err_pct (worst |A_N/A_1/sqrt(N) - 1| over N = 2..7 and the four conditions, carrier
@@ -24,7 +25,7 @@ set wr_vecnames
 alterparam vdd=1.2
 reset
 option temp=27
-tran 2p 20n 0 2p
+tran 2p 27.5n 0 2p
 linearize
 wrdata sweep0.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
 destroy all
@@ -43,32 +44,33 @@ alterparam c4 = $codes[9]
 alterparam c5 = $codes[12]
 alterparam c6 = $codes[15]
 alterparam c7 = $codes[18]
-* 3. the same part at those codes at 1.14 and 1.26 V, each at 0 and 85 C
+* 3. the same part at those codes at 1.14 and 1.26 V, each at 0 and 85 C, each level held 2.5 ns
+alterparam tls=2.5n
 alterparam vdd=1.14
 reset
 option temp=0
-tran 2p 20n 0 2p
+tran 2p 18.5n 0 2p
 linearize
 wrdata sweep1.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
 destroy all
 alterparam vdd=1.14
 reset
 option temp=85
-tran 2p 20n 0 2p
+tran 2p 18.5n 0 2p
 linearize
 wrdata sweep2.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
 destroy all
 alterparam vdd=1.26
 reset
 option temp=0
-tran 2p 20n 0 2p
+tran 2p 18.5n 0 2p
 linearize
 wrdata sweep3.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
 destroy all
 alterparam vdd=1.26
 reset
 option temp=85
-tran 2p 20n 0 2p
+tran 2p 18.5n 0 2p
 linearize
 wrdata sweep4.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
 destroy all

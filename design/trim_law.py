@@ -91,7 +91,7 @@ def chain_sweep(code):
     deck += ['.include %s' % p for p in inc]
     deck.append('.param ' + ' '.join('c%d=%d' % (n, code) for n in LEVELS))
     deck.append('.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n'
-                'tran 2p 20n 0 2p\nlinearize\nwrdata SWEEP %s\necho "done = 1"\n.endc\n.end'
+                'tran 2p 27.5n 0 2p\nlinearize\nwrdata SWEEP %s\necho "done = 1"\n.endc\n.end'
                 % vecs)
     text = '\n'.join(deck)
     import tempfile

@@ -122,17 +122,17 @@ def test_walk_refuses_missing_vector_and_file(tmp_path):
         post.walk(str(tmp_path))
 
 
-def sweep_file(path, amps, codes=None, vdd=1.2, drop=None):
+def sweep_file(path, amps, codes=None, vdd=1.2, drop=None, tl=None):
     """A sweep transient (benches/sweep.sp): level n at amps[n] in its slot, lines and trim bits
-    by the schedule, 40 mA from the supply, collectors 0.3 V about vdd."""
+    by the schedule (later levels held tl), 40 mA from the supply, collectors 0.3 V about vdd."""
     codes = codes or {n: 7 for n in range(2, 8)}
-    t = np.arange(0, post.sweep_slot(7)[1] + 0.5e-12, 1e-12)
+    t = np.arange(0, post.sweep_slot(7, tl)[1] + 0.5e-12, 1e-12)
     w = 2 * np.pi * F0
     env = np.zeros_like(t)
     cols = {f"v(t{k})": np.zeros_like(t) for k in range(1, 7)}
     cols.update({f"v(g{i})": np.zeros_like(t) for i in range(24)})
     for n in range(1, 8):
-        a, b = post.sweep_slot(n)
+        a, b = post.sweep_slot(n, tl)
         sel = (t >= a) & (t < b) if n < 7 else t >= a
         env[sel] = amps[n]
         for k in range(n, 7):
@@ -160,7 +160,8 @@ def trim_folder(folder, errs):
     sweep_file(folder / "sweep0.txt", ideal_amps())
     post.meter(str(folder / "sweep0.txt"), str(folder / "levels.csv"))
     for k, (vdd, _) in enumerate(post.TRIM_CONDITIONS, start=1):
-        sweep_file(folder / f"sweep{k}.txt", ideal_amps(errs.get(k)), vdd=vdd)
+        sweep_file(folder / f"sweep{k}.txt", ideal_amps(errs.get(k)), vdd=vdd,
+                   tl=post.SWEEP_TL_CHECK)
 
 
 def figures(capsys):
@@ -201,7 +202,7 @@ def test_trim_refuses_a_sweep_off_the_procedures_codes(tmp_path):
     """The trimmed sweeps must run at the codes the procedure gives for levels.csv."""
     trim_folder(tmp_path, {})
     sweep_file(tmp_path / "sweep2.txt", ideal_amps(), codes={2: 7, 3: 7, 4: 8, 5: 7, 6: 7, 7: 7},
-               vdd=1.14)
+               vdd=1.14, tl=post.SWEEP_TL_CHECK)
     with pytest.raises(post.BenchError, match="g8"):
         post.trim(str(tmp_path))
 
@@ -219,7 +220,8 @@ def test_trim_refuses_missing_sweep_and_supply_off_schedule(tmp_path):
     (tmp_path / "sweep3.txt").unlink()
     with pytest.raises(FileNotFoundError):
         post.trim(str(tmp_path))
-    sweep_file(tmp_path / "sweep3.txt", ideal_amps(), vdd=1.14)     # 1.26 V in the schedule
+    sweep_file(tmp_path / "sweep3.txt", ideal_amps(), vdd=1.14,      # 1.26 V in the schedule
+               tl=post.SWEEP_TL_CHECK)
     with pytest.raises(post.BenchError, match="supply"):
         post.trim(str(tmp_path))
 
