@@ -16,8 +16,8 @@ ngspice on it in the run's folder (one thread: the start-up file that the sign-o
   the power meter's reading and the trim procedure (python3 -m ammlevelpa.trim), then
   benches/levels.sp at the corner with level 7's trimmed code as `.param c7t`. A part that the
   procedure refuses runs at code 7 and prints trim_refused = 1 (a row holds it at 0).
-* walk: the same sweep and procedure, then benches/walk.sp at the corner, whose control section
-  walks at code 7 and again at the six trimmed codes (`.param c2t .. c7t`).
+* walk: the same sweep and procedure, then benches/walk.sp at the corner twice: at code 7, and at
+  the six trimmed codes (`.param c2t .. c7t`, trimmed = 1).
 
 Figures are printed by ammlevelpa/post.py from the files the decks write. Any failure (ngspice's
 exit status or an error in its log, a missing file, the procedure refusing the part) prints a
@@ -134,7 +134,15 @@ def run(bench):
         with open(os.path.join(folder, "codes.txt"), "w") as fh:
             fh.write("".join(f"trim{n} = {codes[n]}\n" for n in range(2, 8)))
         params = {f"c{n}t": codes[n] for n in range(2, 8)}
-        ngspice(folder, write_deck(folder, f"benches/{bench}.sp", "run.sp", params), "run.log")
+        if bench == "levels":
+            ngspice(folder, write_deck(folder, "benches/levels.sp", "run.sp", params), "run.log")
+        else:
+            # two runs: the co-simulated decoder does not come back after ngspice's reset
+            for trimmed, name in ((1, "walk_trimmed.txt"), (0, "walk.txt")):
+                deck = write_deck(folder, "benches/walk.sp", f"run{trimmed}.sp",
+                                  dict(params, trimmed=trimmed))
+                ngspice(folder, deck, f"run{trimmed}.log")
+                os.replace(os.path.join(folder, "walk.txt"), os.path.join(folder, name))
         post.BENCHES[bench](folder)
     else:
         raise CommandError(f"no command bench {bench!r} (trim, levels, walk)")

@@ -379,8 +379,8 @@ def stab(folder):
 # benches/quiet.sp: nine states (levels 0..7 at trim code 7, level 7 at trim 0), each a 40 ns
 # transient after the power-up kick, written to quietK.txt.
 QUIET_STATES = 9
-QUIET_BURST_START = 12.9e-9  # the carrier burst starts, the bias settled from the power-up
-QUIET_BURST_END = 16e-9      # the carrier burst ends, the lines change, then the late kicks
+QUIET_BURST_START = 0.9e-9   # the carrier burst starts (the run starts from the operating point)
+QUIET_BURST_END = 4e-9       # the carrier burst ends, the lines change, then the kicks
 
 
 def quiet(folder):
@@ -395,8 +395,8 @@ def quiet(folder):
         p = m.total_power_dbm(t, col(cols, "v(rf_out)", path))
         emit(f"pout{i}_dbm", p)
         powers.append(p)
-        # the PA's bias just before the burst against its value at the end: it has settled
-        # from the power-up before the burst and the late kicks
+        # the PA's bias just before the burst (the operating point) against its value at the
+        # end of the window: the run starts settled and returns there
         vb4 = col(cols, "v(xdut.vb4)", path)
         shifts.append(abs(float(np.interp(QUIET_BURST_START, t, vb4)) - m.window_mean(
             t, vb4, 38e-9, 40e-9)))

@@ -1,15 +1,13 @@
-quiet: output power with the carrier removed, after power-up, a carrier burst and kicks, at every code
+quiet: output power with the carrier removed, after a carrier burst and kicks, at every code
 * Bench "quiet" (architecture, "Benches and figures"; design review R7, L4). The RF chain
-* (ammlevelpa_rf), its output 50 ohm to ground. Each state is one 40 ns transient from an
-* unpowered start:
-*   0 ns       the supply ramps from 0 to vdd in 100 ps (the lines with it);
-*   2, 2.5 ns  10 ps current pulses of 1 mA (10 fC) into PD3's base and the PA's base, while
-*              the bias is still starting (vb4 takes about 12 ns: 5 pF from 400 uA);
-*   13-16 ns   a -20 dBm carrier burst through the 50 ohm source (100 ps envelope ramps), with
-*              the lines at level 7 (trim code 7), the bias settled;
-*   16 ns      the carrier is gone and the lines switch (60 ps edges, through the decoder's
+* (ammlevelpa_rf), its output 50 ohm to ground. Each state is one 40 ns transient that starts
+* from the operating point (every stage biased, the bias settled: from an unpowered start the
+* bias takes about 60 ns, benches/bias_dc.sp, so a kick before 20 ns would find the PA unbiased):
+*   1-4 ns     a -20 dBm carrier burst through the 50 ohm source (100 ps envelope ramps), with
+*              the lines at level 7 (trim code 7);
+*   4 ns       the carrier is gone and the lines switch (60 ps edges, through the decoder's
 *              1.5 kohm output resistance) to the state's code;
-*   16.5, 17 ns the same kicks into PD3's and the PA's bases, with every stage biased;
+*   4.5, 5 ns  10 ps current pulses of 1 mA (10 fC) into PD3's base and the PA's base;
 *   20-40 ns   the window: the post script (python3 -m ammlevelpa.post quiet) takes the total
 *              output power (variance / 50 ohm) in 2 ns windows, extrapolates a growing tail to
 *              1 us, and prints the highest over the states as pout_dbm.
@@ -17,91 +15,86 @@ quiet: output power with the carrier removed, after power-up, a carrier burst an
 * off). Steps of at most 5 ps, written to quietK.txt.
 .include cells/ammlevelpa_rf.sp
 
-* supply ramp 0 -> vdd in 100 ps
-Vcc vcc gnd pwl(0 0 100p {vdd})
+Vcc vcc gnd {vdd}
 * reference current for the bias mirrors, from the bench (100 uA into the iref pin)
 Iref vcc iref 100u
-* carrier burst: -20 dBm available from 50 ohm (63.2 mV peak open-circuit) from 13 to 16 ns,
+* carrier burst: -20 dBm available from 50 ohm (63.2 mV peak open-circuit) from 1 to 4 ns,
 * 100 ps envelope ramps; otherwise the source's 50 ohm alone. 50 ohm load.
-Venv env gnd pwl(0 0 12.9n 0 13n 1 15.9n 1 16n 0)
+Venv env gnd pwl(0 0 0.9n 0 1n 1 3.9n 1 4n 0)
 Brf rf_src gnd V = 63.25m * V(env) * sin(2 * 3.141592653589793 * 16.8e9 * time)
 Rrf rf_src rf_in 50
 Rload rf_out gnd 50
-* kicks into the bases of PD3 and the PA: during start-up, and after the burst with the bias
-* settled
-Ik3 gnd xdut.xpd3.b pulse(0 1m 2n 2p 2p 8p 1)
-Ik4 gnd xdut.xpa.b pulse(0 1m 2.5n 2p 2p 8p 1)
-Ik3b gnd xdut.xpd3.b pulse(0 1m 16.5n 2p 2p 8p 1)
-Ik4b gnd xdut.xpa.b pulse(0 1m 17n 2p 2p 8p 1)
+* kicks into the bases of PD3 and the PA, after the burst, every stage biased
+Ik3 gnd xdut.xpd3.b pulse(0 1m 4.5n 2p 2p 8p 1)
+Ik4 gnd xdut.xpa.b pulse(0 1m 5n 2p 2p 8p 1)
 
 Xdut rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13
 + g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 ammlevelpa_rf
 * decoder lines (st*, sg*: 1 = line high in the state), through the decoder's 1.5 kohm output
-* resistance: they ramp with the supply at level 7 (trim code 7), hold it through the burst,
-* and switch to the state at 16 ns with 60 ps edges
+* resistance: level 7 (trim code 7) through the burst, then the state from 4 ns on, 60 ps edges
 .param st0=1 st1=1 st2=1 st3=1 st4=1 st5=1 st6=1
 .param sg0=0 sg1=0 sg2=0 sg3=0 sg4=0 sg5=0 sg6=0 sg7=0 sg8=0 sg9=0 sg10=0 sg11=0 sg12=0 sg13=0 sg14=0 sg15=0 sg16=0 sg17=0 sg18=0 sg19=0 sg20=0 sg21=0 sg22=0 sg23=0
-Vt0 t0_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st0})
+Vt0 t0_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st0})
 Rt0 t0_s t0 1.5k
-Vt1 t1_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st1})
+Vt1 t1_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st1})
 Rt1 t1_s t1 1.5k
-Vt2 t2_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st2})
+Vt2 t2_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st2})
 Rt2 t2_s t2 1.5k
-Vt3 t3_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st3})
+Vt3 t3_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st3})
 Rt3 t3_s t3 1.5k
-Vt4 t4_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st4})
+Vt4 t4_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st4})
 Rt4 t4_s t4 1.5k
-Vt5 t5_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st5})
+Vt5 t5_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st5})
 Rt5 t5_s t5 1.5k
-Vt6 t6_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*st6})
+Vt6 t6_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st6})
 Rt6 t6_s t6 1.5k
-Vg0 g0_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg0})
+Vg0 g0_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg0})
 Rg0 g0_s g0 1.5k
-Vg1 g1_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg1})
+Vg1 g1_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg1})
 Rg1 g1_s g1 1.5k
-Vg2 g2_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg2})
+Vg2 g2_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg2})
 Rg2 g2_s g2 1.5k
-Vg3 g3_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg3})
+Vg3 g3_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg3})
 Rg3 g3_s g3 1.5k
-Vg4 g4_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg4})
+Vg4 g4_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg4})
 Rg4 g4_s g4 1.5k
-Vg5 g5_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg5})
+Vg5 g5_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg5})
 Rg5 g5_s g5 1.5k
-Vg6 g6_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg6})
+Vg6 g6_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg6})
 Rg6 g6_s g6 1.5k
-Vg7 g7_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg7})
+Vg7 g7_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg7})
 Rg7 g7_s g7 1.5k
-Vg8 g8_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg8})
+Vg8 g8_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg8})
 Rg8 g8_s g8 1.5k
-Vg9 g9_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg9})
+Vg9 g9_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg9})
 Rg9 g9_s g9 1.5k
-Vg10 g10_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg10})
+Vg10 g10_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg10})
 Rg10 g10_s g10 1.5k
-Vg11 g11_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg11})
+Vg11 g11_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg11})
 Rg11 g11_s g11 1.5k
-Vg12 g12_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg12})
+Vg12 g12_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg12})
 Rg12 g12_s g12 1.5k
-Vg13 g13_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg13})
+Vg13 g13_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg13})
 Rg13 g13_s g13 1.5k
-Vg14 g14_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg14})
+Vg14 g14_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg14})
 Rg14 g14_s g14 1.5k
-Vg15 g15_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg15})
+Vg15 g15_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg15})
 Rg15 g15_s g15 1.5k
-Vg16 g16_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg16})
+Vg16 g16_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg16})
 Rg16 g16_s g16 1.5k
-Vg17 g17_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg17})
+Vg17 g17_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg17})
 Rg17 g17_s g17 1.5k
-Vg18 g18_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg18})
+Vg18 g18_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg18})
 Rg18 g18_s g18 1.5k
-Vg19 g19_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg19})
+Vg19 g19_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg19})
 Rg19 g19_s g19 1.5k
-Vg20 g20_s gnd pwl(0 0 100p {vdd*1} 16n {vdd*1} 16.06n {vdd*sg20})
+Vg20 g20_s gnd pwl(0 {vdd*1} 4n {vdd*1} 4.06n {vdd*sg20})
 Rg20 g20_s g20 1.5k
-Vg21 g21_s gnd pwl(0 0 100p {vdd*1} 16n {vdd*1} 16.06n {vdd*sg21})
+Vg21 g21_s gnd pwl(0 {vdd*1} 4n {vdd*1} 4.06n {vdd*sg21})
 Rg21 g21_s g21 1.5k
-Vg22 g22_s gnd pwl(0 0 100p {vdd*1} 16n {vdd*1} 16.06n {vdd*sg22})
+Vg22 g22_s gnd pwl(0 {vdd*1} 4n {vdd*1} 4.06n {vdd*sg22})
 Rg22 g22_s g22 1.5k
-Vg23 g23_s gnd pwl(0 0 100p {vdd*0} 16n {vdd*0} 16.06n {vdd*sg23})
+Vg23 g23_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg23})
 Rg23 g23_s g23 1.5k
 
 .save v(rf_out) v(vcc) v(xdut.vb4) v(env)

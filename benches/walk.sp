@@ -7,8 +7,10 @@ walk: the whole driver through a 16-chip level walk at 400 Mchip/s, untrimmed an
 * chips of one clock each:
 *     0 7 0 1 2 3 4 5 6 7 5 3 1 6 2 4
 * the code changing half a clock from its sampling edge (on the clock's falling edge), then
-* code 0. Two transients: trim code 7 (0111, the untrimmed state) on every level (walk.txt),
-* then the part's trimmed codes (walk_trimmed.txt). The post script (python3 -m
+* code 0. The command runs this deck twice, each run one transient into walk.txt: trimmed = 0,
+* trim code 7 (0111, the untrimmed state) on every level (kept as walk.txt), then trimmed = 1,
+* the part's trimmed codes (kept as walk_trimmed.txt). Two runs, not one run with a reset:
+* the co-simulated decoder does not come back after ngspice's reset. The post script (python3 -m
 * ammlevelpa.post walk) places each chip's window by the decoder's latency and prints t1090_ps
 * (worst 10-90 % envelope step of the 15, untrimmed), chip_err_pct (worst chip N >= 1 against
 * sqrt(N) times the mean of the level-1 chips, last 40 % of each chip, untrimmed),
@@ -109,16 +111,8 @@ Xdut rf_in rf_out vcc vddd gnd iref clk rst_n code0 code1 code2
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-* the untrimmed walk
 tran 2p 47.7n 0 2p
 linearize
 wrdata walk.txt v(rf_out) v(vcc) v(code0) v(code1) v(code2) v(xdut.xrf.n1) v(xdut.xrf.n2) v(xdut.xrf.n3) v(xdut.xrf.xpa.c) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23)
-destroy all
-* the trimmed walk: the same part at the codes the trim procedure gave
-alterparam trimmed=1
-reset
-tran 2p 47.7n 0 2p
-linearize
-wrdata walk_trimmed.txt v(rf_out) v(vcc) v(code0) v(code1) v(code2) v(xdut.xrf.n1) v(xdut.xrf.n2) v(xdut.xrf.n3) v(xdut.xrf.xpa.c) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23)
 .endc
 .end

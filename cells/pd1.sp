@@ -14,11 +14,12 @@ XRf vb b gnd rppd w=0.5u l=3.66u b=0
 * HBT Nx=4 at 1.0 mA at 27 C (0.25 mA per unit, fT about 175 GHz): the carrier is small
 * here; its current swing at level 7 is about 30% of the bias (levels at tt)
 XQ out b e gnd npn13G2 Nx=4
-* emitter degeneration 1.3 nH (wLe = 137 ohm): the stage's gain is set by the L1 node's
-* resistance over wLe (about 1.7x) rather than by gm, so it holds over temperature; the
+* emitter degeneration 1.15 nH (wLe = 121 ohm): the stage's gain is set by the L1 node's
+* resistance over wLe (about 1.9x) rather than by gm, so it holds over temperature; the
 * chain's excess gain is taken out here, at the lowest signal level, and this value sets
-* level 7 between the power at slow and the collector peak at fast
-XLe e gnd ind_q12 l=1.3n
+* level 7 between the power at slow and the collector peak at fast (1.3 nH left the drawn
+* array's lossier node 0.4 dB short of 4 dBm at slow)
+XLe e gnd ind_q12 l=1.15n
 * de-Q across the load: 2 kohm; with L1's loss and the devices the L1 node is about
 * 230 ohm, high enough that off_sw's 8-11 ohm takes level 0 28-31 dB below level 1
 XRq out vcc gnd rppd w=0.5u l=3.66u b=0

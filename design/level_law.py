@@ -540,9 +540,14 @@ def section_lines(design, k, tcs, law, pre):
         gn, sn = 'g_' + e, 's_' + e
         out.append('* %s, line %s: G = %.3f mS = %.4f/R_n7 at 16.8 GHz, %.0f ohm at DC'
                    % (what, line, 1e3 * g, g * rn7, rtot))
+        share = d['ron'] / rtot
+        rule = SHARE_BRANCH if e in BRANCHES else SHARE_TRIM
+        if share > rule * 1.05:
+            why_sw = ('over the plan\'s %.0f %%: the fingers are the schematic sizing\'s, the '
+                      'resistor came down on the drawn array\'s lossier node' % (100 * rule))
         out.append('XSW%s na %s %s gnd sg13_lv_nmos w=%su l=0.13u ng=%d ; Ron %.1f ohm = %.1f %% '
                    'of the element (%s)' % (tag, gn, sn, fmt_um(d['ng'] * 0.15), d['ng'],
-                                            d['ron'], 100 * d['ron'] / rtot, why_sw))
+                                            d['ron'], 100 * share, why_sw))
         out.append('XRP%s %s gnd gnd rppd w=%su l=%su b=0 ; %.0f ohm at the %s family\'s width; '
                    'the element\'s TC is %+.0f ppm/K off rppd body'
                    % (tag, sn, fmt_um(d['wp']), fmt_um(d['lp']), rp, fam, d['resid']))

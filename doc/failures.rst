@@ -92,6 +92,39 @@ The first level-7 chip after level 0 rose within its chip
    base feed does not take part (a copy with 500 ohm read the same). Fix: see "The PA's bias
    droop" below; the walk prints each chip's drift over its window (chipK_drift_pct).
 
+The PA's bias droop
+   Cause: vb4 came from one diode-connected replica at 400 uA (about 65 ohm), so the PA's
+   class-AB base current at level 7 pulled it down by about 4 mV, recovering in about 0.8 ns;
+   the trim sweep's levels still rose by 0.1-0.2 % over their read windows and its ratios read
+   0.58 % under the levels bench's (levels at tt, extracted array). Fix: two replicas at the
+   PA's density fed 800 uA (about 33 ohm), and the procedure's input sweep holds each level
+   4 ns: the sweep and levels then agree within 0.20 % (levels at tt).
+
+Mirrors out of saturation at cold, and a bias cell too costly to simulate
+   Cause: MP2 and MP3 had 0.228 and 0.197 V of source-drain voltage at cold, under PSP's
+   saturation voltage (benches/bias_dc.sp: -0.5 and -32 mV of margin; at slow -22 and -73 mV).
+   A first redesign (regulation loops that keep the mirrors at the replicas' collectors, the
+   replicas run sparser than their stages behind a PTAT offset, every reference and replica
+   device eight instances for the kit's per-instance area draw, and a PA current boost above
+   45 C) met the headroom, lifted level 7 at slow by 1.7 dB and cut the stage currents'
+   mismatch, but it held 84 npn13G2 and 128 devices in all: the chain's transients ran 57 %
+   slower (a 29 ns sweep, 181 s against 115 s with the old cell), more than CI's 30 minutes
+   can carry over the trim bench's 20 seeds. Fix: the old mirror cell, its pMOS six times
+   wider (margins of 46 mV or more at every corner), two instances for the reference, the
+   Widlar source and the replicas of PD2, PD3 and the PA (PD2's and PD3's at half their
+   density, the VT*ln(2) added back by their emitter resistors): 16 devices more than the old
+   cell. The wide mirrors slow the bias's start-up to about 60 ns (bias_dc), so quiet now
+   starts from the operating point. The loops' hot boost is not taken; slow and cold still
+   differ by about 1.8 dB at level 7 (see signoff/pending).
+
+The drawn array's node cost level 7 about 1 dB
+   Cause: the extracted array puts 250-280 fF behind Catt where the schematic had about
+   110 fF, so L2 came down from 0.54 to 0.29 nH, whose Q-12 loss lowers the node's resistance
+   at level 7 from 84 to 73 ohm (level law on the extracted array): level 7 fell from 7.4 to
+   6.5 dBm at tt and to 3.6 dBm at slow, under the 4 dBm row (levels at tt and slow). Fix:
+   PD1's degeneration from 1.3 to 1.15 nH, about 1 dB more gain before the array, where it
+   does not bear on the level ratios.
+
 Attenuator array
 ----------------
 
@@ -142,6 +175,30 @@ The trim step read 1.6-1.9 % at the output
    Fix: the node's LSB sized as 2.15 % / s_N (2.28-2.31 %), so that the step at the output is
    2.02-2.14 % at code 7 (trim law run); the trim procedure inverts each level's law at the
    output, the node law to the power s_N.
+
+The drawn array's capacitance
+   Cause: the first drawing put 220 fF of wiring on the array node (116 fF to the gate lines,
+   gate contacts on every drain strip and a Metal2 strap) and 126 fF on s1's source node; with
+   it the level law missed its targets by 19-24 % and L2 had to fall to 0.24 nH (signoff run
+   of signoff/att_array.toml and its law bench). Fix: one gate contact per row at its end,
+   source rails 1 um from the tap strips, gate and source tracks away from the drains, each
+   resistor under its column, only s1 split about the axis: 115 fF on the node, 45 fF on s1's
+   source; the remaining floor is about 88 fF (the unit fingers' own coupling and the
+   collectors). The array was then resized on its extracted netlist (design/level_law.py
+   --extracted): s1 and s2 became a wider rppd family (4.5 um) and the trim bits 2 um, since
+   the lossier node wants less resistance.
+
+Line drivers too slow on the drawn array
+   Cause: sized for estimated gate-line loads of 5-23 fF, they met 6-152 fF on the first
+   drawing: edges up to 125 ps at slow. Fix: drivers resized for the extracted lines: 28-53 ps
+   at tt, 39-70 ps at slow.
+
+Whole-driver runs six times slower on the extracted array
+   Cause: the extraction gives every unit finger as its own transistor (about 1800 with the
+   dummies). Fix: layout/merge_fingers.py writes each element's fingers as one device of m
+   fingers with the mean junctions, and drops the dummies (all four terminals on gnd): the
+   same admittances to the last digit (level law on both netlists), the chain about as fast as
+   with the schematic.
 
 Decoder and its co-simulation
 -----------------------------
@@ -231,3 +288,9 @@ The whole-driver decks start at level 7
    runs), a start that no part makes (its reset holds level 0 from power-up). Fix: collector
    peaks are judged from 1 ns on, over every later sample, steps included; the first
    nanosecond is printed apart (vcpk_start_v).
+
+The trimmed walk read every chip at 810 mV
+   Cause: the walk ran its trimmed transient after ngspice's reset in the same run; the
+   co-simulated decoder does not come back after a reset, so every line stayed low (level 7
+   with every switch off) and the collector peaked at 1.598 V at fast (walk at the four
+   corners). Fix: the command runs the walk deck twice, once a transient.

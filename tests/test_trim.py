@@ -64,13 +64,13 @@ BUILT = {
     "trim_codes_1.csv": (at_codes(every(1)), every(1)),
     "trim_codes_14.csv": (at_codes(every(14)), every(14)),
     "trim_codes_mix.csv": (at_codes(MIX), MIX),
-    # 8 % high needs law 1/1.08 = 0.9259: code 11 (level 2: 0.9206, 0.57 % off) before 10
-    # (0.9396, 1.46 %); 8 % low needs 1/0.92 = 1.0870: code 3 (1.0966, 0.89 % off) before 4
-    # (1.0711, 1.47 %); the other levels' laws give the same codes
+    # 8 % high needs law 1/1.08 = 0.9259: code 11 (level 2: 0.9210, 0.53 % off) before 10
+    # (0.9398, 1.50 %); 8 % low needs 1/0.92 = 1.0870: code 3 (1.0958, 0.81 % off) before 4
+    # (1.0706, 1.51 %); the other levels' laws give the same codes
     "trim_skew_up.csv": (skewed(0.08), every(11)),
     "trim_skew_down.csv": (skewed(-0.08), every(3)),
-    # level 2 at 1.25 (11.6 % low; 1.938 dB over level 1): 20 log gives code 2 (law 1.1244
-    # against the needed 1.1314); 10 log would read 1.5625 and give code 12 (0.9029 against
+    # level 2 at 1.25 (11.6 % low; 1.938 dB over level 1): 20 log gives code 2 (law 1.1233
+    # against the needed 1.1314); 10 log would read 1.5625 and give code 12 (0.9033 against
     # 0.9051), and would put levels 3..7 (read as N against sqrt(N)) out of range
     "trim_20log.csv": ({**at_codes(every(7)), 2: 1.25}, {**every(7), 2: 2}),
 }
