@@ -49,7 +49,7 @@ mc: decoder
 # crossings of the ranges outside the locked corners (design/crossings.toml), run once
 crossings: decoder
 	@mkdir -p build
-	$(SIGNOFF) sim design/crossings.toml levels stab array_ac \
+	$(SIGNOFF) sim design/crossings.toml levels stab bias_dc law \
 	  --corner cold,fast_hot_low,ss_bcs,ff_wcs -j 8 --out build/crossings \
 	  > build/crossings.log 2>&1 || { tail -n 20 build/crossings.log; exit 1; }
 	@cat build/crossings/spec/table.md

@@ -376,9 +376,11 @@ def stab(folder):
 # ----------------------------------------------------------------------------------------------
 # quiet
 # ----------------------------------------------------------------------------------------------
-# benches/quiet.sp: nine states (levels 0..7 at trim code 7, level 7 at trim 0), each a 40 ns
-# transient after the power-up kick, written to quietK.txt.
-QUIET_STATES = 9
+# benches/quiet.sp: ten states (levels 0..7 at trim code 7, level 7 at trim 0, each from the
+# operating point; then level 7 at trim 0 from an unpowered start), each a 40 ns transient
+# with a carrier burst, written to quietK.txt.
+QUIET_STATES = 10
+QUIET_POWER_UP = 9           # the state that starts unpowered: its bias is not settled
 QUIET_BURST_START = 0.9e-9   # the carrier burst starts (the run starts from the operating point)
 QUIET_BURST_END = 4e-9       # the carrier burst ends, the lines change, then the kicks
 
@@ -396,8 +398,11 @@ def quiet(folder):
         emit(f"pout{i}_dbm", p)
         powers.append(p)
         # the PA's bias just before the burst (the operating point) against its value at the
-        # end of the window: the run starts settled and returns there
+        # end of the window: the run starts settled and returns there (not the power-up
+        # state, whose bias starts at 0 and is still rising at 40 ns)
         vb4 = col(cols, "v(xdut.vb4)", path)
+        if i == QUIET_POWER_UP:
+            continue
         shifts.append(abs(float(np.interp(QUIET_BURST_START, t, vb4)) - m.window_mean(
             t, vb4, 38e-9, 40e-9)))
     emit("vb4_settle_mv", 1e3 * m.worst(shifts))

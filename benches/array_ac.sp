@@ -24,7 +24,7 @@ array_ac: attenuator array and level-0 switch at 16.8 GHz
 *   offsw_zon_ohm, offsw_coff_ff    off_sw's shunt |Z| when on, its capacitance when off
 * Node stand-in: the level law's node model, not a circuit of the driver: the node's own
 * admittance Y_dev = 8.063 mS + j w 52.61 fF (124.0 ohm in parallel with 52.61 fF; the driver's
-* chain with the array removed, the node's 8 fF wire load included, 27 C, 1.2 V, typical) and L2
+* chain with the array removed, design/attenuator_node.txt at 27 C, 1.2 V, typical) and L2
 * as the project's inductor, with the value that design/level_law.py tunes at level 7, mid trim
 * (its l2_nh); driven by a 1 A AC current.  `python3 design/level_law.py --bench LOG` fails when
 * this L2 is off its tuning.
@@ -32,8 +32,8 @@ array_ac: attenuator array and level-0 switch at 16.8 GHz
 * array's generated section was sized with (`--predistort` of design/level_law.py; p_1 = 1).
 * The bench mode of design/level_law.py fails unless it is given the same factors.
 
-.param rdev = 124.023 cdev = 52.605f l2val = 0.53672n
-.param p2 = 1.01745 p3 = 1.02926 p4 = 1.03683 p5 = 1.04217 p6 = 1.04698 p7 = 1.05108
+.param rdev = 124.023 cdev = 52.605f l2val = 0.2915n
+.param p2 = 1.01563 p3 = 1.02433 p4 = 1.03048 p5 = 1.03496 p6 = 1.03776 p7 = 1.04129
 .csparam rdev = {rdev}
 .csparam cdev = {cdev}
 .csparam l2val = {l2val}

@@ -10,8 +10,8 @@ att_array_law: the level law of the attenuator array alone at 16.8 GHz, node sta
 * the drawn array does to the law once L2 follows it:
 *   A_L = 1 / | Y_dev + Y_L2 + Y(L) |,  Im(Y_dev + Y_L2 + Y(7)) = 0
 * Prints (ohm, nH, fF, %, dB):
-*   l2_nh            L2 that tunes the node at level 7 with this array (the schematic's law:
-*                    0.53672, cells/ammlevelpa_rf.sp .param l2_nh)
+*   l2_nh            L2 that tunes the node at level 7 with this array (the driver's L2 is the
+*                    law's, cells/ammlevelpa_rf.sp .param l2_nh)
 *   c7_ff            capacitance into att at level 7 (array, its wiring, Catt in series)
 *   coff_ff          capacitance into att with every switch off
 *   err_lN_pct       A_N/A_1 against sqrt(N) p_N, N = 2..7 (p_N: the predistortion the array
@@ -26,7 +26,7 @@ att_array_law: the level law of the attenuator array alone at 16.8 GHz, node sta
 
 * node stand-in: design/attenuator_node.txt at 27 C, 1.2 V (G = 8.063030e-3 S, C = 52.6052 fF)
 .param rdev = 124.023 cdev = 52.605f
-.param p2 = 1.0174 p3 = 1.0293 p4 = 1.0368 p5 = 1.0422 p6 = 1.0470 p7 = 1.0511
+.param p2 = 1.0156 p3 = 1.0243 p4 = 1.0305 p5 = 1.0350 p6 = 1.0378 p7 = 1.0413
 .csparam rdev = {rdev}
 .csparam cdev = {cdev}
 .csparam vhi = {vdd}

@@ -8,8 +8,8 @@ bias_dc: the bias cell loaded by the four stages, from power-up: stage currents,
 * apart from the stages', and so that its supply alone can be raised.
 * Two transients, DC taken from each as the project does (no .op):
 *  1. from an unpowered start: both supplies ramp 0 -> vdd in 100 ps (as in the quiet bench),
-*     300 ns; the figures are the mean of the last 10 ns, and the start-up time is when each
-*     stage's current last enters +-2 % of that value;
+*     300 ns; the figures are the mean of the last 10 ns, and the start-up time is the last
+*     time each stage's current is more than 2 % off that value;
 *  2. the same with the bias cell's supply alone 0.3 V higher (the stages stay at vdd): the
 *     change of each stage current is the cell's own headroom error (law_err_*): a mirror that
 *     runs short of headroom at vdd shows here as a current short of its law.
@@ -65,44 +65,25 @@ let i_pd3_ma = 1e3*ve3/rle3
 let i_pa_ma = 1e3*vch4/rch
 let i_bias_ma = -1e3*iccb - 0.1
 let hr_iref_v = vccv - viref
-* start-up: the last entry into +-2 % of the final value, for each stage
-let lo = 0.98*ve1
-let hi = 1.02*ve1
-meas tran s1a when v(xpd1.e)=lo cross=last
-meas tran s1b when v(xpd1.e)=hi cross=last
-let lo = 0.98*ve2
-let hi = 1.02*ve2
-meas tran s2a when v(xpd2.e)=lo cross=last
-meas tran s2b when v(xpd2.e)=hi cross=last
-let lo = 0.98*ve3
-let hi = 1.02*ve3
-meas tran s3a when v(xpd3.e)=lo cross=last
-meas tran s3b when v(xpd3.e)=hi cross=last
-let lo = 0.98*vch4
-let hi = 1.02*vch4
-meas tran s4a when vch=lo cross=last
-meas tran s4b when vch=hi cross=last
-let tmax = s1a
-if s1b > tmax
-  let tmax = s1b
+* start-up: the last time each stage's current is more than 2 % off its final value (its
+* relative deviation crosses 0.02 for the last time; with or without overshoot)
+let d1 = abs(v(xpd1.e)/ve1 - 1)
+let d2 = abs(v(xpd2.e)/ve2 - 1)
+let d3 = abs(v(xpd3.e)/ve3 - 1)
+let d4 = abs(vch/vch4 - 1)
+meas tran s1 when d1=0.02 cross=last
+meas tran s2 when d2=0.02 cross=last
+meas tran s3 when d3=0.02 cross=last
+meas tran s4 when d4=0.02 cross=last
+let tmax = s1
+if s2 > tmax
+  let tmax = s2
 end
-if s2a > tmax
-  let tmax = s2a
+if s3 > tmax
+  let tmax = s3
 end
-if s2b > tmax
-  let tmax = s2b
-end
-if s3a > tmax
-  let tmax = s3a
-end
-if s3b > tmax
-  let tmax = s3b
-end
-if s4a > tmax
-  let tmax = s4a
-end
-if s4b > tmax
-  let tmax = s4b
+if s4 > tmax
+  let tmax = s4
 end
 let t_start_ns = 1e9*tmax
 * the mirrors, at the end of the run

@@ -12,10 +12,15 @@ quiet: output power with the carrier removed, after a carrier burst and kicks, a
 *              output power (variance / 50 ohm) in 2 ns windows, extrapolates a growing tail to
 *              1 us, and prints the highest over the states as pout_dbm.
 * States: levels 0..7 at trim code 7 on the active level, and level 7 at trim 0 (every switch
-* off). Steps of at most 5 ps, written to quietK.txt.
+* off); then state 9, the same all-off state from an unpowered start: the supply ramps 0 -> vdd
+* in 100 ps at 0 (the architecture's kick), so the bias is still rising through the window
+* (about 60 ns to settle). Steps of at most 5 ps, written to quietK.txt.
 .include cells/ammlevelpa_rf.sp
 
-Vcc vcc gnd {vdd}
+* pu = 1: the supply at vdd from the operating point on; pu = 0 (state 9): 0 at the operating
+* point, then a 100 ps ramp to vdd
+.param pu=1
+Vcc vcc gnd pwl(0 {vdd*pu} 100p {vdd})
 * reference current for the bias mirrors, from the bench (100 uA into the iref pin)
 Iref vcc iref 100u
 * carrier burst: -20 dBm available from 50 ohm (63.2 mV peak open-circuit) from 1 to 4 ns,
@@ -380,6 +385,38 @@ reset
 tran 5p 40n 0 5p
 linearize
 wrdata quiet8.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
+destroy all
+* state 9, from power-up: level 7, trim code 0 on the active level (every switch off)
+alterparam st0=0 st1=0 st2=0 st3=0 st4=0 st5=0 st6=0
+alterparam sg0=0
+alterparam sg1=0
+alterparam sg2=0
+alterparam sg3=0
+alterparam sg4=0
+alterparam sg5=0
+alterparam sg6=0
+alterparam sg7=0
+alterparam sg8=0
+alterparam sg9=0
+alterparam sg10=0
+alterparam sg11=0
+alterparam sg12=0
+alterparam sg13=0
+alterparam sg14=0
+alterparam sg15=0
+alterparam sg16=0
+alterparam sg17=0
+alterparam sg18=0
+alterparam sg19=0
+alterparam sg20=0
+alterparam sg21=0
+alterparam sg22=0
+alterparam sg23=0
+alterparam pu=0
+reset
+tran 5p 40n 0 5p
+linearize
+wrdata quiet9.txt v(rf_out) v(vcc) v(xdut.vb4) v(env)
 destroy all
 .endc
 .end

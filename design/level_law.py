@@ -21,7 +21,8 @@ Targets (architecture, "Level coding" and "The attenuator"):
     p_N an optional predistortion (default 1.0) for the compression of PD3 and the PA at the
     higher levels, measured in the whole driver;
   * the trim LSB of each level is 2.15 % of that level's amplitude at code 7, trim bit b = 2^b LSB;
-  * Ron is at most 10 % of a branch at 27 C, 1.2 V, and about 25 % of a trim bit;
+  * Ron is at most 10 % of a branch at 27 C, 1.2 V (the plan), and about 25 % of a trim bit
+    (this law's own aim: the plan sets no share for trim bits);
   * each element's resistance has the temperature coefficient of rppd body (the plan's rule; the
     node's own resistance, Y_dev, drifts by about +81 ppm/K): the switch's
     positive TC is cancelled by the negative TC of the rppd contact heads and, where it can be
@@ -543,8 +544,9 @@ def section_lines(design, k, tcs, law, pre):
         share = d['ron'] / rtot
         rule = SHARE_BRANCH if e in BRANCHES else SHARE_TRIM
         if share > rule * 1.05:
-            why_sw = ('over the plan\'s %.0f %%: the fingers are the schematic sizing\'s, the '
-                      'resistor came down on the drawn array\'s lossier node' % (100 * rule))
+            whose = 'the plan\'s' if e in BRANCHES else 'this law\'s own'
+            why_sw = ('over %s %.0f %%: the fingers are the schematic sizing\'s, the '
+                      'resistor came down on the drawn array\'s lossier node' % (whose, 100 * rule))
         out.append('XSW%s na %s %s gnd sg13_lv_nmos w=%su l=0.13u ng=%d ; Ron %.1f ohm = %.1f %% '
                    'of the element (%s)' % (tag, gn, sn, fmt_um(d['ng'] * 0.15), d['ng'],
                                             d['ron'], 100 * share, why_sw))

@@ -4,7 +4,10 @@ Design review of the plan
 This table keeps the findings of the design review of the plan (R1-R9), made before design
 work from the requirements and the plan alone, of a second review of the plan (S1), and of the
 review of the first landing (L1-L6: the netlists and a sign-off run's waveforms read, levels run
-at two more process points). Each finding keeps its failing case, its severity, the fix (or the
+at two more process points), and of a fresh review of the changed design (B1-B7: the bias cell's
+redesign, PD1, the array sized on its extracted layout and the trim law; given the
+specification, the plan and those files only; it read them and ran the bias cell's bench and
+small decks of its own, one thread each). Each finding keeps its failing case, its severity, the fix (or the
 reason for none) and the test or run that covers it in this project. "levels", "walk", "quiet", "stab" and "trim" are the benches
 of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run calls it.
 
@@ -50,11 +53,15 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - Trim arithmetic: from a mid code only 7 steps lie below; steps drift over the code
        range; the 6 % budget summed to exactly 6 %.
      - blocks ratio_trimmed
-     - Untrimmed state at code 7, LSB 2.15 % at the attenuator node (design/level_law.py);
-       the trim procedure must invert each level's own law (not built yet). At the output the
-       LSB reads 1.6-1.9 %, lower than at the node because the chain compresses a little.
-     - levels prints ``lsb2_pct`` .. ``lsb7_pct`` (the step from code 7 to 8, read against
-       the same level just before it); the trim procedure's tests are pending.
+     - Untrimmed state at code 7; the node's LSB sized so that the step is 2.15 % at the
+       output (2.15 % / s_N, with each level's output slope s_N measured on the chain); the
+       trim procedure (ammlevelpa/trim.py) inverts each level's own law at the output
+       (ammlevelpa/trim_law.py, generated from the drawn array). The step still moves with
+       the process corner (1.5-2.4 % at the output; signoff/pending, budget-trim-step).
+     - levels prints ``lsb2_pct`` .. ``lsb7_pct`` (the step from code 7 to 8); trim
+       (``ratio_err_pct`` after the procedure, four conditions); tests/test_trim.py (known
+       codes back, skews both ways, bad files refused) and tests/test_trim_law.py (the table
+       is the drawn array's law).
    * - R5
      - The level law ignored the switches' off capacitance, which detunes the tank between
        levels and costs 1.5-2.4 dB at level 7.
@@ -128,9 +135,9 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        read in its last 20 carrier cycles; the power meter's reading goes to the trim
        procedure, called from inside the run. Each slot's drift over its read window is
        printed (drift_pct). The agreement with levels at tt is a row of the project
-       (trim_bench_agrees, 0.3 %); it is not met yet (0.58 % on the extracted array, the
-       sweep's levels still rising by 0.1-0.2 % over their windows) and stands in
-       signoff/pending.
+       (trim_bench_agrees, 0.3 %): after the PA's bias droop was cut (two replicas at 800 uA)
+       and the procedure's input sweep holds each level 4 ns, levels reads 0.20 % at tt
+       (signoff sim of 2026-12-21).
      - trim (``drift_pct``), levels at tt (``sweep_ratio_diff_pct``, row
        trim_bench_agrees); tests/test_post.py (the meter, the codes the sweeps must run at).
    * - L2
@@ -158,18 +165,22 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - quiet kicked PD3 and the PA at 2.0 and 2.5 ns, before vb4 settled (about 12-16 ns):
        the PA, the only feedback loop, was never kicked while biased.
      - a failing circuit could pass quiet
-     - Each state now also holds a -20 dBm carrier burst at level 7 from 13 to 16 ns, then
-       switches to its code and is kicked again at 16.5 and 17 ns; quiet prints how far vb4
-       still moves between the burst and the end of the window (vb4_settle_mv). The growth
-       fit no longer reads a slow turning drift as growth ("Design failures").
+     - Each state starts from the operating point (the bias settled), holds a -20 dBm
+       carrier burst at level 7 from 1 to 4 ns, then switches to its code and is kicked at 4.5
+       and 5 ns; quiet prints how far vb4 still moves between the burst and the end of the
+       window (vb4_settle_mv). The growth fit no longer reads a slow turning drift as growth
+       ("Design failures").
      - quiet at every corner; tests/test_measure.py (a turning drift is not extrapolated, a
        growing 1.5 GHz tone is).
    * - L5
      - Bias mirrors: MP3 had 0.197 V and MP2 0.228 V of Vsd at cold against the cell's own
        0.25 V; PD3 ran at 5.74 mA against 7.0 mA.
      - costs margin: ratios over supply
-     - The bias cell was redesigned (cells/bias.sp, its header): see the README's results and
-       benches/bias_dc.sp.
+     - The mirrors' pMOS six times wider and the replicas of PD2 and PD3 at half their
+       stages' density (cells/bias.sp; "Design failures"): at least 46 mV of margin above
+       PSP's saturation voltage at every corner (bias_dc, rows mirror_headroom and
+       iref_headroom). PD3's current at cold (5.7 mA against 6.8 mA at tt) is the cell's
+       current-proportional-to-absolute-temperature law at the ss process, not lost headroom.
      - benches/bias_dc.sp at the four corners (make crossings runs the blocks' benches);
        levels prints each stage's current.
    * - L6
@@ -179,3 +190,62 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - make typ runs levels and walk side by side and ends with the sign-off tool's table of
        their rows; the README's run time is the last clean-clone CI run's.
      - README.md ("Run time").
+   * - B1
+     - benches/bias_dc.sp printed no figures at any corner: its start-up measurement looked
+       for the last crossing of +2 % of the final current, which a current that rises without
+       overshoot never makes, so mirror_headroom and iref_headroom stood unmeasured.
+     - blocks mirror_headroom, iref_headroom
+     - The start-up is the last time the relative deviation crosses 2 % ("Design failures",
+       "The bias bench printed no figures"): both rows met at the four corners (least mirror
+       margin 46 mV at slow, iref 0.334 V under vcc at cold).
+     - bias_dc at every corner (CI).
+   * - B2
+     - The Widlar source's current goes as T^0.68, not as absolute temperature (+21 % from 0 to
+       85 C where T gives +31 %): the PA's gm falls 7.6 % and level 7 loses about 0.3 dB at
+       slow against cold (the review's runs of the bias cell and its small-signal chain).
+     - costs margin: pout_l7, pae_l7 at slow
+     - Not fixed in this landing: a larger density ratio or a negative-TC share of Rw changes
+       every corner's currents, and the mismatch runs at ss and ff would have to be made
+       again. Listed in signoff/pending (budget-gain-spread, budget-output-window).
+     - levels at slow and cold (``i_pa_ma``, ``pout7_dbm``); bias_dc.
+   * - B3
+     - The bias cell draws 2.77 mA at tt against the plan's 1.5 mA (replicas at 1/4 to 1/16 of
+       their stages), about 1.6 mW at slow, a quarter of a point of PAE.
+     - costs margin: pae_l7 at slow
+     - Not fixed here (larger replica ratios move every stage's current); listed in
+       signoff/pending (budget-dc-power).
+     - bias_dc (``i_bias_ma``), levels (``pdc7_mw``).
+   * - B4
+     - quiet started every state from the operating point, so the 20-40 ns after power-up,
+       while the bias still rises (about 60 ns to settle), was never simulated; the plan's
+       stimulus has a 0 to vdd supply ramp.
+     - a failing circuit could pass quiet
+     - quiet has a tenth state: every switch off, from an unpowered start, the supply ramped
+       0 to vdd in 100 ps, its window 20-40 ns as the others'.
+     - quiet at every corner (``pout9_dbm``).
+   * - B5
+     - Mismatch of the stage currents: two replica instances against four PA devices give
+       about 8.7 % sigma of the PA's current (14 % for PD1), worth about 0.3 dB of level 7 at
+       slow, where the nominal part has 0.24 dB of margin.
+     - costs margin: pout_l7 of a mismatched part
+     - Measured, not fixed: make mc at ss (20 seeds, trimmed, at 1.14 V and 85 C) reads level
+       7 from 3.94 to 5.29 dBm and PAE from 5.98 to 6.72 %; one seed is under 4 dBm. Listed in
+       signoff/pending (budget-output-window).
+     - make mc (ss and ff), recorded in the README.
+   * - B6
+     - The trim law is measured on the typical array and applied to every process: at ss the
+       node's code-0 gain is 1.3 % short of the table's, at ff 1.0 % over, which adds to the
+       trim's quantisation.
+     - costs margin: ratio_trimmed at the process ends
+     - Measured: make mc reads the trimmed ratio error at most 3.41 % at ss and 4.45 % at ff
+       (limit 6 %), 20 seeds each. The trim step's process dependence is listed in
+       signoff/pending (budget-trim-step).
+     - make mc; trim at tt in CI.
+   * - B7
+     - The array's comments called the trim bits' Ron limit "the plan's 25 %" (the plan sets
+       none) and did not state the node's and the off capacitance's deviations from the plan.
+     - documents
+     - The generator (design/level_law.py) names the 25 % as the law's own aim, and the cell's
+       header states the deviations; "Level law of the attenuator array" lists each plan rule
+       met and not met.
+     - cells/att_array.sp; doc.

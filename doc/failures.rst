@@ -200,6 +200,16 @@ Whole-driver runs six times slower on the extracted array
    same admittances to the last digit (level law on both netlists), the chain about as fast as
    with the schematic.
 
+The level law's bench mode on the drawn array
+   Cause: ``design/level_law.py --bench`` sums each element's own on-off admittance, which is
+   exact for parallel one-ports; on the extracted array the elements share wiring, so the sum is
+   no longer exact (the likely cause, not isolated further), and it read the whole array's
+   ratios 0.23 % off (benches/array_ac.sp on the
+   extracted array at tt, 2026-12-21, against the bench mode's 0.05 % tolerance). Fix: none in
+   the bench mode, which stays a tool of the schematic and fails as it should; the drawn array
+   is judged by benches/att_array_law.sp, which simulates every state whole (worst ratio error
+   0.10 % at tt, the row law_drawn_typ), and the crossings run that bench.
+
 Decoder and its co-simulation
 -----------------------------
 
@@ -224,6 +234,14 @@ Icarus 13 rejected parts of the bench
 
 Benches and measurements
 ------------------------
+
+The bias bench printed no figures
+   Cause: benches/bias_dc.sp took each stage's start-up as the last crossing of +2 % of its final
+   current, which a current that rises without overshoot never makes; the measurement failed
+   and the run printed nothing, so the rows mirror_headroom and iref_headroom stood unmeasured
+   at every corner (a fresh review's run of the bench at the four corners). Fix: the start-up is
+   the last time the relative deviation from the final value crosses 2 %, with or without
+   overshoot (bias_dc at the four corners: 55-61 ns; both rows met).
 
 A planted fault stopped applying
    Cause: adding the wire loads to cells/ammlevelpa_rf.sp moved the context lines of the

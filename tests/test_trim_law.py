@@ -44,3 +44,19 @@ def test_node_law_agrees_with_the_array_as_drawn():
             assert trim_law.NODE_LAW[n][c] == pytest.approx(k[n][c], abs=2e-6), (n, c)
     # and not with a neighbour: level 2's law is not level 7's
     assert max(abs(k[2][c] - trim_law.NODE_LAW[7][c]) for c in range(16)) > 1e-3
+
+
+def test_law_bench_carries_the_arrays_predistortion():
+    """benches/att_array_law.sp judges the drawn array's ratios against sqrt(N) p_N with p_N
+    copied by hand into the deck; they must be the factors that the generated section of
+    cells/att_array.sp states, or the bench's err_lN_pct measure against the wrong targets."""
+    import re
+    cell = (ROOT / "cells" / "att_array.sp").read_text()
+    deck = (ROOT / "benches" / "att_array_law.sp").read_text()
+    line = re.search(r"^\* Predistortion p_N, N = 2\.\.7:((?:\s+[0-9.]+){6})\s*$", cell, re.M)
+    assert line, "cells/att_array.sp states no predistortion line"
+    stated = [float(x) for x in line.group(1).split()]
+    params = re.search(r"^\.param p2 = (\S+) p3 = (\S+) p4 = (\S+) p5 = (\S+) p6 = (\S+) "
+                       r"p7 = (\S+)\s*$", deck, re.M)
+    assert params, "benches/att_array_law.sp sets no p2..p7"
+    assert [float(x) for x in params.groups()] == stated
