@@ -46,11 +46,13 @@ mc: decoder
 	    > build/mc-$$c.log 2>&1 || { tail -n 20 build/mc-$$c.log; exit 1; }; \
 	  $(PYTHON) -m ammlevelpa.post mc build/mc/$$c/spec/trim; done
 
-# crossings of the ranges outside the locked corners (design/crossings.toml), run once
+# crossings of the ranges outside the locked corners (design/crossings.toml), run once: fast
+# and hot at the low supply, and each process against the other extreme of the passives; slow
+# and cold (ss, 1.14 V, 0 C) is the locked corner cold, which CI runs
 crossings: decoder
 	@mkdir -p build
 	$(SIGNOFF) sim design/crossings.toml levels stab bias_dc law \
-	  --corner cold,fast_hot_low,ss_bcs,ff_wcs -j 8 --out build/crossings \
+	  --corner fast_hot_low,ss_bcs,ff_wcs -j 8 --out build/crossings \
 	  > build/crossings.log 2>&1 || { tail -n 20 build/crossings.log; exit 1; }
 	@cat build/crossings/spec/table.md
 

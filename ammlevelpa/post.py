@@ -90,16 +90,22 @@ def ind_z(l_h):
     return abs(complex(ind_r(l_h), 2 * math.pi * F0 * l_h))
 
 
+def bus_at(t, cols, when, path, vdd, pins):
+    """The number on a bus of pins (least significant first) just before a sampling edge;
+    a pin that is not at a settled logic level there is refused."""
+    value = 0
+    for b, pin in enumerate(pins):
+        v = float(np.interp(when - 0.3e-9, t, col(cols, f"v({pin})", path)))
+        if abs(v - vdd / 2) < 0.3 * vdd:
+            raise BenchError(f"{path}: {pin} at {v:.3f} V near a sampling edge "
+                             f"({when * 1e9:.2f} ns): not a settled logic level")
+        value |= (v > vdd / 2) << b
+    return value
+
+
 def code_at(t, cols, when, path, vdd):
     """The 3-bit code on the code pins just before a sampling edge."""
-    code = 0
-    for b in range(3):
-        v = float(np.interp(when - 0.3e-9, t, col(cols, f"v(code{b})", path)))
-        if abs(v - vdd / 2) < 0.3 * vdd:
-            raise BenchError(f"{path}: code{b} at {v:.3f} V near a sampling edge "
-                             f"({when * 1e9:.2f} ns): not a settled logic level")
-        code |= (v > vdd / 2) << b
-    return code
+    return bus_at(t, cols, when, path, vdd, [f"code{b}" for b in range(3)])
 
 
 def check_codes(t, cols, edges, codes, path, vdd):
@@ -163,14 +169,7 @@ def read_codes_file(folder):
 
 def level7_trim_at(t, cols, when, path, vdd):
     """Level 7's 4-bit trim code on the trim pins 20..23 just before a sampling edge."""
-    code = 0
-    for b in range(4):
-        v = float(np.interp(when - 0.3e-9, t, col(cols, f"v(trim{20 + b})", path)))
-        if abs(v - vdd / 2) < 0.3 * vdd:
-            raise BenchError(f"{path}: trim{20 + b} at {v:.3f} V near a sampling edge "
-                             f"({when * 1e9:.2f} ns): not a settled logic level")
-        code |= (v > vdd / 2) << b
-    return code
+    return bus_at(t, cols, when, path, vdd, [f"trim{20 + b}" for b in range(4)])
 
 
 def levels(folder):

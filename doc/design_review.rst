@@ -29,10 +29,13 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        raised its peak); the bias current follows absolute temperature (a Widlar source from
        iref in the bias cell); pre-driver gain set by inductive degeneration. The remaining
        spread is process: the PA's gain moves 1.8 dB between ss and ff. Margins are thin
-       ("Design failures", "Output-power window").
+       (slow 4.24 dBm, fast 1.571 V, CI run of 2026-12-21; "Design failures", "Output-power
+       window"; the plan's budgets are missed, signoff/pending). At the crossings of
+       passives against transistors the rows are missed (ss_bcs 3.66 dBm and 5.46 %, ff_wcs
+       1.668 V; signoff/pending, crossing-passives).
      - levels at all four corners, printing each stage's current (``i_pd*_ma``,
-       ``i_pa_ma``) and the choke's DC drop (``choke_drop_mv``); the crossing runs are not
-       made yet (signoff/pending).
+       ``i_pa_ma``) and the choke's DC drop (``choke_drop_mv``); make crossings (the
+       README's table).
    * - R2
      - A resistive PA base feed cannot be both stiff and low-loss; HBT self-heating adds a
        tail over two chips.
@@ -74,10 +77,11 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
    * - R6
      - PD3 compresses at level 7 (85 % of its class-A ceiling).
      - costs margin
-     - PD3 at 7 mA with inductive degeneration. Its current swing at level 7 is 41 % at
-       typical, 45 % at fast and 47 % at cold, over the plan's 40 % at fast; PD2's is 46 %,
-       49 % and 52 % (signoff run of 2026-12-20, schematic). Not fixed in this first cut:
-       the excess costs ratio drift, which the trimmed row will show.
+     - PD3 at 7 mA with inductive degeneration. Its current swing at level 7 is 40 % at
+       typical, 41 % at fast and 45 % at cold, at and over the plan's 40 % at fast; PD2's is
+       53 %, 53 % and 60 % (CI run of 2026-12-21). Not fixed: the excess costs ratio drift,
+       which the trimmed row judges (at most 2.52 % over 20 seeds at tt; signoff/pending,
+       budget-pd-swing).
      - levels prints ``iswing_pd1_pct`` .. ``iswing_pd3_pct`` and each stage's swing at
        every corner.
    * - R7
@@ -105,9 +109,10 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - CPU: the locked rows imply 250-335 core-minutes.
      - blocks CI
      - One transient per bench; the decoder's output stages are resistors in the
-       co-simulation wrapper (124 fewer transistors); 2 ps trapezoidal steps; the trim run
-       measures the untrimmed state only until the trim procedure exists; faults are aimed
-       at levels, quiet and the decoder only (none is built yet).
+       co-simulation wrapper (124 fewer transistors); 2 ps trapezoidal steps; the off_sw
+       fault aimed at a typical-only row. Not met: with the extracted array the CI run takes
+       56 minutes and about 340 core-minutes ("Design failures", "CI took 56 minutes";
+       signoff/pending, budget-cpu).
      - CPU times in README.md ("Run time").
    * - S1
      - Level-7 power, collector peak and PAE are judged at trim code 7 only, while a trimmed
@@ -149,7 +154,9 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        PD3 as Nx=1 devices (four and eight draws), the bias cell's replicas as several
        instances; the node's LSB sized for 2.15 % at the output (the output slope s_N of
        each level measured on the chain); the trim procedure inverts each level's law at
-       the output. See the README's results for the codes at ss, tt and ff with 3 sigma.
+       the output. Codes of level 7: 4..6 at ss, 5..9 at tt, 7..13 at ff; with three sigma
+       2.4..13.9, one code inside the range at each end (CI run of 2026-12-21 and make mc;
+       the README's "Trim and mismatch").
      - make mc (20 seeds each of tt, ss and ff); levels at slow and fast (the codes of the
        corner's process); tests/test_trim_law.py (the output step within 10 % of 2.15 %).
    * - L3
@@ -160,6 +167,8 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - The worst of the four level-7 readings is judged, the peak over every sample (S1).
        The rise has two causes (see "Design failures"): the PA's bias droop under its
        class-AB base current and the PA's self-heating; the walk prints each chip's drift.
+       With two PA replicas fed 800 uA, each chip moves by at most 0.35 % over its window at
+       every corner (CI run of 2026-12-21).
      - levels; walk (``chipK_drift_pct``, ``chip_err_trimmed_pct``).
    * - L4
      - quiet kicked PD3 and the PA at 2.0 and 2.5 ns, before vb4 settled (about 12-16 ns):

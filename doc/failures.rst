@@ -70,8 +70,22 @@ Output-power window
    degeneration 1.3 nH: slow 4.4 dBm (PAE 6.7 %), fast 9.8 dBm with a 1.568 V peak (signoff
    run of 2026-12-20, schematic). With the estimated wire loads added and the tanks retuned:
    slow 4.3 dBm (PAE 6.7 %), fast 9.7 dBm with a 1.573 V peak (the last signoff run of
-   2026-12-20, schematic). The rows are met with 0.3 dB and 27 mV of margin; the trimmed
-   level 7 (design review, S1) is not covered.
+   2026-12-20, schematic). On the drawn array, after PD1's degeneration went to 1.15 nH ("The
+   drawn array's node cost level 7 about 1 dB") and the bias cell's redesign, with level 7
+   judged at the worst of its four readings: slow 4.24 dBm (PAE 6.45 %), fast 1.571 V (CI run
+   of 2026-12-21). The locked rows are met with 0.24 dB and 29 mV of margin; the plan's budgets
+   (4.5 dBm, 6.5 %, 1.55 V) are not, nor at ss with mismatch (make mc: one seed at 3.94 dBm):
+   signoff/pending, budget-output-window.
+
+Crossings: passives against transistors
+   Cause: at the crossings (make crossings, 2026-12-21) level 7 read 3.66 dBm with a PAE of
+   5.46 % at ss_bcs (ss devices, bcs passives, 1.14 V, 85 C) and the collector peaked at
+   1.668 V at ff_wcs (ff devices, wcs passives, 1.26 V, 0 C): the passives' corner alone moves
+   level 7 by -0.58 dB at the ss process and +1.29 dB at the ff process, in the sense opposite
+   to the devices', so the locked corners (ss with wcs, ff with bcs passives) hide part of the
+   spread. Which resistors carry it (the stages' de-Q and feedback rppd, the array's trim
+   bits on at code 7, the bias's Widlar resistor) is not yet separated. Fix: none yet; listed
+   in signoff/pending (crossing-passives).
 
 Level ratios spread by the kit's per-instance HBT area draw
    Cause: the kit's mismatch model draws each npn13G2 instance's area with 10 % sigma whatever
@@ -199,6 +213,17 @@ Whole-driver runs six times slower on the extracted array
    fingers with the mean junctions, and drops the dummies (all four terminals on gnd): the
    same admittances to the last digit (level law on both netlists), the chain about as fast as
    with the schematic.
+
+CI took 56 minutes
+   Cause: with the drawn array extracted, the chain runs at about 5 s per simulated ns (CI run
+   of 2026-12-21: 3382 s, about 340 core-minutes, 184 of them in the trim bench's 20 seeds of
+   about 100 ns each). Exploration runs of 3 ns at tt: 15.7 s as it is, 2.8 s with the array
+   replaced by a capacitor, 8.2 s with the line drivers' transistors removed; the array's
+   150 MOS devices carry about 80 % of the time, their resistors little (14.8 s with plain
+   resistors). Attempts: the sparse solver KLU (more iterations, no faster), looser vntol and
+   abstol (15.7 s against 17.1 s run beside it under the same load; not taken). Fix: none yet;
+   the time step stays 2 ps ("The sweep's ratios moved with the time step"), and the miss
+   stands in signoff/pending (budget-cpu).
 
 The level law's bench mode on the drawn array
    Cause: ``design/level_law.py --bench`` sums each element's own on-off admittance, which is

@@ -23,9 +23,9 @@ the trim law that the trim procedure inverts. Every figure names the run that ma
   ``ammlevelpa/trim_law.py`` (generated);
 * **law bench runs**: ``signoff sim signoff/att_array.toml law`` at tt, slow and fast
   (``benches/att_array_law.sp`` on the extracted array, 2026-12-21);
-* **levels runs**: ``signoff sim signoff/ammlevelpa.toml levels`` at tt (after the PD1 change
-  of "Design failures") and at slow, cold and fast, on 2026-12-21, the whole driver with the
-  decoder in the loop and the extracted array.
+* **CI run of 2026-12-21**: ``signoff run signoff/ammlevelpa.toml`` in .ci/run on a clean
+  clone; its levels bench at the four corners (the whole driver with the decoder in the loop and
+  the extracted array).
 
 The node
 --------
@@ -136,8 +136,8 @@ Predistortion and output slopes
 
 p_N = 1.01563, 1.02433, 1.03048, 1.03496, 1.03776, 1.04129 (N = 2..7): corrected from the levels
 bench's output ratios at tt on the array before this one (each factor times sqrt(N) over the
-ratio read); that run is not kept. On this array the levels runs read the untrimmed output ratios
-within 0.94 % of sqrt(N) at tt (after the PD1 change; 5.4 % at slow, 6.8 % at fast, 5.3 % at
+ratio read); that run is not kept. On this array the levels bench reads the untrimmed output ratios
+within 0.23 % of sqrt(N) at tt (CI run of 2026-12-21; 5.4 % at slow, 6.8 % at fast, 5.3 % at
 cold, which the trim takes up).
 
 The output slope s_N: the trim law run runs ``benches/sweep.sp`` on the whole RF chain at 27 C,
@@ -162,8 +162,9 @@ is not the law of the array as it is. Trim law run, at the output: range +17.6..
 0 and -14.5..-14.6 % at code 15; the step from code 7 to 8 is 2.03, 2.03, 2.06, 2.07, 2.10,
 2.15 % for N = 2..7 (design value 2.15 %).
 
-The levels runs read that step (level N at code 8 against code 7, one clock after two) as
-1.81-2.06 % at tt, 1.51-1.94 % at slow, 1.63-1.83 % at cold and 1.65-2.41 % at fast: below the
+The levels bench reads that step (level N at code 8 against code 7, one clock after two; CI run
+of 2026-12-21) as 1.81-2.04 % at tt, 1.51-1.94 % at slow, 1.63-1.83 % at cold and 1.65-2.41 %
+at fast: below the
 law at tt by up to 0.22 % (level 2; the reading follows a level change by one clock, and its
 cause is not settled), and at the process corners moved as the law bench's node LSB moves (the
 rppd's corner against a node set by HBTs). The architecture's budget, the step within 10 % of
@@ -185,7 +186,7 @@ one instance per element, ng unit fingers            yes (m fingers after the me
 array -2 dB at level 7 (mid trim)                    -2.12 dB own loss; -4.13 with   no
                                                      L2's extra loss
 trim LSB 2.15 % at the output                        law 2.03-2.15 %; levels at tt   partly
-                                                     1.81-2.06 %
+                                                     1.81-2.04 %
 ===================================================  ==============================  ======
 
 Not run here
