@@ -103,7 +103,7 @@ The trim bench (20 seeds at tt in CI) and `make mc` (20 seeds each of the ss and
 0 / 85 C. Codes of level 7 as found (mean, one sigma, mean +- 3 sigma); the other levels' codes
 spread less.
 
-| process | level-7 code | mean +- sigma | +- 3 sigma | trimmed error (worst) | untrimmed (worst) | level 7, four conditions | peak | PAE |
+| process | level-7 code | mean +- sigma | +- 3 sigma | trimmed error (worst) | untrimmed (worst) | level 7 at its worst condition, over the seeds | peak (highest) | PAE (least) |
 |---|---|---|---|---|---|---|---|---|
 | tt (CI) | 5..9 | 7.0 +- 1.03 | 3.9..10.1 | 2.52 % | 4.64 % | 5.27..7.07 dBm | 1.552 V | >= 7.10 % |
 | ss (make mc) | 4..6 | 4.8 +- 0.79 | 2.4..7.1 | 3.41 % | 7.45 % | 3.94..5.29 dBm | 1.517 V | >= 5.98 % |
