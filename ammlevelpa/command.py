@@ -16,8 +16,8 @@ ngspice on it in the run's folder (one thread: the start-up file that the sign-o
   the power meter's reading and the trim procedure (python3 -m ammlevelpa.trim), then
   benches/levels.sp at the corner with level 7's trimmed code as `.param c7t`. A part that the
   procedure refuses runs at code 7 and prints trim_refused = 1 (a row holds it at 0).
-* walk: the same sweep and procedure, then benches/walk.sp at the corner twice: at code 7, and at
-  the six trimmed codes (`.param c2t .. c7t`, trimmed = 1).
+* walk: the same sweep and procedure, then benches/walk.sp at the corner twice: at the six
+  trimmed codes (`.param c2t .. c7t`, trimmed = 1), then at code 7 (trimmed = 0).
 
 Figures are printed by ammlevelpa/post.py from the files the decks write. Any failure (ngspice's
 exit status or an error in its log, a missing file, the procedure refusing the part) prints a

@@ -7,9 +7,9 @@ walk: the whole driver through a 16-chip level walk at 400 Mchip/s, untrimmed an
 * chips of one clock each:
 *     0 7 0 1 2 3 4 5 6 7 5 3 1 6 2 4
 * the code changing half a clock from its sampling edge (on the clock's falling edge), then
-* code 0. The command runs this deck twice, each run one transient into walk.txt: trimmed = 0,
-* trim code 7 (0111, the untrimmed state) on every level (kept as walk.txt), then trimmed = 1,
-* the part's trimmed codes (kept as walk_trimmed.txt). Two runs, not one run with a reset:
+* code 0. The command runs this deck twice, each run one transient into walk.txt: trimmed = 1,
+* the part's trimmed codes (kept as walk_trimmed.txt), then trimmed = 0, trim code 7 (0111, the
+* untrimmed state) on every level (kept as walk.txt). Two runs, not one run with a reset:
 * the co-simulated decoder does not come back after ngspice's reset. The post script (python3 -m
 * ammlevelpa.post walk) places each chip's window by the decoder's latency and prints t1090_ps
 * (worst 10-90 % envelope step of the 15, untrimmed), chip_err_pct (worst chip N >= 1 against

@@ -4,10 +4,11 @@
 * iref (from the bench's reference, into the pin) -> Q0 (reference HBTs, diode) ->
 * Qw (Widlar source: Nx=8 devices with an emitter rppd) -> MP0 (pMOS diode) -> MP1..MP4 (pMOS
 * mirrors) -> QR1..QR4 (replica HBTs, diode-connected) -> vb1..vb4.
-* The Widlar source turns the constant reference into a current nearly proportional to
-* absolute temperature: Iw*Rw = VT*ln(8*iref/Iw), about 100 uA at 27 C. Every stage's current
-* follows it, so its transconductance, and the PA's class-AB gain, hold over temperature
-* (design review R1: constant iref made gm fall 24 % over 0..85 C). It is driven by iref, not
+* The Widlar source turns the constant reference into a current that rises with temperature:
+* Iw*Rw = VT*ln(8*iref/Iw), about 100 uA at 27 C; with the density ratio of 8 it goes about as
+* T^0.68 (+21 % from 0 to 85 C where absolute temperature gives +31 %; design review B2), so
+* the stages' transconductance still falls about 8 % over 0..85 C (design review R1: constant
+* iref made gm fall 24 %). It is driven by iref, not
 * self-biased, so it needs no start-up circuit; every node has a DC path at power-up (iref, the
 * diode connections). benches/bias_dc.sp prints its start-up time (t_start_ns).
 * Each replica sets its stage's base voltage; the stage's collector current is its replica's

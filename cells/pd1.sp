@@ -12,7 +12,7 @@ XRs x b gnd rsil w=1.5u l=0.9u b=0
 * carrier; bias.sp copies its drop in the replica
 XRf vb b gnd rppd w=0.5u l=3.66u b=0
 * HBT Nx=4 at 1.0 mA at 27 C (0.25 mA per unit, fT about 175 GHz): the carrier is small
-* here; its current swing at level 7 is about 30% of the bias (levels at tt)
+* here; its current swing at level 7 is 38 % of the bias (levels at tt, CI run of 2026-12-21)
 XQ out b e gnd npn13G2 Nx=4
 * emitter degeneration 1.15 nH (wLe = 121 ohm): the stage's gain is set by the L1 node's
 * resistance over wLe (about 1.9x) rather than by gm, so it holds over temperature; the

@@ -12,7 +12,8 @@ XRs x b gnd rsil w=1.5u l=0.9u b=0
 XRf vb b gnd rppd w=0.5u l=3.66u b=0
 * HBT Nx=4 in all at 3.0 mA at 27 C (0.75 mA per unit, fT about 280 GHz): the small device
 * keeps its Cbc feedback, and so its output conductance on the attenuator node, low;
-* 3 mA keeps the current swing near 40% at level 7, where the node carries about 0.15 V.
+* 3 mA was chosen for a current swing near 40% at level 7; it reads 53 % at tt (CI run of
+* 2026-12-21, the node at about 0.16 V), over the plan's 40 % (signoff/pending, budget-pd-swing).
 * Drawn as four Nx=1 devices in parallel: the kit gives each npn13G2 instance its own 10 %
 * (one sigma) area draw whatever its Nx, and this device sets part of the attenuator node's
 * admittance, which the level ratios divide against; four draws average it to 5 %
