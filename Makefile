@@ -9,7 +9,10 @@
 #                   in signoff/ (the sign-off; only a last line SIGNOFF PASS is signed off)
 #   make layout     draw the attenuator array (layout/att_array.py), then DRC, LVS, extraction
 #                   and its row (signoff/att_array.toml)
-#   make model, make datasheet: not built yet (see signoff/pending)
+#   make model      the model bench (ammlevelpa/model.py) at the four locked corners
+#   make datasheet  doc/datasheet.md and its plots from the last `signoff run` (build/signoff/
+#                   ammlevelpa); on a clean clone it runs the sign-off first
+#   make flow       the decoder through the kit's stock OpenROAD flow (flow/), into build/flow
 #
 # Simulations go through `signoff sim`, which supplies the kit's models at each corner; each
 # run leaves its deck, log and figures under build/.
@@ -19,7 +22,7 @@ PYTHON  ?= python3
 CONFIG   = signoff/ammlevelpa.toml
 CORNERS  = tt slow cold fast
 
-.PHONY: all typ corners mc crossings test pytest signoff model datasheet clean
+.PHONY: all typ corners mc crossings test pytest signoff model datasheet flow clean
 
 all: decoder
 
@@ -44,7 +47,7 @@ mc: decoder
 	@mkdir -p build; set -e; for c in tt slow fast; do \
 	  $(SIGNOFF) sim $(CONFIG) trim --corner $$c --samples 20 -j 8 --out build/mc/$$c \
 	    > build/mc-$$c.log 2>&1 || { tail -n 20 build/mc-$$c.log; exit 1; }; \
-	  $(PYTHON) -m ammlevelpa.post mc build/mc/$$c/spec/trim; done
+	  $(PYTHON) -m ammlevelpa.post mc build/mc/$$c/spec/trim | tee build/mc/$$c.table.md; done
 
 # crossings of the ranges outside the locked corners (design/crossings.toml), run once: fast
 # and hot at the low supply, and each process against the other extreme of the passives; slow
@@ -56,7 +59,13 @@ crossings: decoder
 	  > build/crossings.log 2>&1 || { tail -n 20 build/crossings.log; exit 1; }
 	@cat build/crossings/spec/table.md
 
-test: pytest signoff
+# pytest beside the sign-off (it takes one core for about two minutes), both after the builds
+# they share; its log is printed at the end, and either failing fails the target
+test: decoder layout-extract
+	@mkdir -p build; $(MAKE) -s pytest > build/pytest.log 2>&1 & p=$$!; \
+	  $(MAKE) -s signoff; s=$$?; wait $$p; t=$$?; \
+	  echo "== pytest"; cat build/pytest.log; \
+	  [ $$t -eq 0 ] || { echo "make test: pytest failed"; exit 1; }; exit $$s
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -68,8 +77,20 @@ signoff: decoder layout-extract
 	  tail -n 1 build/signoff-$$(basename $$f .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' \
 	    || { echo "make: $$f did not pass or stand open"; exit 1; }; done
 
-model datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
+# the model bench at the four corners, side by side (one ngspice thread each)
+model: decoder layout-extract
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,cold,fast -j 4 --out build/model \
+	  > build/model.log 2>&1 || { tail -n 20 build/model.log; exit 1; }
+	@cat build/model/spec/table.md
+
+# the datasheet from the last sign-off run (make test leaves it); without one, the sign-off runs
+build/signoff/ammlevelpa/report.json:
+	@echo "make datasheet: no sign-off run in build/signoff/ammlevelpa; running it first" >&2
+	$(MAKE) signoff
+
+datasheet: build/signoff/ammlevelpa/report.json
+	$(PYTHON) -m ammlevelpa.datasheet build/signoff/ammlevelpa
 
 clean:
 	rm -rf build

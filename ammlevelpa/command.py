@@ -29,7 +29,7 @@ import re
 import subprocess
 import sys
 
-from ammlevelpa import post
+from ammlevelpa import model, post
 
 ROOT = post.ROOT
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
@@ -72,11 +72,17 @@ def expand(path, seen=()):
     return "\n".join(out)
 
 
-def write_deck(folder, src, name, params=None):
+def write_deck(folder, src, name, params=None, drop=None):
     """Write the run's deck `name` in `folder` from benches/`src`; params override .param values
-    (written after the deck's own, so they win)."""
+    (written after the deck's own, so they win); drop, a regular expression, comments out the
+    lines it matches (the model bench takes the array's instance out of the chain)."""
     title = open(os.path.join(ROOT, src), encoding="ascii").readline().rstrip("\n")
     body = expand(src)
+    if drop:
+        body, n = re.subn(drop, lambda mt: "* taken out for this run: " + mt.group(0), body,
+                          flags=re.M)
+        if n != 1:
+            raise CommandError(f"{src}: {n} lines match {drop!r}, one expected")
     lines = [title, f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
     if params:
         # .param lines must come before .control; put them ahead of the body's control section
@@ -93,10 +99,14 @@ def ngspice(folder, deck, log):
     environ = dict(os.environ)
     environ["PYTHONPATH"] = ROOT + (os.pathsep + environ["PYTHONPATH"]
                                     if environ.get("PYTHONPATH") else "")
-    with open(os.path.join(folder, log), "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=fh,
-                            stderr=subprocess.STDOUT, env=environ).returncode
-    text = open(os.path.join(folder, log), errors="replace").read()
+    # stdout and stderr apart: ngspice buffers the one and not the other, so in one file its
+    # notes land inside printed lines ("yn_re_4 = 1.184Note: ...")
+    with open(os.path.join(folder, log), "w") as out, \
+            open(os.path.join(folder, log + ".err"), "w") as err:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err,
+                            env=environ).returncode
+    text = "\n".join(open(os.path.join(folder, f), errors="replace").read()
+                     for f in (log, log + ".err"))
     bad = NG_ERROR.search(text)
     if rc != 0 or bad:
         why = f"exit status {rc}" if rc else f"'{bad.group(0).strip()}'"
@@ -144,17 +154,71 @@ def run(bench):
                 ngspice(folder, deck, f"run{trimmed}.log")
                 os.replace(os.path.join(folder, "walk.txt"), os.path.join(folder, name))
         post.BENCHES[bench](folder)
+    elif bench == "model":
+        run_model(folder)
     else:
-        raise CommandError(f"no command bench {bench!r} (trim, levels, walk)")
+        raise CommandError(f"no command bench {bench!r} (trim, levels, walk, model)")
+
+
+XATT = r"^Xatt\s.*$"            # the array's instance in cells/ammlevelpa_rf.sp
+
+
+def run_model(folder):
+    """The model bench: the block runs at the model's five conditions, the whole chain at level 7
+    at the corner, the element spreads, then the model (ammlevelpa/model.py) and its figures."""
+    temp, vdd = float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
+    try:
+        here = [k for k, (tc, vc) in enumerate(model.CONDITIONS)
+                if abs(tc - temp) < 1e-6 and abs(vc - vdd) < 1e-6][0]
+    except IndexError:
+        raise CommandError(f"the corner's {temp} C, {vdd} V is none of the model's conditions "
+                           f"{model.CONDITIONS}") from None
+    read = lambda name: open(os.path.join(folder, name), errors="replace").read()
+    # the array's element admittances, the node, the drive
+    ngspice(folder, write_deck(folder, "benches/model_array.sp", "array.sp"), "array.log")
+    arr_v = model.read_printed(read("array.log"), "array.log")
+    ngspice(folder, write_deck(folder, "benches/model_chain.sp", "chain.sp", {"run": 1},
+                               drop=XATT), "chain.log")
+    chain_v = model.read_printed(read("chain.log"), "chain.log")
+    conds = []
+    for k in range(len(model.CONDITIONS)):
+        t, cols = post.read_named(os.path.join(folder, f"drive{k}"))
+        i_f = model.tail_amplitude(t, post.col(cols, "i(vsx)", f"drive{k}"))
+        y_n = complex(model.need(chain_v, f"yn_re_{k}", "chain.log"),
+                      model.need(chain_v, f"yn_im_{k}", "chain.log"))
+        conds.append(model.Condition(i_f, y_n, model.Array.from_values(arr_v, k, "array.log")))
+    # the gain after the node at each condition's level amplitudes
+    for k, (tc, vc) in enumerate(model.CONDITIONS):
+        amps = [conds[k].node(n, model.untrimmed()) for n in model.LEVELS]
+        params = {"run": 2, "tc": tc, "vdd": vc, "vddd": vc}
+        params.update({f"a{n}": f"{a:.6g}" for n, a in zip(model.LEVELS, amps)})
+        ngspice(folder, write_deck(folder, "benches/model_chain.sp", f"gain{k}.sp", params,
+                                   drop=XATT), f"gain{k}.log")
+        os.replace(os.path.join(folder, "gain.txt"), os.path.join(folder, f"gain{k}.txt"))
+        t, cols = post.read_named(os.path.join(folder, f"gain{k}.txt"))
+        out = model.gain_points(t, post.col(cols, "v(rf_out)", f"gain{k}.txt"), amps)
+        conds[k].gain = model.Gain(amps, out)
+    # the transistors' level 7 and the output noise, at the corner
+    ngspice(folder, write_deck(folder, "benches/model_driver.sp", "driver.sp"), "driver.log")
+    drv_v = model.read_printed(read("driver.log"), "driver.log")
+    t, cols = post.read_named(os.path.join(folder, "driver.txt"))
+    a7_tran = model.tail_amplitude(t, post.col(cols, "v(rf_out)", "driver.txt"))
+    # element spreads: the array's elements as this run simulates them, the kit's mismatch
+    elements = model.elements_of(open(env("SIGNOFF_NETLIST")).read())
+    with open(os.path.join(folder, "mc.sp"), "w") as fh:
+        fh.write(model.mc_deck(open(env("SIGNOFF_HEADER")).read(), elements, vdd))
+    ngspice(folder, "mc.sp", "mc.log")
+    sigmas = model.mc_sigmas(read("mc.raw"))
+    model.report(conds, here, a7_tran, drv_v, sigmas)
 
 
 def main(argv):
     if len(argv) != 2:
-        sys.stderr.write("usage: python3 -m ammlevelpa.command {trim|levels|walk}\n")
+        sys.stderr.write("usage: python3 -m ammlevelpa.command {trim|levels|walk|model}\n")
         return 2
     try:
         run(argv[1])
-    except (CommandError, post.BenchError, ValueError, OSError) as exc:
+    except (CommandError, post.BenchError, model.ModelError, ValueError, OSError) as exc:
         sys.stderr.write(f"ammlevelpa.command {argv[1]}: {exc}\n")
         return 1
     return 0

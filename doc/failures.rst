@@ -217,13 +217,34 @@ Whole-driver runs six times slower on the extracted array
 CI took 56 minutes
    Cause: with the drawn array extracted, the chain runs at about 5 s per simulated ns (CI run
    of 2026-12-21: 3382 s, about 340 core-minutes, 184 of them in the trim bench's 20 seeds of
-   about 100 ns each). Exploration runs of 3 ns at tt: 15.7 s as it is, 2.8 s with the array
-   replaced by a capacitor, 8.2 s with the line drivers' transistors removed; the array's
-   150 MOS devices carry about 80 % of the time, their resistors little (14.8 s with plain
-   resistors). Attempts: the sparse solver KLU (more iterations, no faster), looser vntol and
-   abstol (15.7 s against 17.1 s run beside it under the same load; not taken). Fix: none yet;
-   the time step stays 2 ps ("The sweep's ratios moved with the time step"), and the miss
-   stands in signoff/pending (budget-cpu).
+   about 100 ns each); the off_sw_line fault reruns levels alone after the rows (520 s). The
+   specification's own work sets the floor: 20 seeds, each trimmed from seven settled levels
+   and checked at four conditions, is about 2000 ns of the chain.
+   Attempt 1 (2026-12-21): exploration runs of 3 ns at tt: 15.7 s as it is, 2.8 s with the
+   array replaced by a capacitor, 8.2 s with the line drivers' transistors removed. The sparse
+   solver KLU (more iterations, no faster) and looser vntol and abstol (15.7 s against 17.1 s
+   beside it under the same load) were not taken.
+   Attempt 2 (2026-12-21, the sweep deck at tt, 9 and 27.5 ns, counted in Newton iterations,
+   which do not move with the machine's load): a 2.5 ps step saves 17.5 % of the iterations
+   but reads the level ratios 0.27-0.51 % low and level 7 2.3 % low against a 1 ps step (2 ps:
+   0.15-0.29 % and 1.3 %); 3 ps saves 29 % and reads the ratios up to 0.8 % apart from level to
+   level; Gear integration of order 2 to 4 at 3-4 ps reads level 1 17-31 % low (numerical
+   damping of the tanks). The trimmed checks held 2.0 ns a level instead of 2.5 ns save 12 % of
+   the trim bench but read every ratio 0.35-0.46 % low against 4 ns holds (2.5 ns: 0.21-0.28 %).
+   quiet with steps of up to 25 ps instead of 5 ps runs 2.5 times faster and reads the same
+   (-155.8 against -161.4 dBm, both the numerical floor), but a step that long passes a growing
+   34-56 GHz mode on with its growth rate cut by (1 + (w h / 2)^2), 3 to 20 times: a quiet bench
+   that can miss a slow oscillation. None of these was taken: each trades the figures' accuracy
+   for time.
+   Attempt 3 (2026-12-21): profiling (perf) puts 42 % of the time in the PSP model of the
+   160 MOS devices, most of them the line drivers' 119; the 60 first-stage transistors of the
+   drivers removed cut the chain's time by 21 % (31.5 s against 40.1 s for 9 ns, run alone).
+   A line driver of one inverter (the decoder's output register giving the complement) would
+   keep about that; the drivers moved into the decoder's standard cells, about 48 %. Both change
+   the architecture's line coding or its blocks ("Blocks and ports": 31 lines, each through a
+   line driver inside its cell) and need the review that such a change gets; not done here.
+   Taken: pytest runs beside the sign-off (about 2 minutes of the serial path).
+   The miss stands in signoff/pending (budget-cpu).
 
 The level law's bench mode on the drawn array
    Cause: ``design/level_law.py --bench`` sums each element's own on-off admittance, which is
@@ -331,6 +352,26 @@ The whole-driver decks start at level 7
    runs), a start that no part makes (its reset holds level 0 from power-up). Fix: collector
    peaks are judged from 1 ns on, over every later sample, steps included; the first
    nanosecond is printed apart (vcpk_start_v).
+
+The model's printed figures were cut by ngspice's notes
+   Cause: the command wrote ngspice's standard output and its error stream into one log;
+   ngspice buffers the first and not the second, so a note landed inside a printed line
+   ("yn_re_4 = 1.184Note: Starting dynamic gmin stepping ... 146342052e-02") and the model
+   read no yn_re_4 (model bench at slow with the planted fault pd2_deq_half, 2026-12-21). Fix:
+   the two streams go to RUN.log and RUN.log.err; both are searched for ngspice's errors.
+
+The merged switches draw twice the kit's finger mismatch
+   Cause: layout/merge_fingers.py writes each element's 0.15 um fingers as one device of m
+   fingers. The kit draws each instance's width and length once (absolute sigmas of 4 nm and
+   2 nm, not scaled with m), so all m fingers share a 2.7 % width error: an instance Monte Carlo
+   of 300 devices each (tt, 27 C, 1.2 V, 10 mV across, gate at 1.2 V) read the switch's current
+   spread as 3.6 % at m = 380 and 4.4 % at m = 4, against 1.8 % and 2.8 % for the same fingers
+   as one device of ng fingers (the schematic's form, whose width draw is on the total width).
+   The trim bench's mismatch is therefore pessimistic in the switches (their Ron is 13-32 % of
+   an element). Fix: none; the merge keeps m (one device of ng fingers read 17 % less off
+   capacitance, "Whole-driver runs six times slower on the extracted array"), the
+   pessimistic draw is kept, and the model draws its element spreads from the same devices, so
+   that its yield and the trim bench carry the same assumption.
 
 The trimmed walk read every chip at 810 mV
    Cause: the walk ran its trimmed transient after ngspice's reset in the same run; the

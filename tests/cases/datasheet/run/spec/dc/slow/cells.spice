@@ -1,0 +1,4 @@
+* The cells of bench dc
+* bias
+.subckt bias iref vb gnd
+.ends bias
