@@ -71,11 +71,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ but the locked limits it includes
+# every configuration at once (the array's alone takes about a minute beside the driver's), each
+# into its log, printed in turn when all have ended
 signoff: decoder layout-extract
-	@mkdir -p build; set -e; for f in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== signoff run $$f"; $(SIGNOFF) run $$f | tee build/signoff-$$(basename $$f .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$f .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' \
-	    || { echo "make: $$f did not pass or stand open"; exit 1; }; done
+	@mkdir -p build; cfgs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	  for f in $$cfgs; do $(SIGNOFF) run $$f > build/signoff-$$(basename $$f .toml).log 2>&1 & done; \
+	  wait; bad=0; for f in $$cfgs; do log=build/signoff-$$(basename $$f .toml).log; \
+	  echo "== signoff run $$f"; cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' \
+	    || { echo "make: $$f did not pass or stand open"; bad=1; }; done; exit $$bad
 
 # the model bench at the four corners, side by side (one ngspice thread each)
 model: decoder layout-extract
@@ -83,6 +87,10 @@ model: decoder layout-extract
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,cold,fast -j 4 --out build/model \
 	  > build/model.log 2>&1 || { tail -n 20 build/model.log; exit 1; }
 	@cat build/model/spec/table.md
+
+# the decoder through the kit's stock OpenROAD flow into build/flow, with its figures
+flow:
+	$(MAKE) -s -f flow/flow.mk decoder_flow
 
 # the datasheet from the last sign-off run (make test leaves it); without one, the sign-off runs
 build/signoff/ammlevelpa/report.json:

@@ -16,10 +16,14 @@
 *        input file." and runs on with every line low. The build writes
 *        build/logic/decoder_cosim.inc beside the design, and this file includes it,
 *        so that a deck run before the build stops with an error instead.
-* Timing: clock at vddd/2 to line at vddd/2 is meant to be about 190 ps, like an
-*        sg13g2_dfrbp_1's clock to Q: the input bridge (1 ps), the co-simulation's output
-*        delay (150 ps), the output bridge's 30 ps ramp and the 1.5 kohm output resistance
-*        into the line's load (benches/decoder_cosim_check.sp prints it).
+* Timing: clock at vddd/2 to line at vddd/2 is about 567 ps, the routed decoder's at
+*        typical (its clock tree, flip-flop and output buffer: the decoder through OpenROAD,
+*        flow/, 1.2 V, 25 C; 376 ps at the fast and 894 ps at the slow Liberty corner, which
+*        this wrapper does not follow: one delay serves every corner): the input bridge
+*        (1 ps), the co-simulation's output delay (526 ps), the output bridge's 30 ps ramp and
+*        the 1.5 kohm output resistance into the line's load (benches/decoder_cosim_check.sp
+*        prints it: 565-567 ps, edges 71 ps 10-90 %; the routed lines' edges are 45 ps 20-80 %
+*        at typical, 30-69 ps over the corners).
 * At time zero d_cosim holds every line low until the reset reaches the lines, one
 *        clock-to-line delay later; the lines then read level 0.
 
@@ -79,7 +83,7 @@ Ain [ %vd(trim23 th) %vd(trim22 th) %vd(trim21 th) %vd(trim20 th) %vd(trim19 th)
 .model dec_adc adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 
 * The decoder, one output vector most significant bit first: dout = {g[23:0], t[6:0]}.
-* delay: the flip-flop's clock to output, less the output ramp and RC below.
+* delay: the routed decoder's clock to line at typical, less the output ramp and RC below.
 .include $ROOT/build/logic/decoder_cosim.inc
 Adec [ d_trim23 d_trim22 d_trim21 d_trim20 d_trim19 d_trim18 d_trim17 d_trim16 d_trim15
 + d_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_trim9 d_trim8 d_trim7 d_trim6 d_trim5
@@ -87,7 +91,7 @@ Adec [ d_trim23 d_trim22 d_trim21 d_trim20 d_trim19 d_trim18 d_trim17 d_trim16 d
 + [ d_g23 d_g22 d_g21 d_g20 d_g19 d_g18 d_g17 d_g16 d_g15 d_g14 d_g13 d_g12 d_g11 d_g10
 + d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 ] dec_vlog
 .model dec_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/decoder.vvp"]
-+ delay=150p
++ delay=526p
 
 * Outputs: 30 ps ramps between gnd and vddd (the default is 1 ns); an unknown line
 * sits at vddd/2, where the check bench sees it.

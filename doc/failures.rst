@@ -278,6 +278,39 @@ Icarus 13 rejected parts of the bench
    Cause: no ``'{default:...}`` patterns, unpacked-array function ports or nested variable
    indexing. Fix: a packed trim type and local vectors.
 
+The co-simulated lines changed 377 ps early
+   Cause: the wrapper's clock-to-line delay was one flip-flop's (190 ps); the decoder through
+   OpenROAD (flow/, 2026-12-21) adds its clock tree and an output buffer: 567 ps at typical,
+   376 ps at the fast and 894 ps at the slow Liberty corner, the edges 30-69 ps (20-80 %),
+   as the wrapper's. Fix: the wrapper's delay follows the routed typical figure (565-567 ps in
+   benches/decoder_cosim_check.sp), and the benches' windows follow it (ammlevelpa/post.py,
+   LINE_DELAY); one delay serves every corner, so at slow the real lines change about 0.33 ns
+   later than the benches' and at fast 0.19 ns earlier, inside the windows' settling time.
+
+The flow's first line budget failed by 0.58 ns
+   Cause: the output budget (clk pin to line, 0.6 ns) assumed one flip-flop's delay; the clock
+   tree alone takes 0.49 ns at slow. Fix: half a period (1.25 ns) from the clk pin to every
+   line, at both corners: the level then stands for the chip's second half, which holds the
+   line drivers, the envelope's transition and the benches' windows.
+
+The clock tree's root drove 16 buffers
+   Cause: with 100 um between buffers the flow's H-tree had no middle level on this 141 um
+   block (fanout 16 at the root, over the Liberty's limit of 8). Fix: 40 um between buffers
+   and leaf clusters of 8 (flow/config.mk).
+
+Reset recovery missed with input budgets from the clk pin
+   Cause: input delays counted from the clk pin made the flow pad the reset with a 0.76 ns
+   delay cell, which then missed recovery by 0.03 ns. Fix: input budgets from the registers'
+   mean clock arrival, and timing repaired after the clock tree (flow/post_cts.tcl).
+
+The resizer ran 7.5 minutes and crashed
+   Cause: with a slew margin (10 or 20 %) set, repair_design did not end and OpenROAD stopped on
+   a segmentation fault (the flow's 3_4_place_resized step); an edge limit set on the output
+   ports alone was ignored. Fix: no slew margin; the 0.1 ns edge limit is set on the whole
+   design. The line loads in flow/constraint.sdc are the line drivers' input capacitances,
+   copied by hand from cells/att_array.sp and cells/off_sw.sp: a resize of the drivers must
+   carry them over.
+
 Benches and measurements
 ------------------------
 

@@ -44,7 +44,7 @@ def walk_file(path, chip_amp, codes=None, drop=None, trims=None):
     """A walk transient: chip k's amplitude steps when its lines change (ideal steps)."""
     codes = post.WALK if codes is None else codes
     vdd = 1.2
-    t = np.arange(0, 47.7e-9, 1e-12)
+    t = np.arange(0, 48.5e-9, 1e-12)
     env = np.zeros_like(t)
     for k in range(len(codes)):
         env[t >= post.WALK_EDGES[k] + post.LATENCY] = chip_amp[k]
@@ -86,9 +86,10 @@ def test_walk_known_chip_error_and_steps(tmp_path, capsys):
     assert float(fig["chip_err_trimmed_pct"]) == pytest.approx(3.0, abs=0.05)
     assert float(fig["chip3_drift_pct"]) == pytest.approx(0.0, abs=0.02)     # ideal steps
     assert fig["trim5"] == "0"
-    # an ideal step reads one carrier cycle of demodulation ramp: 0.8 / f0 = 47.6 ps (within
-    # 6 ps: the step falls at an arbitrary carrier phase)
-    assert float(fig["t1090_ps"]) == pytest.approx(0.8 / F0 * 1e12, abs=6)
+    # an ideal step reads one carrier cycle of demodulation ramp: 0.8 / f0 = 47.6 ps, within
+    # 8 ps: the step falls at an arbitrary carrier phase, and over twelve phases of one cycle
+    # a 0.1 to 0.2 V step reads 39.6 to 53.4 ps (measure.envelope and t1090, 1 ps samples)
+    assert float(fig["t1090_ps"]) == pytest.approx(0.8 / F0 * 1e12, abs=8)
     assert float(fig["vcpk_walk_v"]) == pytest.approx(1.5, abs=1e-3)
     assert float(fig["chip1_mv"]) == pytest.approx(100 * math.sqrt(7), rel=2e-3)
 

@@ -1,0 +1,99 @@
+#!/bin/sh
+# decoder_flow: the decoder (rtl/decoder.sv) through the stock OpenROAD-flow-scripts flow
+# (flow/config.mk, flow/constraint.sdc) from a clean work folder, then its figures read back
+# from the routed and extracted macro (flow/figures.tcl), printed one a line as `name = value`:
+#   slack_ns             worst setup and hold slack over the slow and fast Liberty corners,
+#                        5 % derate (with setup_slack_ns, hold_slack_ns and each per corner)
+#   violations           drc_violations + unrouted_nets + antenna_violations (each printed)
+#   electrical_violations  pins beyond their slew, capacitance or fanout limit (not in violations)
+#   line_delay_C_ps      latest clk pin to line, C = slow, fast and typ (typ for comparison
+#                        with the co-simulation wrapper's clock-to-line delay at tt, which
+#                        follows it: cells/decoder_cosim.sp)
+#   line_first_C_ps      the earliest line's delay at C
+#   line_edge_C_ps       slowest line edge at C, Liberty slew (20-80 %)
+# It exits non-zero, with the reason on stderr and no figure on stdout, when a tool is
+# missing, the flow fails, a report is missing or a figure cannot be read.
+# Usage, from the project's root: sh flow/decoder_flow.sh [WORK]   (WORK: build/flow)
+# The flow's logs, reports and results stay in WORK; the run's summary in WORK/decoder_flow.log.
+set -u
+
+work=${1:-build/flow}
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+OPENROAD=${OPENROAD_EXE:-openroad}
+
+fail() {
+    echo "decoder_flow: $*" >&2
+    exit 1
+}
+
+[ -f rtl/decoder.sv ] && [ -f flow/config.mk ] || fail "run from the project's root"
+[ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS flow at $FLOW_HOME"
+command -v "$OPENROAD" >/dev/null 2>&1 || fail "openroad not found"
+command -v yosys >/dev/null 2>&1 || fail "yosys not found"
+command -v timeout >/dev/null 2>&1 || fail "timeout not found"
+case $work in
+    build/*) ;;
+    *) fail "the work folder must lie under build/ (got $work)" ;;
+esac
+
+root=$(pwd)
+rm -rf "$work" || fail "cannot clear $work"
+mkdir -p "$work" || fail "cannot make $work"
+log=$root/$work/decoder_flow.log
+
+# The stock flow, two threads (config.mk's NUM_CORES), to the final report and GDS. It takes
+# about 2 minutes; a run past 20 minutes has hung (the resizer has done so) and fails.
+timeout 1200 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" \
+    finish >"$log" 2>&1
+rc=$?
+[ $rc -eq 124 ] && fail "the flow ran past 20 minutes and was stopped (log: $log)"
+[ $rc -eq 0 ] || {
+    tail -n 30 "$log" >&2
+    fail "the flow failed with status $rc (log: $log)"
+}
+
+platform=ihp-sg13g2
+results=$root/$work/results/$platform/decoder/base
+lib=$FLOW_HOME/platforms/$platform/lib
+for f in 6_final.odb 6_final.spef 6_final.gds; do
+    [ -s "$results/$f" ] || fail "the flow left no $results/$f"
+done
+
+# Figures: the flow's two corners (slack, violations, lines), then typical (lines only).
+figures() {
+    rm -f "$root/$work/figures_$2.txt"
+    FIG_CORNERS=$1 FIG_OUT=$root/$work/figures_$2.txt \
+    FIG_RESULTS=$results FIG_REPORTS=$root/$work/reports/$platform/decoder/base \
+    FIG_LOGS=$root/$work/logs/$platform/decoder/base FIG_SDC=$root/flow/constraint.sdc \
+    FIG_LIB_SLOW=$lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+    FIG_LIB_FAST=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
+    FIG_LIB_TYP=$lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+        "$OPENROAD" -threads 2 -no_init -no_splash -exit "$root/flow/figures.tcl" \
+        >"$root/$work/figures_$2.log" 2>&1 || {
+        tail -n 20 "$root/$work/figures_$2.log" >&2
+        fail "figures at $1 failed"
+    }
+    out=$root/$work/figures_$2.txt
+    [ -f "$out" ] && [ "$(tail -n 1 "$out")" = "figures: end" ] || {
+        tail -n 20 "$root/$work/figures_$2.log" >&2
+        fail "figures at $1 stopped before their end"
+    }
+}
+figures "slow fast" corners
+figures typ typ
+
+# Every figure exactly once, as a number.
+all=$root/$work/figures.txt
+grep -hv '^figures: end$' "$root/$work/figures_corners.txt" "$root/$work/figures_typ.txt" >"$all"
+for name in slack_ns setup_slack_ns hold_slack_ns \
+        setup_slack_slow_ns setup_slack_fast_ns hold_slack_slow_ns hold_slack_fast_ns \
+        violations drc_violations unrouted_nets antenna_violations electrical_violations \
+        line_delay_slow_ps line_edge_slow_ps line_first_slow_ps \
+        line_delay_fast_ps line_edge_fast_ps line_first_fast_ps \
+        line_delay_typ_ps line_edge_typ_ps line_first_typ_ps; do
+    n=$(grep -c "^$name = -\{0,1\}[0-9][0-9]*\(\.[0-9]*\)\{0,1\}$" "$all")
+    [ "$n" -eq 1 ] || fail "figure $name found $n times in $all"
+done
+[ "$(wc -l <"$all")" -eq 21 ] || fail "unexpected lines in $all"
+
+cat "$all"

@@ -13,8 +13,11 @@ Every block is transistors on the kit's devices; the decoder runs in the loop; t
 array, the drawn core, is drawn by a klayout.db script, passes the kit's DRC and LVS, and every
 bench of the driver simulates its extracted netlist. The other blocks are schematics with
 estimated wire loads. A part is trimmed once at 27 C, 1.2 V by the trim procedure
-(`python -m ammlevelpa.trim levels.csv`). Not built yet: the Python model, the decoder through
-OpenROAD and the datasheet (signoff/pending).
+(`python -m ammlevelpa.trim levels.csv`). A Python model of the levels (ammlevelpa/model.py),
+fitted at each corner from block simulations that CI makes, is held to the transistors within
+0.5 dB at level 7 and gives the trimmed yield over 1000 mismatch draws and the output noise; the
+decoder goes through the kit's stock OpenROAD flow (flow/); doc/datasheet.md is generated from
+the last sign-off run (`make datasheet`).
 
 ```
  rf_in -PD1- L1 node -PD2- L2 node (attenuator node) -PD3- L3 node -PA- rf_out
@@ -36,6 +39,8 @@ OpenROAD and the datasheet (signoff/pending).
 | decoder | rtl/decoder.sv | registered 3-bit code to thermometer t[6:0] and gated trim lines g[23:0] |
 | ammlevelpa | cells/ammlevelpa.sp | the chain plus the decoder's co-simulation wrapper (cells/decoder_cosim.sp) |
 | trim procedure | ammlevelpa/trim.py, ammlevelpa/trim_law.py | seven level powers in, six trim codes out; each level's law at the output, generated from the drawn array |
+| model | ammlevelpa/model.py, benches/model_array.sp, model_chain.sp, model_driver.sp | the levels from the chain cut at the attenuator node: the front's drive, the node's admittance, the array's element admittances, the gain after the node with its compression; element spreads from the kit's mismatch; yield and noise |
+| decoder flow | flow/ | rtl/decoder.sv through the kit's stock OpenROAD flow at 400 MHz, slow and fast Liberty, 5 % derate |
 
 ![The attenuator array as drawn](doc/att_array_layout.png)
 
@@ -135,6 +140,41 @@ temperature the same); the locked corners pair the two in the sense that partly 
 mended in this landing: they stand in signoff/pending (crossing-passives) and in "Design
 failures".
 
+### Model
+
+ammlevelpa/model.py cuts the driver at the attenuator node. Its equations (named in the module,
+after "Level law of the attenuator array" and the paper's Section II-A): the array's admittance
+from each element's on and off admittance behind Catt and Catt's series impedance; the node
+voltage as the front's drive over the node's own admittance plus the array's; the output as the
+gain after the node, with its compression, times the node voltage. The command bench `model`
+takes every parameter from block runs at the corner's process (benches/model_array.sp,
+model_chain.sp, model_driver.sp): the extracted array's element admittances, the node's
+admittance and the front's large-signal drive with the array taken out, the gain of PD3 and the
+PA at each level's node amplitude, each at the trim's 27 C, 1.2 V and at the four checks; each
+element's conductance spread from an instance Monte Carlo on the kit's mismatch model. It then
+compares level 7 with a transient of the whole chain at the corner, trims 1000 mismatch draws
+with the product's procedure and checks them at the four conditions, and prints each level's
+output noise density (ngspice .noise about the operating point: ngspice has no periodic noise
+analysis, so the noise that the carrier's swing mixes in is not in it). `make model` of
+2026-12-21 (the same figures as the CI run below):
+
+| corner | model level 7 (dBm) | against the transistors (dB) | untrimmed level 7 error | nominal part trimmed, worst | yield (1000 draws) | trimmed p99 / max | noise at level 7 (dBm/Hz) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.43 | +0.022 | -0.41 % | 1.42 % | 100 % | 2.04 / 2.22 % | -140.1 |
+| slow | 4.26 | +0.015 | -5.86 % | 1.90 % | 100 % | 2.24 / 2.29 % | -142.0 |
+| cold | 6.03 | -0.027 | -6.15 % | 1.90 % | 100 % | 2.24 / 2.28 % | -141.4 |
+| fast | 9.61 | +0.047 | +6.59 % | 2.60 % | 100 % | 3.05 / 3.29 % | -139.0 |
+
+The yield is an upper bound: the model draws the mismatch of the array's elements alone; the
+stages' (the kit's per-instance HBT area draw in PD2, PD3 and the bias) spread
+the level ratios more ("Design failures", "Level ratios spread by the kit's per-instance HBT
+area draw"), which the trim bench's 20 transistor seeds carry (worst trimmed 2.52 % against the
+model's 2.22 % at tt). The planted fault pd2_deq_half (PD2's de-Q resistor at half its length)
+moves the model's level 7 at slow from 4.26 to 3.86 dBm, its untrimmed level-7 error from
+-5.9 % to -8.5 % and the nominal part's level-7 code from 4 to 3; the row model_pout_l7 (the
+model's level 7 at slow, at least 4 dBm) catches it (model bench with the patch applied,
+2026-12-21).
+
 ## Commands
 
     make typ      the whole driver, with carrier and code stream, at 27 C (levels and walk side
@@ -148,15 +188,20 @@ crossings of the ranges, outside CI), `make layout` (draw the array, then DRC, L
 its rows and its planted fault through signoff/att_array.toml), and
 `python -m ammlevelpa.trim levels.csv` (a CSV with the header `level,power_dbm` and levels 1..7,
 each level's power at the untrimmed code 7; prints `trimN = CODE` for N = 2..7, or a message on
-stderr and a non-zero exit for a file it cannot use). `make model` and `make datasheet` stop with
-"not built yet".
+stderr and a non-zero exit for a file it cannot use). `make model` runs the model bench at the
+four corners (`signoff sim`, one ngspice thread each, side by side) and prints its table;
+`make datasheet` writes doc/datasheet.md and its plots (doc/levels.png, walk_envelope.png,
+trim_ratio_errors.png, level7.png) from the last sign-off run in build/signoff/ammlevelpa, and
+runs the sign-off first where there is none; `make -f flow/flow.mk decoder_flow` takes the
+decoder through OpenROAD into build/flow and prints its figures (the bench decoder_flow).
 
 The project needs these tools: **signoff** (the project's sign-off: it runs the benches at the
 corners and holds each figure to the specification; only a last line **SIGNOFF PASS** is signed
 off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending), ngspice 45
 with d_cosim and its Icarus bridge, Icarus Verilog, KLayout with its Python module (the layout
-script, through $PYTHON_EXE), Python 3 with numpy (pytest for the tests), GNU make, and the
-ihp-sg13g2 kit under $PDK_ROOT. .ci/run installs what a registry gives and fails on what is
+script, through $PYTHON_EXE), OpenROAD-flow-scripts under $FLOW_HOME with Yosys and OpenROAD
+(the decoder's flow), Python 3 with numpy and matplotlib (pytest for the tests), GNU make, and
+the ihp-sg13g2 kit under $PDK_ROOT. .ci/run installs what a registry gives and fails on what is
 missing.
 
 ## Where things are
@@ -169,10 +214,13 @@ missing.
   the drawn array; array_ac and array_edges for the array in its node stand-in).
 - ammlevelpa/: measure.py (amplitude, envelope, 10-90 %, chip error, total power, window
   placement), post.py (each bench's figures), command.py (the command benches), trim.py and
-  trim_law.py (the trim procedure). tests/: their tests; tests/faults/: the planted faults.
+  trim_law.py (the trim procedure), model.py (the model), datasheet.py (the datasheet's
+  generator). tests/: their tests; tests/faults/: the planted faults.
+- flow/: the decoder's OpenROAD flow (config.mk, constraint.sdc, decoder_flow.sh, flow.mk).
 - design/: level_law.py (sizes the array, writes its generated section), trim_law.py
   (generates ammlevelpa/trim_law.py), crossings.toml.
-- doc/: "Design review of the plan", "Design failures", "Level law of the attenuator array".
+- doc/: "Design review of the plan", "Design failures", "Level law of the attenuator array",
+  and the generated datasheet (datasheet.md) with its plots.
 - signoff/: the configurations (ammlevelpa.toml, kind models; att_array.toml, kind analog), the
   locked limits (a copy of the lock) and the pending list.
 
