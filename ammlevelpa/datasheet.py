@@ -54,6 +54,9 @@ LAYOUT_PNG = "att_array_layout.png"            # drawn by make layout-png, never
 WALK_CORNERS = ("tt", "slow")                  # the walk's envelope is plotted at these
 PLOT_CORNERS = ("tt", "slow", "cold", "fast")  # the locked corners, in the plots' order
 MODEL_BENCHES = ("model",)                    # benches whose figures come from the model
+# benches that simulate no circuit: what their figures come from
+LOGIC_SOURCES = {"decoder_sim": "logic simulation (Icarus), no circuit",
+                 "decoder_flow": "the routed decoder (OpenROAD flow, slow and fast Liberty)"}
 COLORS = {"tt": "tab:blue", "slow": "tab:red", "cold": "tab:cyan", "fast": "tab:orange"}
 
 # The IP's pins (architecture, "Blocks and ports"); checked against cells/ammlevelpa.sp.
@@ -340,6 +343,8 @@ def results(run, rows, corners, pending, report=None, values=None):
         entry["source"] = source_label(*entry["cells"])
         if bench_of(row) in MODEL_BENCHES:
             entry["source"] = f"model, against transistors ({entry['source']})"
+        if bench_of(row) in LOGIC_SOURCES and entry["cells"] == ((), ()):
+            entry["source"] = LOGIC_SOURCES[bench_of(row)]
         out.append(entry)
     return out
 

@@ -175,6 +175,23 @@ moves the model's level 7 at slow from 4.26 to 3.86 dBm, its untrimmed level-7 e
 model's level 7 at slow, at least 4 dBm) catches it (model bench with the patch applied,
 2026-12-21).
 
+### Decoder through OpenROAD
+
+flow/ takes rtl/decoder.sv through the kit's stock OpenROAD-flow-scripts flow on sg13g2_stdcell
+at 400 MHz (flow/config.mk, flow/constraint.sdc: the slow and fast Liberty corners at once, a
+5 % derate on cells and nets, the lines' loads the line drivers' inputs plus 100 um of route),
+into build/flow; the bench decoder_flow (`make -s -f flow/flow.mk decoder_flow`, about 2.5
+minutes on two threads) reads the routed, extracted macro back and prints its figures, failing
+on a missing report or an unread figure. First run (2026-12-21, from a clean build/flow): worst
+slack 0.025 ns (hold at fast; setup 0.089 ns at slow), no routing DRC violation, unrouted net
+or antenna violation; 141 um square. The routed clock-to-line delay is 567 ps at typical
+(376 ps at fast, 894 ps at slow Liberty), about three times the flip-flop's 190 ps that the
+co-simulation wrapper first assumed: the wrapper now follows the typical figure, and the
+benches' windows with it ("Design failures", "The co-simulated lines changed 377 ps early");
+the lines' edges, 30-69 ps (20-80 %), agree with the wrapper's. `make -f flow/flow.mk
+decoder_flow_sim` runs the decoder's Icarus bench on the routed netlist with the kit's cell
+models (0 failures, 0 unknown outputs after reset).
+
 ## Commands
 
     make typ      the whole driver, with carrier and code stream, at 27 C (levels and walk side
