@@ -728,7 +728,8 @@ def sources_text(entries, values_path):
         if schematic:
             parts.append(f"schematic: {', '.join(schematic)}")
         lines.append(f"- {', '.join(sorted(benches))}: "
-                     + ("; ".join(parts) if parts else "no cells (the decoder's logic bench)"))
+                     + ("; ".join(parts) if parts else "no cells (the decoder's logic: its "
+                                                       "Icarus bench and its OpenROAD flow)"))
     said = {}
     for e in entries:
         for n in e.get("netlists", []):

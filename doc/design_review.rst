@@ -29,7 +29,7 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        raised its peak); the bias current follows absolute temperature (a Widlar source from
        iref in the bias cell); pre-driver gain set by inductive degeneration. The remaining
        spread is process: the PA's gain moves 1.8 dB between ss and ff. Margins are thin
-       (slow 4.24 dBm, fast 1.571 V, CI run of 2026-12-21; "Design failures", "Output-power
+       (slow 4.24 dBm, fast 1.576 V, the second CI run of 2026-12-21; "Design failures", "Output-power
        window"; the plan's budgets are missed, signoff/pending). At the crossings of
        passives against transistors the rows are missed (ss_bcs 3.66 dBm and 5.46 %, ff_wcs
        1.668 V; signoff/pending, crossing-passives).

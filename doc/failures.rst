@@ -73,7 +73,8 @@ Output-power window
    2026-12-20, schematic). On the drawn array, after PD1's degeneration went to 1.15 nH ("The
    drawn array's node cost level 7 about 1 dB") and the bias cell's redesign, with level 7
    judged at the worst of its four readings: slow 4.24 dBm (PAE 6.45 %), fast 1.571 V (CI run
-   of 2026-12-21). The locked rows are met with 0.24 dB and 29 mV of margin; the plan's budgets
+   of 2026-12-21; 1.576 V in the second that day, with the routed decoder's delay). The locked
+   rows are met with 0.24 dB and 24 mV of margin; the plan's budgets
    (4.5 dBm, 6.5 %, 1.55 V) are not, nor at ss with mismatch (make mc: one seed at 3.94 dBm):
    signoff/pending, budget-output-window.
 
@@ -243,7 +244,9 @@ CI took 56 minutes
    keep about that; the drivers moved into the decoder's standard cells, about 48 %. Both change
    the architecture's line coding or its blocks ("Blocks and ports": 31 lines, each through a
    line driver inside its cell) and need the review that such a change gets; not done here.
-   Taken: pytest runs beside the sign-off (about 2 minutes of the serial path).
+   Taken: pytest runs beside the sign-off (about 2 minutes of the serial path), and the two
+   sign-off configurations run at once. The CI run of 2026-12-21 that followed, with the model
+   and the decoder's flow added, took 2823 s (47 minutes, about 294 core-minutes of benches).
    The miss stands in signoff/pending (budget-cpu).
 
 The level law's bench mode on the drawn array
