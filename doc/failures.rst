@@ -84,9 +84,13 @@ Crossings: passives against transistors
    1.668 V at ff_wcs (ff devices, wcs passives, 1.26 V, 0 C): the passives' corner alone moves
    level 7 by -0.58 dB at the ss process and +1.29 dB at the ff process, in the sense opposite
    to the devices', so the locked corners (ss with wcs, ff with bcs passives) hide part of the
-   spread. Which resistors carry it (the stages' de-Q and feedback rppd, the array's trim
-   bits on at code 7, the bias's Widlar resistor) is not yet separated. Fix: none yet; listed
-   in signoff/pending (crossing-passives).
+   spread. Analysis (the model bench at ss_bcs and ff_wcs against slow and fast, its blocks
+   compared at the same condition, level 7 at code 7; 2026-12-21): the front's drive into the
+   attenuator node (PD1, L1's node with PD1's de-Q rppd, PD2) carries most of it, -0.42 dB at
+   ss_bcs and +0.52 dB at ff_wcs; the node and the array -0.06 / +0.06 dB; the gain after the
+   node (PD3, the PA) -0.09 / +0.24 dB; in all -0.57 / +0.82 dB. The front's tanks are loaded by
+   rppd de-Q resistors whose corner moves their gain against the devices'. Fix: none yet;
+   listed in signoff/pending (crossing-passives).
 
 Level ratios spread by the kit's per-instance HBT area draw
    Cause: the kit's mismatch model draws each npn13G2 instance's area with 10 % sigma whatever
