@@ -1,6 +1,6 @@
 """Command benches of ammlevelpa: the runs that need the trim procedure between simulations.
 
-    python3 -m ammlevelpa.command BENCH        (BENCH: trim, levels, walk)
+    python3 -m ammlevelpa.command BENCH        (BENCH: trim, levels, walk, model)
 
 The sign-off tool runs this from the project's root, once for each corner (and, for trim, each
 mismatch sample), with SIGNOFF_DIR (the run's folder), SIGNOFF_HEADER (the corner's model
@@ -18,8 +18,14 @@ ngspice on it in the run's folder (one thread: the start-up file that the sign-o
   procedure refuses runs at code 7 and prints trim_refused = 1 (a row holds it at 0).
 * walk: the same sweep and procedure, then benches/walk.sp at the corner twice: at the six
   trimmed codes (`.param c2t .. c7t`, trimmed = 1), then at code 7 (trimmed = 0).
+* model: the model's block runs (benches/model_array.sp; benches/model_chain.sp with the
+  array's instance taken out of the chain, once for the node and the drive at the model's five
+  conditions, then once a condition for the gain after the node; benches/model_driver.sp at the
+  corner), an instance Monte Carlo of the array's elements on the kit's mismatch model (a deck
+  written here, ammlevelpa/model.py mc_deck), then the model's figures (ammlevelpa/model.py).
 
-Figures are printed by ammlevelpa/post.py from the files the decks write. Any failure (ngspice's
+Figures are printed by ammlevelpa/post.py (ammlevelpa/model.py for the model) from the files
+the decks write. Any failure (ngspice's
 exit status or an error in its log, a missing file, the procedure refusing the part) prints a
 message on stderr and exits non-zero, with no figure.
 """
