@@ -671,7 +671,7 @@ def drawn_array(run):
         for item in report["checks"].get(check, {}).get("items", []):
             text = item["text"] if len(item["text"]) < 120 else item["text"][:117] + "..."
             items.append((check, item["name"], item["status"], text))
-    return path, report["verdict"], report["figures"], items
+    return os.path.relpath(path), report["verdict"], report["figures"], items
 
 
 def pins_check(path):
@@ -981,9 +981,9 @@ def _commit(run):
         top = None
     if top is None or top.returncode != 0:
         return "not known (the run's folder is in no git clone)"
-    where, head = top.stdout.split()
-    return (f"{head[:12]}, checked out in the clone that holds the run ({where}) when this "
-            "was generated; the run itself records no commit.")
+    head = top.stdout.split()[-1]
+    return (f"{head[:12]}, checked out in the clone that holds the run when this was "
+            "generated; the run itself records no commit.")
 
 
 def collect(args):

@@ -6,7 +6,7 @@ Generated: edit ammlevelpa/datasheet.py, not this file.
 - Run: `build/signoff/ammlevelpa`, left by `signoff run signoff/ammlevelpa.toml` (signoff 1.6c).
 - Verdict of that run (report.json): **PASS**: every check passed, or had nothing to judge.
 - Date: report.json records none; its file time is 2026-12-21 09:38 UTC.
-- Commit: cdbdfa047a8a, checked out in the clone that holds the run (/tmp/ci-clone4) when this was generated; the run itself records no commit.
+- Commit: cdbdfa047a8a, checked out in the clone that holds the run when this was generated; the run itself records no commit.
 
 ## What it is
 
@@ -145,7 +145,7 @@ voltage of any HBT over the run.
 ![The attenuator array as drawn](att_array_layout.png)
 
 The attenuator array, the drawn core (att_array_layout.png, drawn by `make layout-png`; not redrawn
-here). Its own sign-off (/tmp/ci-clone4/build/signoff/att_array/report.json): verdict **PASS**, area 24838 um2.
+here). Its own sign-off (build/signoff/att_array/report.json): verdict **PASS**, area 24838 um2.
 
 | check | item | status | result |
 |---|---|---|---|
