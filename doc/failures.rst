@@ -409,7 +409,7 @@ The merged switches draw twice the kit's finger mismatch
    as one device of ng fingers (the schematic's form, whose width draw is on the total width).
    The trim bench's mismatch is therefore pessimistic in the switches (their Ron is 13-32 % of
    an element). Fix: none; the merge keeps m (one device of ng fingers read 17 % less off
-   capacitance, "Whole-driver runs six times slower on the extracted array"), the
+   capacitance, layout/merge_fingers.py), the
    pessimistic draw is kept, and the model draws its element spreads from the same devices, so
    that its yield and the trim bench carry the same assumption.
 
@@ -418,3 +418,27 @@ The trimmed walk read every chip at 810 mV
    co-simulated decoder does not come back after a reset, so every line stayed low (level 7
    with every switch off) and the collector peaked at 1.598 V at fast (walk at the four
    corners). Fix: the command runs the walk deck twice, once a transient.
+
+Tools
+-----
+
+What the tools printed that a reader of the results should know; none of it fails a check.
+
+The sign-off's netlist column
+   Seen: spec/values.csv and spec/table.md of ``signoff run`` say "schematic" ("met on the
+   schematic") for every transistor row, also for the benches that simulate the extracted array
+   (their run folders' cells.spice hold it, marked extracted; the run's notes say the other
+   blocks are schematics). The datasheet takes each row's source from the cells.spice files,
+   and says so.
+
+The sign-off's report carries no date
+   Seen: report.json holds the verdict and figures but no date or commit; the datasheet gives
+   the file's time and the commit checked out in the clone that holds the run.
+
+OpenROAD's repair and fanout count
+   Seen: repair_design with a slew margin ran 7.5 minutes and ended on a segmentation fault; an
+   edge limit set on the output ports alone was ignored; sta::max_fanout_violation_count
+   stopped OpenROAD in a session of the project's own (flow/figures.tcl counts from
+   report_check_types instead). The clock tree's buffer distance that the sign-off tool's help
+   suggests for a root (50-200 um) left this 141 um block's root at fanout 16; 40 um serves it
+   ("The clock tree's root drove 16 buffers").
