@@ -5,7 +5,7 @@
 #   make corners    levels, walk, quiet and stab at the four locked corners
 #   make mc         the trim bench's 20 mismatch seeds at typical, and 20 each of ss and ff
 #   make crossings  the crossings of the ranges outside the locked corners, once
-#   make test       the project's tests (pytest), then `signoff run` on every configuration
+#   make test       the project's tests (pytest) beside `signoff run` on every configuration
 #                   in signoff/ (the sign-off; only a last line SIGNOFF PASS is signed off)
 #   make layout     draw the attenuator array (layout/att_array.py), then DRC, LVS, extraction
 #                   and its row (signoff/att_array.toml)

@@ -207,7 +207,8 @@ models (0 failures, 0 unknown outputs after reset).
 
     make typ      the whole driver, with carrier and code stream, at 27 C (levels and walk side
                   by side), ending with the sign-off tool's table of their rows
-    make test     the project's tests, then `signoff run` on every configuration in signoff/
+    make test     the project's tests (pytest) beside `signoff run` on every configuration in
+                  signoff/
 
 Also: `make corners` (levels, walk, quiet and stab at the four locked corners), `make mc` (the
 trim bench's 20 mismatch seeds at typical and 20 each of the ss and ff processes, with a table of
