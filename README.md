@@ -262,7 +262,9 @@ files): levels 524-597 s a corner (about 106 simulated ns: the trim sweep, then 
 12-32 s, bias_dc 3-4 s, trim 439-505 s a seed (20 seeds, about 100 ns each), decoder_flow 130 s
 (two threads), decoder_sim 3 s: about 294 core-minutes in all, 2303 s of rows; the three planted
 faults side by side 504 s (off_sw_line reruns levels at tt); signoff/att_array.toml beside the
-driver's; pytest (about 2 minutes) beside both. **.ci/run took 2823 s (47 minutes)**, over the
+driver's; pytest (about 2 minutes) beside both. **.ci/run took 2823 s (47 minutes)**; the next
+run, on commit 301c9a2 (comments and the datasheet's text changed), took 3121 s (52 minutes)
+with every figure the same: the machine's own spread. Both are over the
 30 minutes the specification aims at and over the plan's 130 core-minutes: the trim bench's 20
 seeds alone are 158 core-minutes, and the chain runs at about 5 s per simulated ns, 42 % of it
 in the PSP model of its 160 MOS devices, 119 of them the array's line drivers
