@@ -264,7 +264,7 @@ files): levels 524-597 s a corner (about 106 simulated ns: the trim sweep, then 
 faults side by side 504 s (off_sw_line reruns levels at tt); signoff/att_array.toml beside the
 driver's; pytest (about 2 minutes) beside both. **.ci/run took 2823 s (47 minutes)**; the next
 run, on commit 301c9a2 (comments and the datasheet's text changed), took 3121 s (52 minutes)
-with every figure the same: the machine's own spread. Both are over the
+with every figure the same (where the 5 minutes went was not looked into). Both are over the
 30 minutes the specification aims at and over the plan's 130 core-minutes: the trim bench's 20
 seeds alone are 158 core-minutes, and the chain runs at about 5 s per simulated ns, 42 % of it
 in the PSP model of its 160 MOS devices, 119 of them the array's line drivers
