@@ -116,7 +116,9 @@ at tt, 1.51-2.40 % over the corners.
 The trim bench (20 seeds at tt in CI) and `make mc` (20 seeds each of the ss and ff processes,
 2026-12-21): each seed trimmed at 27 C, 1.2 V by the procedure, then read at 1.14 / 1.26 V and
 0 / 85 C. Codes of level 7 as found (mean, one sigma, mean +- 3 sigma); the other levels' codes
-spread less.
+spread less. The trim bench drives the lines from sources, not through the decoder, so the
+wrapper's later clock-to-line delay (567 ps, "Decoder through OpenROAD") does not bear on these
+figures; the CI runs' tt seeds read the same as before it.
 
 | process | level-7 code | mean +- sigma | +- 3 sigma | trimmed error (worst) | untrimmed (worst) | level 7 at its worst condition, over the seeds | peak (highest) | PAE (least) |
 |---|---|---|---|---|---|---|---|---|
@@ -134,7 +136,10 @@ of level 7's code is 4.3 codes (3 sigma) at ff against 3; the trim step moves wi
 `make crossings` (design/crossings.toml, 2026-12-21; outside CI): levels, stab, bias_dc and the
 drawn array's law bench at the crossings of the ranges that the locked corners do not hold. Slow
 and cold (ss, 1.14 V, 0 C) is the locked corner cold, which CI runs. Each part is trimmed at
-27 C, 1.2 V first, as in levels.
+27 C, 1.2 V first, as in levels. This run predates the wrapper's routed clock-to-line delay
+(190 ps then, 567 ps now) and was not made again: levels places its windows by that delay, and
+at the locked corners the change moved level 7's figures by at most 0.005 V of collector peak
+(fast, 1.571 to 1.576 V) and nothing in power.
 
 | crossing | level 7 (dBm) | peak (V) | PAE (%) | level 0 below 1 (dB) | mu | mirror margin (V) | law on the drawn array (worst %) |
 |---|---|---|---|---|---|---|---|
