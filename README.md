@@ -138,8 +138,8 @@ drawn array's law bench at the crossings of the ranges that the locked corners d
 and cold (ss, 1.14 V, 0 C) is the locked corner cold, which CI runs. Each part is trimmed at
 27 C, 1.2 V first, as in levels. This run predates the wrapper's routed clock-to-line delay
 (190 ps then, 567 ps now) and was not made again: levels places its windows by that delay, and
-at the locked corners the change moved level 7's figures by at most 0.005 V of collector peak
-(fast, 1.571 to 1.576 V) and nothing in power.
+at the locked corners the change moved level 7's figures by at most 0.007 V of collector peak
+(tt 1.456 to 1.449 V, fast 1.571 to 1.576 V) and nothing in power or PAE.
 
 | crossing | level 7 (dBm) | peak (V) | PAE (%) | level 0 below 1 (dB) | mu | mirror margin (V) | law on the drawn array (worst %) |
 |---|---|---|---|---|---|---|---|
