@@ -64,7 +64,9 @@ PINS = (
     ("rf_in", "in", "16.8 GHz carrier, -20 dBm from 50 ohm"),
     ("rf_out", "out", "the levels into 50 ohm"),
     ("vcc", "supply", "1.14..1.26 V: the RF chain and its bias"),
-    ("vddd", "supply", "1.14..1.26 V, follows vcc: the decoder and its line outputs"),
+    ("vddd", "supply", "1.14..1.26 V, follows vcc: the decoder, whose output cells drive the "
+                       "switches' gates; 50 mV of vddd above vcc moves the levels by about "
+                       "-0.5 % and A7/A1 by +0.45 % (tt, design review D5)"),
     ("gnd", "ground", ""),
     ("iref", "in", "100 uA reference current from outside into the pin"),
     ("clk", "in", "400 MHz clock of the decoder"),

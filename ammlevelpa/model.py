@@ -262,13 +262,20 @@ def gain_points(t, out, amps_in):
 # ------------------------------------------------------------------------------------------------
 MC_COPIES = 100                 # instances of each element in the Monte Carlo (a count)
 MC_VDS = 0.01                   # V across an element: the switch in its linear region
-_MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(g_(\S+))\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos)\s+(.*)$", re.I)
+_MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(t[1-6]|g[2-7]_[0-3])\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos)\s+"
+                  r"(.*)$", re.I)
+
+
+def element_of_line(line):
+    """The element whose switch's gate is the line: t_k is branch s_k, gN_b trim bit tN_b."""
+    return "s" + line[1] if line.startswith("t") else "t" + line[1:]
 _RES = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd)\s+(.*)$", re.I)
 
 
 def elements_of(netlist_text):
     """Each element's switch and resistor lines of the att_array subcircuit: {E: (mos params,
-    [rppd params])}. The switch is the nMOS whose gate is g_E; its resistor hangs on s_E."""
+    [rppd params])}. The switch is the nMOS whose gate is E's line (t_k for s_k, gN_b for tN_b:
+    the lines drive the gates straight); its resistor hangs on s_E."""
     body = re.search(r"^\.subckt\s+att_array\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not body:
         raise ModelError("the netlist has no att_array subcircuit")
@@ -276,11 +283,11 @@ def elements_of(netlist_text):
     mos, res = {}, {}
     for line in lines:
         mt = _MOS.match(line.strip())
-        if mt and mt.group(4) in ELEMENTS:
-            e = mt.group(4)
+        if mt and element_of_line(mt.group(3)) in ELEMENTS:
+            e = element_of_line(mt.group(3))
             if e in mos:
                 raise ModelError(f"element {e} has more than one switch line")
-            mos[e] = mt.group(8)
+            mos[e] = mt.group(7)
             continue
         rt = _RES.match(line.strip())
         if rt:

@@ -27,7 +27,7 @@ from ammlevelpa import measure as m
 
 F0 = m.F0
 T_CLK = 2.5e-9                 # 400 MHz clock, rising edges at k * T_CLK (decks' Vclk)
-LINE_DELAY = 0.567e-9          # decoder clock-to-line (cells/decoder_cosim.sp: the routed one)
+LINE_DELAY = 0.600e-9          # decoder clock-to-line (cells/decoder_cosim.sp: the routed latest line)
 # the decoder samples the code on edge k and its output registers change the lines on edge
 # k + 1: latency from the sampling edge is one clock plus the clock-to-line delay
 LATENCY = m.decoder_latency(T_CLK, clocks=1, line_delay=LINE_DELAY)
@@ -37,7 +37,7 @@ P_IN_W = 1e-5                  # -20 dBm carrier, the available power of the ben
 # reaches them one clock-to-line delay later (cells/decoder_cosim.sp), a start no part sees
 # (its reset holds level 0 from power-up). Collector peaks are judged from this time on; the
 # samples before it are printed apart (vcpk_start_v).
-# 1.5 ns: the reset's level 0 reaches the lines at one clock-to-line delay (0.57 ns), and the
+# 1.5 ns: the reset's level 0 reaches the lines at one clock-to-line delay (0.60 ns), and the
 # envelope's fall to level 0 (10-90 % in about 0.2 ns) is over well before
 LINES_SETTLED = 1.5e-9
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -4,11 +4,13 @@ decoder_cosim_check: the decoder's co-simulation wrapper, clock to lines and lev
 * Stimulus: 400 MHz clock with 50 ps edges through 50 ohm; reset released at 5.2 ns,
 * between a falling and a rising edge; code walk 0 7 0 1 2 3 4 5 6 7, one code a
 * clock, each changed on a falling edge, half a clock from its sampling edge; every
-* trim at 7 (0111). Each line loaded by 20 fF, a line driver's input.
+* trim at 7 (0111). Each line loaded as in the driver: its switch's gate, the array's gate
+* wiring and the route (flow/constraint.sdc's loads, 21-161 fF).
 * Figures:
 *   clk_to_line_fall_ps, clk_to_line_rise_ps  clock at vddd/2 to t0 at vddd/2, on
 *                                             the steps 0 to 7 and 7 to 0
 *   line_fall_1090_ps, line_rise_1090_ps      t0's 10-90% edge times on those steps
+*   clk_to_t1_fall_ps, t1_fall_1090_ps        the same on t1 (step 0 to 7)
 *   line_errors   lines not within 10% of vddd of their expected rail, 31 lines at
 *                 12 instants: 2 in reset, then one for each code of the walk
 *   checks        lines compared (372)
@@ -56,38 +58,38 @@ Xdut clk rst_n code0 code1 code2
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23
 + vddd 0 decoder_cosim
 
-* Loads: a line driver's input, about 20 fF, on every line.
-Cl_t0 t0 0 20f
-Cl_t1 t1 0 20f
-Cl_t2 t2 0 20f
-Cl_t3 t3 0 20f
-Cl_t4 t4 0 20f
-Cl_t5 t5 0 20f
-Cl_t6 t6 0 20f
-Cl_g0 g0 0 20f
-Cl_g1 g1 0 20f
-Cl_g2 g2 0 20f
-Cl_g3 g3 0 20f
-Cl_g4 g4 0 20f
-Cl_g5 g5 0 20f
-Cl_g6 g6 0 20f
-Cl_g7 g7 0 20f
-Cl_g8 g8 0 20f
-Cl_g9 g9 0 20f
-Cl_g10 g10 0 20f
-Cl_g11 g11 0 20f
-Cl_g12 g12 0 20f
-Cl_g13 g13 0 20f
-Cl_g14 g14 0 20f
-Cl_g15 g15 0 20f
-Cl_g16 g16 0 20f
-Cl_g17 g17 0 20f
-Cl_g18 g18 0 20f
-Cl_g19 g19 0 20f
-Cl_g20 g20 0 20f
-Cl_g21 g21 0 20f
-Cl_g22 g22 0 20f
-Cl_g23 g23 0 20f
+* Loads: each line's switch gate, gate wiring and route (flow/constraint.sdc).
+Cl_t0 t0 0 131f
+Cl_t1 t1 0 161f
+Cl_t2 t2 0 56f
+Cl_t3 t3 0 41f
+Cl_t4 t4 0 35f
+Cl_t5 t5 0 32f
+Cl_t6 t6 0 28f
+Cl_g0 g0 0 22f
+Cl_g1 g1 0 25f
+Cl_g2 g2 0 31f
+Cl_g3 g3 0 41f
+Cl_g4 g4 0 21f
+Cl_g5 g5 0 24f
+Cl_g6 g6 0 27f
+Cl_g7 g7 0 37f
+Cl_g8 g8 0 21f
+Cl_g9 g9 0 23f
+Cl_g10 g10 0 26f
+Cl_g11 g11 0 34f
+Cl_g12 g12 0 21f
+Cl_g13 g13 0 22f
+Cl_g14 g14 0 25f
+Cl_g15 g15 0 33f
+Cl_g16 g16 0 21f
+Cl_g17 g17 0 22f
+Cl_g18 g18 0 25f
+Cl_g19 g19 0 31f
+Cl_g20 g20 0 21f
+Cl_g21 g21 0 22f
+Cl_g22 g22 0 24f
+Cl_g23 g23 0 31f
 
 .control
 set noaskquit
@@ -110,7 +112,13 @@ let clk_to_line_fall_ps = tpd_fall * 1e12
 let clk_to_line_rise_ps = tpd_rise * 1e12
 let line_fall_1090_ps = tf_t0 * 1e12
 let line_rise_1090_ps = tr_t0 * 1e12
+* the same on t1 (s1, the heaviest line, 161 fF): the latest line of the routed decoder
+meas tran tpd1_fall trig v(clk) val=$&vh rise=5 targ v(t1) val=$&vh fall=1
+meas tran tf_t1 trig v(t1) val=$&v90 fall=1 targ v(t1) val=$&v10 fall=1
+let clk_to_t1_fall_ps = tpd1_fall * 1e12
+let t1_fall_1090_ps = tf_t1 * 1e12
 print clk_to_line_fall_ps clk_to_line_rise_ps line_fall_1090_ps line_rise_1090_ps
+print clk_to_t1_fall_ps t1_fall_1090_ps
 
 * Lines by level: 12 instants, 2 in reset, then each code of the walk 1 ns after the
 * clock edge that puts it on the lines. Expected: t[k] = (L <= k); with every trim

@@ -5,8 +5,8 @@ quiet: output power with the carrier removed, after a carrier burst and kicks, a
 * bias takes about 60 ns, benches/bias_dc.sp, so a kick before 20 ns would find the PA unbiased):
 *   1-4 ns     a -20 dBm carrier burst through the 50 ohm source (100 ps envelope ramps), with
 *              the lines at level 7 (trim code 7);
-*   4 ns       the carrier is gone and the lines switch (60 ps edges, through the decoder's
-*              1.5 kohm output resistance) to the state's code;
+*   4 ns       the carrier is gone and the lines switch (through the decoder's output cells,
+*              cells/decoder_lines.sp) to the state's code;
 *   4.5, 5 ns  10 ps current pulses of 1 mA (10 fC) into PD3's base and the PA's base;
 *   20-40 ns   the window: the post script (python3 -m ammlevelpa.post quiet) takes the total
 *              output power (variance / 50 ohm) in 2 ns windows, extrapolates a growing tail to
@@ -16,6 +16,7 @@ quiet: output power with the carrier removed, after a carrier burst and kicks, a
 * in 100 ps at 0 (the architecture's kick), so the bias is still rising through the window
 * (about 60 ns to settle). Steps of at most 5 ps, written to quietK.txt.
 .include cells/ammlevelpa_rf.sp
+.include cells/decoder_lines.sp
 
 * pu = 1: the supply at vdd from the operating point on; pu = 0 (state 9): 0 at the operating
 * point, then a 100 ps ramp to vdd
@@ -35,72 +36,72 @@ Ik4 gnd xdut.xpa.b pulse(0 1m 5n 2p 2p 8p 1)
 
 Xdut rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13
 + g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 ammlevelpa_rf
-* decoder lines (st*, sg*: 1 = line high in the state), through the decoder's 1.5 kohm output
-* resistance: level 7 (trim code 7) through the burst, then the state from 4 ns on, 60 ps edges
+* decoder lines (st*, sg*: 1 = line high in the state), through the decoder's output cells
+* (cells/decoder_lines.sp): level 7 (trim code 7) through the burst, then the state from 4 ns on
 .param st0=1 st1=1 st2=1 st3=1 st4=1 st5=1 st6=1
 .param sg0=0 sg1=0 sg2=0 sg3=0 sg4=0 sg5=0 sg6=0 sg7=0 sg8=0 sg9=0 sg10=0 sg11=0 sg12=0 sg13=0 sg14=0 sg15=0 sg16=0 sg17=0 sg18=0 sg19=0 sg20=0 sg21=0 sg22=0 sg23=0
-Vt0 t0_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st0})
-Rt0 t0_s t0 1.5k
-Vt1 t1_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st1})
-Rt1 t1_s t1 1.5k
-Vt2 t2_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st2})
-Rt2 t2_s t2 1.5k
-Vt3 t3_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st3})
-Rt3 t3_s t3 1.5k
-Vt4 t4_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st4})
-Rt4 t4_s t4 1.5k
-Vt5 t5_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st5})
-Rt5 t5_s t5 1.5k
-Vt6 t6_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*st6})
-Rt6 t6_s t6 1.5k
-Vg0 g0_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg0})
-Rg0 g0_s g0 1.5k
-Vg1 g1_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg1})
-Rg1 g1_s g1 1.5k
-Vg2 g2_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg2})
-Rg2 g2_s g2 1.5k
-Vg3 g3_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg3})
-Rg3 g3_s g3 1.5k
-Vg4 g4_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg4})
-Rg4 g4_s g4 1.5k
-Vg5 g5_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg5})
-Rg5 g5_s g5 1.5k
-Vg6 g6_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg6})
-Rg6 g6_s g6 1.5k
-Vg7 g7_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg7})
-Rg7 g7_s g7 1.5k
-Vg8 g8_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg8})
-Rg8 g8_s g8 1.5k
-Vg9 g9_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg9})
-Rg9 g9_s g9 1.5k
-Vg10 g10_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg10})
-Rg10 g10_s g10 1.5k
-Vg11 g11_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg11})
-Rg11 g11_s g11 1.5k
-Vg12 g12_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg12})
-Rg12 g12_s g12 1.5k
-Vg13 g13_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg13})
-Rg13 g13_s g13 1.5k
-Vg14 g14_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg14})
-Rg14 g14_s g14 1.5k
-Vg15 g15_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg15})
-Rg15 g15_s g15 1.5k
-Vg16 g16_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg16})
-Rg16 g16_s g16 1.5k
-Vg17 g17_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg17})
-Rg17 g17_s g17 1.5k
-Vg18 g18_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg18})
-Rg18 g18_s g18 1.5k
-Vg19 g19_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg19})
-Rg19 g19_s g19 1.5k
-Vg20 g20_s gnd pwl(0 {vdd*1} 4n {vdd*1} 4.06n {vdd*sg20})
-Rg20 g20_s g20 1.5k
-Vg21 g21_s gnd pwl(0 {vdd*1} 4n {vdd*1} 4.06n {vdd*sg21})
-Rg21 g21_s g21 1.5k
-Vg22 g22_s gnd pwl(0 {vdd*1} 4n {vdd*1} 4.06n {vdd*sg22})
-Rg22 g22_s g22 1.5k
-Vg23 g23_s gnd pwl(0 {vdd*0} 4n {vdd*0} 4.06n {vdd*sg23})
-Rg23 g23_s g23 1.5k
+Vt0 t0_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*st0})
+Rt0 t0_s t0 {ro_t0}
+Vt1 t1_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*st1})
+Rt1 t1_s t1 {ro_t1}
+Vt2 t2_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*st2})
+Rt2 t2_s t2 {ro_t2}
+Vt3 t3_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*st3})
+Rt3 t3_s t3 {ro_t3}
+Vt4 t4_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*st4})
+Rt4 t4_s t4 {ro_t4}
+Vt5 t5_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*st5})
+Rt5 t5_s t5 {ro_t5}
+Vt6 t6_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*st6})
+Rt6 t6_s t6 {ro_t6}
+Vg0 g0_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg0})
+Rg0 g0_s g0 {ro_g0}
+Vg1 g1_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg1})
+Rg1 g1_s g1 {ro_g1}
+Vg2 g2_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg2})
+Rg2 g2_s g2 {ro_g2}
+Vg3 g3_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg3})
+Rg3 g3_s g3 {ro_g3}
+Vg4 g4_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg4})
+Rg4 g4_s g4 {ro_g4}
+Vg5 g5_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg5})
+Rg5 g5_s g5 {ro_g5}
+Vg6 g6_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg6})
+Rg6 g6_s g6 {ro_g6}
+Vg7 g7_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg7})
+Rg7 g7_s g7 {ro_g7}
+Vg8 g8_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg8})
+Rg8 g8_s g8 {ro_g8}
+Vg9 g9_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg9})
+Rg9 g9_s g9 {ro_g9}
+Vg10 g10_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg10})
+Rg10 g10_s g10 {ro_g10}
+Vg11 g11_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg11})
+Rg11 g11_s g11 {ro_g11}
+Vg12 g12_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg12})
+Rg12 g12_s g12 {ro_g12}
+Vg13 g13_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg13})
+Rg13 g13_s g13 {ro_g13}
+Vg14 g14_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg14})
+Rg14 g14_s g14 {ro_g14}
+Vg15 g15_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg15})
+Rg15 g15_s g15 {ro_g15}
+Vg16 g16_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg16})
+Rg16 g16_s g16 {ro_g16}
+Vg17 g17_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg17})
+Rg17 g17_s g17 {ro_g17}
+Vg18 g18_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg18})
+Rg18 g18_s g18 {ro_g18}
+Vg19 g19_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg19})
+Rg19 g19_s g19 {ro_g19}
+Vg20 g20_s gnd pwl(0 {vdd*1} 4n {vdd*1} {4n+tr_line} {vdd*sg20})
+Rg20 g20_s g20 {ro_g20}
+Vg21 g21_s gnd pwl(0 {vdd*1} 4n {vdd*1} {4n+tr_line} {vdd*sg21})
+Rg21 g21_s g21 {ro_g21}
+Vg22 g22_s gnd pwl(0 {vdd*1} 4n {vdd*1} {4n+tr_line} {vdd*sg22})
+Rg22 g22_s g22 {ro_g22}
+Vg23 g23_s gnd pwl(0 {vdd*0} 4n {vdd*0} {4n+tr_line} {vdd*sg23})
+Rg23 g23_s g23 {ro_g23}
 
 .save v(rf_out) v(vcc) v(xdut.vb4) v(env)
 .control

@@ -1,7 +1,7 @@
 * ammlevelpa: the whole driver, the RF chain (ammlevelpa_rf) and its decoder.
 * The decoder (rtl/decoder.sv) runs in Icarus Verilog through ngspice's d_cosim inside
-* decoder_cosim (cells/decoder_cosim.sp), whose 31 lines leave through flip-flop output
-* stages on vddd and enter the line drivers of off_sw and att_array.
+* decoder_cosim (cells/decoder_cosim.sp), whose 31 lines leave through the decoder's output
+* cells on vddd (cells/decoder_lines.sp) straight into the switches' gates of off_sw and att_array.
 * Not listed to the sign-off tool: benches .include it.
 * Ports: rf_in rf_out vcc vddd gnd iref clk rst_n code0 code1 code2 trim0..trim23
 *        (trim[(N-2)*4 + b] = trimN[b], N = 2..7, b = 0..3)

@@ -1,8 +1,9 @@
 * decoder_cosim: the decoder (rtl/decoder.sv) inside a transistor-level netlist.
 * ngspice's d_cosim runs it in Icarus Verilog (top decoder_cosim, rtl/decoder_cosim.sv,
 * compiled by logic/decoder.mk to build/logic/decoder.vvp); XSPICE bridges carry the
-* pins across, and each of the 31 lines leaves through the output resistance of a standard
-* cell flip-flop, so the attenuator's line drivers see a real edge.
+* pins across, and each of the 31 lines leaves through the output resistance of the standard
+* cell that drives it (cells/decoder_lines.sp), straight into its switch's gate, so the switch
+* sees a real edge.
 *
 * Ports: clk rst_n code0..code2 trim0..trim23 (trim[(N-2)*4 + b] = trimN[b]),
 *        t0..t6 g0..g23 (g[(N-2)*4 + b] = g_N[b]), vddd gnd.
@@ -16,17 +17,18 @@
 *        input file." and runs on with every line low. The build writes
 *        build/logic/decoder_cosim.inc beside the design, and this file includes it,
 *        so that a deck run before the build stops with an error instead.
-* Timing: clock at vddd/2 to line at vddd/2 is about 567 ps, the routed decoder's at
-*        typical (its clock tree, flip-flop and output buffer: the decoder through OpenROAD,
-*        flow/, 1.2 V, 25 C; 376 ps at the fast and 894 ps at the slow Liberty corner, which
-*        this wrapper does not follow: one delay serves every corner): the input bridge
-*        (1 ps), the co-simulation's output delay (526 ps), the output bridge's 30 ps ramp and
-*        the 1.5 kohm output resistance into the line's load (benches/decoder_cosim_check.sp
-*        prints it: 565-567 ps, edges 71 ps 10-90 %; the routed lines' edges are 45 ps 20-80 %
-*        at typical, 30-69 ps over the corners).
+* Timing: clock at vddd/2 to line at vddd/2 is about 600 ps on t0, the routed decoder's latest
+*        line at typical (its clock tree, flip-flop and output buffer: the decoder through
+*        OpenROAD, flow/, 1.2 V, 25 C; lines 527-600 ps; 394 ps at the fast and 942 ps at the
+*        slow Liberty corner, which this wrapper does not follow: one delay serves every line and
+*        corner): the input bridge (1 ps), the co-simulation's output delay (574 ps), the output
+*        bridge's tr_line ramp and each line's output resistance into its load
+*        (benches/decoder_cosim_check.sp prints it on t0 and t1; the routed lines' edges are
+*        25-58 ps 20-80 % at typical, cells/decoder_lines.sp).
 * At time zero d_cosim holds every line low until the reset reaches the lines, one
 *        clock-to-line delay later; the lines then read level 0.
 
+.include cells/decoder_lines.sp
 .subckt decoder_cosim clk rst_n code0 code1 code2
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
 + trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23
@@ -91,9 +93,9 @@ Adec [ d_trim23 d_trim22 d_trim21 d_trim20 d_trim19 d_trim18 d_trim17 d_trim16 d
 + [ d_g23 d_g22 d_g21 d_g20 d_g19 d_g18 d_g17 d_g16 d_g15 d_g14 d_g13 d_g12 d_g11 d_g10
 + d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 ] dec_vlog
 .model dec_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/decoder.vvp"]
-+ delay=526p
++ delay=574p
 
-* Outputs: 30 ps ramps between gnd and vddd (the default is 1 ns); an unknown line
+* Outputs: tr_line ramps between gnd and vddd (the default is 1 ns); an unknown line
 * sits at vddd/2, where the check bench sees it.
 Aout [ d_g23 d_g22 d_g21 d_g20 d_g19 d_g18 d_g17 d_g16 d_g15 d_g14 d_g13 d_g12 d_g11
 + d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1
@@ -101,44 +103,42 @@ Aout [ d_g23 d_g22 d_g21 d_g20 d_g19 d_g18 d_g17 d_g16 d_g15 d_g14 d_g13 d_g12 d
 + [ a_g23 a_g22 a_g21 a_g20 a_g19 a_g18 a_g17 a_g16 a_g15 a_g14 a_g13 a_g12 a_g11 a_g10
 + a_g9 a_g8 a_g7 a_g6 a_g5 a_g4 a_g3 a_g2 a_g1 a_g0 a_t6 a_t5 a_t4 a_t3 a_t2 a_t1 a_t0 ] dec_dac
 .model dec_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
-+ t_rise=30p t_fall=30p
++ t_rise={tr_line} t_fall={tr_line}
 
-* Output of every line: the flip-flop's Q driver as its output resistance, 1.5 kohm
-* (an sg13g2_dfrbp_1's 0.74 um nMOS and 1.12 um pMOS at 1.2 V), which with the
-* line driver's input and the wire gives edges of about 100 ps, as the cell's
-* own two inverters did in benches/decoder_cosim_check.sp. A behavioural stand-in
-* for the logic's output stage, kept to resistors so that the whole driver's
-* transient is not slowed by 124 transistors of logic.
-Ro_t0 a_t0 t0 1.5k
-Ro_t1 a_t1 t1 1.5k
-Ro_t2 a_t2 t2 1.5k
-Ro_t3 a_t3 t3 1.5k
-Ro_t4 a_t4 t4 1.5k
-Ro_t5 a_t5 t5 1.5k
-Ro_t6 a_t6 t6 1.5k
-Ro_g0 a_g0 g0 1.5k
-Ro_g1 a_g1 g1 1.5k
-Ro_g2 a_g2 g2 1.5k
-Ro_g3 a_g3 g3 1.5k
-Ro_g4 a_g4 g4 1.5k
-Ro_g5 a_g5 g5 1.5k
-Ro_g6 a_g6 g6 1.5k
-Ro_g7 a_g7 g7 1.5k
-Ro_g8 a_g8 g8 1.5k
-Ro_g9 a_g9 g9 1.5k
-Ro_g10 a_g10 g10 1.5k
-Ro_g11 a_g11 g11 1.5k
-Ro_g12 a_g12 g12 1.5k
-Ro_g13 a_g13 g13 1.5k
-Ro_g14 a_g14 g14 1.5k
-Ro_g15 a_g15 g15 1.5k
-Ro_g16 a_g16 g16 1.5k
-Ro_g17 a_g17 g17 1.5k
-Ro_g18 a_g18 g18 1.5k
-Ro_g19 a_g19 g19 1.5k
-Ro_g20 a_g20 g20 1.5k
-Ro_g21 a_g21 g21 1.5k
-Ro_g22 a_g22 g22 1.5k
-Ro_g23 a_g23 g23 1.5k
+* Output of every line: the output cell that the flow put on it, as its equivalent output
+* resistance ro_<line> (cells/decoder_lines.sp), straight into the switch's gate and the route.
+* A behavioural stand-in for the logic's output stage, kept to resistors so that the whole
+* driver's transient is not slowed by the logic's transistors.
+Ro_t0 a_t0 t0 {ro_t0}
+Ro_t1 a_t1 t1 {ro_t1}
+Ro_t2 a_t2 t2 {ro_t2}
+Ro_t3 a_t3 t3 {ro_t3}
+Ro_t4 a_t4 t4 {ro_t4}
+Ro_t5 a_t5 t5 {ro_t5}
+Ro_t6 a_t6 t6 {ro_t6}
+Ro_g0 a_g0 g0 {ro_g0}
+Ro_g1 a_g1 g1 {ro_g1}
+Ro_g2 a_g2 g2 {ro_g2}
+Ro_g3 a_g3 g3 {ro_g3}
+Ro_g4 a_g4 g4 {ro_g4}
+Ro_g5 a_g5 g5 {ro_g5}
+Ro_g6 a_g6 g6 {ro_g6}
+Ro_g7 a_g7 g7 {ro_g7}
+Ro_g8 a_g8 g8 {ro_g8}
+Ro_g9 a_g9 g9 {ro_g9}
+Ro_g10 a_g10 g10 {ro_g10}
+Ro_g11 a_g11 g11 {ro_g11}
+Ro_g12 a_g12 g12 {ro_g12}
+Ro_g13 a_g13 g13 {ro_g13}
+Ro_g14 a_g14 g14 {ro_g14}
+Ro_g15 a_g15 g15 {ro_g15}
+Ro_g16 a_g16 g16 {ro_g16}
+Ro_g17 a_g17 g17 {ro_g17}
+Ro_g18 a_g18 g18 {ro_g18}
+Ro_g19 a_g19 g19 {ro_g19}
+Ro_g20 a_g20 g20 {ro_g20}
+Ro_g21 a_g21 g21 {ro_g21}
+Ro_g22 a_g22 g22 {ro_g22}
+Ro_g23 a_g23 g23 {ro_g23}
 .ends decoder_cosim
 

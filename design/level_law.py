@@ -97,15 +97,38 @@ GRID = 0.005                    # um, drawing grid
 # the drift figures carry it. On the drawn array the node is lossier (its wiring takes a
 # smaller L2, whose loss grows), so s1 and s2 need less resistance: at 3.0 um s1's would be
 # shorter than the least length; they form a wider family of their own.
-W_FAMILY = {'branch_wide': 4.5, 'branch': 3.0, 'trim': 2.0}
+W_FAMILY = {'branch_wide': 5.0, 'branch': 3.0, 'trim': 2.0}
 WIDE = ('s1', 's2')
 
 
 def family(e):
     return 'branch_wide' if e in WIDE else 'branch' if e in BRANCHES else 'trim'
-# Line driver classes in cells/att_array.sp (subcircuits att_array_drv<class>, hand-written):
-# the largest switch, in unit fingers, that each class drives within the 80 ps edge budget.
-DRIVER_CLASSES = (('a', 8), ('b', 24), ('c', 80), ('d', 160), ('e', 400))
+# Every switch's gate is its line, driven by the decoder's output cell for it: the array holds no
+# line driver (cells/att_array.sp).  At 16.8 GHz an on element's admittance depends on its gate's
+# termination, so every deck here holds each line as the whole driver does: a DC source behind
+# the line's output-cell resistance (cells/decoder_lines.sp, ro_<line>) with the 17 fF route of
+# cells/ammlevelpa_rf.sp on the line.
+LINE_CELLS = os.path.join(ROOT, 'cells', 'decoder_lines.sp')
+ROUTE_F = 17e-15
+
+
+def line_ro():
+    """{array line name: its decoder output cell's resistance, ohm} from cells/decoder_lines.sp."""
+    try:
+        text = open(LINE_CELLS).read()
+    except OSError as exc:
+        fail('cannot read %s: %s' % (LINE_CELLS, exc))
+    vals = dict(re.findall(r'\bro_(\w+)\s*=\s*([0-9.]+)\b', text))
+    out = {}
+    for k in range(0, 7):
+        out['t%d' % k] = vals.get('t%d' % k)
+    for n in range(2, 8):
+        for b in range(4):
+            out['g%d_%d' % (n, b)] = vals.get('g%d' % ((n - 2) * 4 + b))
+    missing = [k for k, v in out.items() if v is None]
+    if missing:
+        fail('%s lacks ro_ for %s' % (os.path.relpath(LINE_CELLS, ROOT), missing))
+    return {k: float(v) for k, v in out.items()}
 
 BRANCHES = ['s%d' % k for k in range(1, 7)]
 TRIMS = ['t%d_%d' % (n, b) for n in range(2, 8) for b in range(4)]
@@ -371,13 +394,6 @@ def ideal_law():
 # ----------------------------------------------------------------------------------------------
 # Element sizing: switch fingers, rppd and rhigh geometry with the TC condition
 # ----------------------------------------------------------------------------------------------
-def driver_class(ngf):
-    for c, top in DRIVER_CLASSES:
-        if ngf <= top:
-            return c
-    fail('no line driver class drives %d fingers' % ngf)
-
-
 SNAP = [True]
 
 
@@ -404,18 +420,20 @@ def geometry(k, rr, ron, tcs, family):
 
 
 def element_deck(design, k, temp=27, vdd=VDD, mos='mos_tt'):
-    """One deck: every element alone, node at 0 V DC driven by 1 V AC, its line driver from the
-    cell, gates low then high; Catt and the hold resistor alone."""
+    """One deck: every element alone, node at 0 V DC driven by 1 V AC, gates low then high (the
+    line itself, as the decoder's output cell drives it); Catt and the hold resistor alone."""
     fx = cell_fixed()
+    ro = line_ro()
     lines = ['* array elements, one by one', kit_header(mos), '.include %s' % CELL,
-             'Vcc vcc 0 %g' % vdd, 'Vlin lin 0 0']
+             'Vlin lin 0 0']
     for e in ELEMENTS:
         d = design[e]
         lines.append('V%s n%s 0 dc 0 ac 1' % (e, e))
+        ln = element_line(e)
+        lines.append('Ro%s lin g%s %g\nCr%s g%s 0 %g' % (e, e, ro[ln], e, e, ROUTE_F))
         lines.append('Xsw%s n%s g%s s%s 0 sg13_lv_nmos w=%gu l=0.13u ng=%d'
                      % (e, e, e, e, d['ng'] * 0.15, d['ng']))
         lines.append('Xrp%s s%s 0 0 rppd w=%gu l=%gu b=0' % (e, e, d['wp'], d['lp']))
-        lines.append('Xd%s lin g%s vcc 0 att_array_drv%s' % (e, e, d['drv']))
     lines.append('Vcatt nc 0 dc 0 ac 1\nXcatt nc 0 cap_cmim w=%gu l=%gu' % fx['catt_wl'])
     lines.append('Vhold nh 0 dc 0 ac 1\nXhold nh 0 0 rhigh w=%gu l=%gu b=0' % fx['hold_wl'])
     lines.append('.option method=gear reltol=1e-4\n.temp %g\n.control' % temp)
@@ -474,10 +492,6 @@ def cell_fixed():
         if len(m) != 1:
             fail('the cell\'s hand-written part lacks (or repeats) %s' % key)
         fx[key] = m[0]
-    drv = set(re.findall(r'^\.subckt\s+att_array_drv(\w+)\s+in\s+out\s+vcc\s+gnd', text, re.M))
-    missing = [c for c, _ in DRIVER_CLASSES if c not in drv]
-    if missing:
-        fail('the cell lacks line driver classes %s' % missing)
     if re.search(r'^C\w*\s', text, re.M | re.I):
         fail('the cell\'s hand-written part holds a plain capacitor: the drawn array has no '
              'estimated wire loads')
@@ -538,7 +552,7 @@ def section_lines(design, k, tcs, law, pre):
             what = 'trim bit %s of level %s (%d LSB)' % (b, n, 2 ** int(b))
             why_sw = 'about 25 %: fewer fingers, less off capacitance'
             fam = 'trim'
-        gn, sn = 'g_' + e, 's_' + e
+        gn, sn = line, 's_' + e
         out.append('* %s, line %s: G = %.3f mS = %.4f/R_n7 at 16.8 GHz, %.0f ohm at DC'
                    % (what, line, 1e3 * g, g * rn7, rtot))
         share = d['ron'] / rtot
@@ -553,9 +567,6 @@ def section_lines(design, k, tcs, law, pre):
         out.append('XRP%s %s gnd gnd rppd w=%su l=%su b=0 ; %.0f ohm at the %s family\'s width; '
                    'the element\'s TC is %+.0f ppm/K off rppd body'
                    % (tag, sn, fmt_um(d['wp']), fmt_um(d['lp']), rp, fam, d['resid']))
-        lim = dict(DRIVER_CLASSES)[d['drv']]
-        out.append('XD%s %s %s vcc gnd att_array_drv%s ; driver class %s (up to %d fingers) for '
-                   '%d fingers' % (tag, line, gn, d['drv'], d['drv'], lim, d['ng']))
         out.append('')
     return out
 
@@ -774,7 +785,7 @@ def design_mode(pre):
         changed = ngf != design[e]['ng']
         if changed and design[e]['ng']:
             print('# %s: %d -> %d fingers' % (e, design[e]['ng'], ngf))
-        design[e].update(ng=ngf, drv=driver_class(ngf))
+        design[e].update(ng=ngf)
         return changed
 
     def realise(e):
@@ -821,17 +832,17 @@ def design_mode(pre):
     design['_rf'] = rf
     print('# element table (27 C, 1.2 V): G = Re(Y_on - Y_off) at 16.8 GHz, R_tot at DC from the '
           'kit fit, R_n7 = %.1f ohm' % rn7)
-    print('# %-6s %7s %7s %7s %4s %7s %6s %6s %6s %5s %6s' % (
-        'elem', 'G_mS', 'G*R_n7', 'R_tot', 'ng', 'Ron', 'share', 'rp_w', 'rp_l', 'drv', 'TCres'))
+    print('# %-6s %7s %7s %7s %4s %7s %6s %6s %6s %6s' % (
+        'elem', 'G_mS', 'G*R_n7', 'R_tot', 'ng', 'Ron', 'share', 'rp_w', 'rp_l', 'TCres'))
     fingers = 0
     for e in ELEMENTS:
         dd = design[e]
         rp = res_value(k, 'rppd', dd['wp'], dd['lp'])
         rtot = dd['ron'] + rp
         fingers += dd['ng']
-        print('# %-6s %7.3f %7.4f %7.1f %4d %7.1f %5.1f%% %6.3f %6.3f %5s %6.0f' % (
+        print('# %-6s %7.3f %7.4f %7.1f %4d %7.1f %5.1f%% %6.3f %6.3f %6.0f' % (
             e, 1e3 * dy[e].real, rn7 * dy[e].real, rtot, dd['ng'], dd['ron'],
-            100 * dd['ron'] / rtot, dd['wp'], dd['lp'], dd['drv'], dd['resid']))
+            100 * dd['ron'] / rtot, dd['wp'], dd['lp'], dd['resid']))
     report_node(law, '')
     c_off = sum(yoff.values()).imag / W0
     c_tank = law.c_l7()
@@ -882,9 +893,11 @@ def extracted_admittances(path, temp=27, vdd=VDD, mos='mos_tt'):
         fail('%s is missing: draw and extract the array first (make layout-extract)'
              % os.path.relpath(path, ROOT))
     lines = ['* the drawn array, extracted', kit_header(mos), '.include %s' % path,
-             'Vcc vcc 0 %g' % vdd, 'Vatt att 0 dc %g ac 1' % vdd]
-    lines += ['V%s %s 0 0' % (ln, ln) for ln in LINES]
-    lines.append('XDUT att %s vcc 0 att_array' % ' '.join(LINES))
+             'Vatt att 0 dc %g ac 1' % vdd]
+    ro = line_ro()
+    lines += ['V%s %s_s 0 0\nRo%s %s_s %s %g\nCr%s %s 0 %g' % (ln, ln, ln, ln, ln, ro[ln], ln, ln,
+                                                             ROUTE_F) for ln in LINES]
+    lines.append('XDUT att %s 0 att_array' % ' '.join(LINES))
     lines.append('.option method=gear reltol=1e-4\n.temp %g\n.control' % temp)
     names = []
     states = [('off', None)] + [(e, element_line(e)) for e in ELEMENTS]
@@ -907,6 +920,42 @@ def extracted_admittances(path, temp=27, vdd=VDD, mos='mos_tt'):
     yoff = complex(v['yre_off'], v['yim_off'])
     dy = {e: complex(v['yre_' + e], v['yim_' + e]) - yoff for e in ELEMENTS}
     return yoff, dy, complex(v['zc_re'], v['zc_im'])
+
+
+def extracted_states(path, temp=27, vdd=VDD, mos='mos_tt'):
+    """Y(L) into att of the drawn array in the state of each level L = 1..7, every level's trim at
+    code 7, each state simulated whole (all its lines high together), the lines held as in
+    extracted_admittances."""
+    lines = ['* the drawn array, extracted: whole states', kit_header(mos), '.include %s' % path,
+             'Vatt att 0 dc %g ac 1' % vdd]
+    ro = line_ro()
+    lines += ['V%s %s_s 0 0\nRo%s %s_s %s %g\nCr%s %s 0 %g' % (ln, ln, ln, ln, ln, ro[ln], ln, ln,
+                                                             ROUTE_F) for ln in LINES]
+    lines.append('XDUT att %s 0 att_array' % ' '.join(LINES))
+    lines.append('.option method=gear reltol=1e-4\n.temp %g\n.control' % temp)
+    names = []
+    for level in range(1, 8):
+        on = sorted(element_line(e) for e in on_set(level, MID))
+        for ln in on:
+            lines.append('alter V%s dc = %g' % (ln, vdd))
+        lines.append('ac lin 1 %g %g' % (F0, F0))
+        lines.append('let y = -i(Vatt)')
+        for part, fn in (('re', 'real'), ('im', 'imag')):
+            lines.append('let x = %s(y)\necho "w%s_%d = $&x"' % (fn, part, level))
+            names.append('w%s_%d' % (part, level))
+        for ln in on:
+            lines.append('alter V%s dc = 0' % ln)
+    lines.append('.endc\n.end\n')
+    v = spice('\n'.join(lines), names)
+    return {n: complex(v['wre_%d' % n], v['wim_%d' % n]) for n in range(1, 8)}
+
+
+def whole_ratios(yw, ydev=None):
+    """A_N/A_1 with the whole states' admittances yw on the node (Y_dev, L2 tuned at level 7)."""
+    ydev = y_dev() if ydev is None else ydev
+    l2 = l_for(ydev.imag + yw[7].imag)
+    amp = {n: 1.0 / abs(ydev + y_ind(l2) + yw[n]) for n in yw}
+    return {n: amp[n] / amp[1] for n in yw}
 
 
 def redraw_and_extract():
@@ -938,7 +987,7 @@ def extracted_mode(pre, rounds, write):
             fail('cells/att_array.sp: element %s is not one switch and one rppd to gnd' % e)
         ng, wp, lp = int(sw.group(1)), float(rp.group(1)), float(rp.group(2))
         ron = rf / ng
-        design[e] = {'ng': ng, 'drv': driver_class(ng), 'ron': ron,
+        design[e] = {'ng': ng, 'ron': ron,
                      'rt': ron + res_value(k, 'rppd', wp, lp)}
 
     def realise(e):
@@ -952,7 +1001,18 @@ def extracted_mode(pre, rounds, write):
     design['_rf'] = rf
     for rnd in range(rounds):
         ybase, dy, zc = extracted_admittances(EXTRACTED)
-        g = solve_targets(ybase, dy, zc, pre)
+        # On the drawn array the elements share wiring, so the sum of each element's own
+        # admittance is not exact ("Design failures", "The level law's bench mode on the drawn
+        # array"): every level's state is simulated whole too, and the law aims each level's
+        # ratio off its target by the sum's own error at that level, so that the whole states
+        # meet the targets.
+        yw = extracted_states(EXTRACTED)
+        rw, law0 = whole_ratios(yw), Law(ybase, dy, zc)
+        corr = {n: rw[n] / (law0.amp(n) / law0.amp(1)) for n in range(2, 8)}
+        pre_aim = {n: pre[n] / corr[n] if n in corr else pre[n] for n in pre}
+        print('# extracted round %d: whole states against the sum, %s'
+              % (rnd + 1, ' '.join('%d: %+.3f %%' % (n, 100 * (corr[n] - 1)) for n in corr)))
+        g = solve_targets(ybase, dy, zc, pre_aim)
         errs = {e: dy[e].real / g[e] - 1 for e in ELEMENTS}
         worst = max(ELEMENTS, key=lambda e: abs(errs[e]))
         print('# extracted round %d: worst element conductance error %.3f %% (%s)'
@@ -971,6 +1031,13 @@ def extracted_mode(pre, rounds, write):
         design[e]['g'] = dy[e].real
     report_node(law, '')
     report_law(law, 'law', pre)
+    rw = whole_ratios(extracted_states(EXTRACTED))
+    worst = 0.0
+    for n in range(2, 8):
+        err = 100.0 * (rw[n] / target(n, pre) - 1.0)
+        worst = max(worst, abs(err))
+        print('whole_err_l%d_pct = %.3f' % (n, err))
+    print('whole_worst_err_pct = %.3f' % worst)
     c_off = ybase.imag / W0
     print('off_c_behind_catt_ff = %.1f' % (1e15 * c_off))
     return law

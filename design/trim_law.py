@@ -45,7 +45,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 
 import level_law as ll                                          # noqa: E402
-from ammlevelpa import post                                     # noqa: E402
+from ammlevelpa import command, post                            # noqa: E402
 
 OUT = os.path.join(ROOT, 'ammlevelpa', 'trim_law.py')
 CODES = range(16)
@@ -79,7 +79,7 @@ def chain_sweep(code):
     inc = [os.path.join(ROOT, 'cells', c + '.sp')
            for c in ('bias', 'pd1', 'pd2', 'pd3', 'pa', 'off_sw', 'ammlevelpa_rf')]
     inc.append(ll.EXTRACTED)                                    # the array as drawn
-    inc += [os.path.join(ROOT, 'models', 'ind_q12.lib'), os.path.join(ROOT, 'benches', 'sweep.sp')]
+    inc.append(os.path.join(ROOT, 'models', 'ind_q12.lib'))
     vecs = 'v(rf_out) v(vcc) i(vcc) ' + ' '.join('v(t%d)' % k for k in range(1, 7)) + ' ' + \
         ' '.join('v(g%d)' % i for i in range(24)) + \
         ' v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)'
@@ -89,6 +89,9 @@ def chain_sweep(code):
             '.lib %s/cornerDIO.lib dio_tt' % (m, m, m, m, m),
             '.option reltol=1e-3\n.temp 27\n.param vdd=1.2']
     deck += ['.include %s' % p for p in inc]
+    # the bench circuit with its own project includes (the decoder's output cells) expanded in
+    # place, as the command benches write it (ammlevelpa/command.py)
+    deck.append(command.expand('benches/sweep.sp'))
     deck.append('.param ' + ' '.join('c%d=%d' % (n, code) for n in LEVELS))
     deck.append('.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n'
                 'tran 2p 27.5n 0 2p\nlinearize\nwrdata SWEEP %s\necho "done = 1"\n.endc\n.end'

@@ -7,7 +7,10 @@ review of the first landing (L1-L6: the netlists and a sign-off run's waveforms 
 at two more process points), and of a fresh review of the changed design (B1-B7: the bias cell's
 redesign, PD1, the array sized on its extracted layout and the trim law; given the
 specification, the plan and those files only; it read them and ran the bias cell's bench and
-small decks of its own, one thread each). Each finding keeps its failing case, its severity, the fix (or the
+small decks of its own, one thread each), and of a fresh review of the line drivers' move into
+the decoder's output cells (D1-D5, below the table's B rows: given the specification and the
+changed files only; it read them and ran about 14 small decks of its own with the kit's
+transistor-level sg13g2_buf cells, two at a time). Each finding keeps its failing case, its severity, the fix (or the
 reason for none) and the test or run that covers it in this project. "levels", "walk", "quiet", "stab" and "trim" are the benches
 of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run calls it.
 
@@ -258,3 +261,57 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        header states the deviations; "Level law of the attenuator array" lists each plan rule
        met and not met.
      - cells/att_array.sp; doc.
+   * - D1
+     - Line drivers in the decoder's output cells. The benches model each line's output cell
+       as a 20 ps ramp behind its typical equivalent resistance at every corner. With the
+       kit's transistor cells chosen by the first rule (the least sg13g2_buf whose slow-corner
+       slew, 20-80 %, is within 0.1 ns) on the extracted array, all 30 lines toggling, at slow
+       (ss, 1.14 V, 85 C): 27 of 30 gate edges over the 80 ps budget (10-90 %), worst 118 ps
+       (a buf_2 trim line), s1 88.5 / 72.8 ps, off_sw 75.9 ps; the model read them 52-77 ps.
+     - misses the line-edge budget; costs margin on transition (154.6 ps against 500 ps)
+     - Every line one drive step up (buf_2 to buf_4, buf_4 to buf_8, buf_8 to buf_16) and two
+       sg13g2_buf_16 side by side on t0 and t1 (the review's deck: s1 61.6 / 52.0 ps at slow);
+       cells/decoder_lines.sp. Not fixed: the model keeps the typical resistance at every
+       corner, so the benches' edges at slow are faster than the cells' (about 1.5 times);
+       the edges of the upsized cells at slow were run for s1 alone. Listed in
+       signoff/pending (budget-line-edges).
+     - transition at slow (CI); the review's decks (s1 at slow).
+   * - D2
+     - flow/constraint.sdc still loaded each line with its old line driver's input (t1 41 fF
+       where the gate, its wiring and the route are 161 fF; t0 36 against 131 fF), so the
+       flow sized and timed the lines on loads up to four times too small, and nothing checks
+       that the routed output cells are the ones cells/decoder_lines.sp models: on the real
+       load a buf_4 on t1 gives 295 / 217 ps at slow.
+     - a failing circuit passes a bench (decoder_flow's figures met on the wrong loads)
+     - The loads are the cell's and the extraction's (gate at 0.26 fF a finger, the array's
+       extracted gate wiring, 17 fF of route), flow/constraint.sdc. The check of the routed
+       cells against cells/decoder_lines.sp is not built; listed in signoff/pending
+       (line-cells-check).
+     - decoder_flow (CI).
+   * - D3
+     - A resistor is not the output cell's termination at 16.8 GHz: with each gate held by the
+       kit's cell (high or low), every level at trim code 7, the extracted array's A_N/A_1
+       reads +0.37..+0.91 % against sqrt(N) p_N where the resistor model reads -0.07..-0.12 %
+       (tt), +0.9..+2.0 % apart at fast; from 1.2 V, 27 C to 1.14 V, 85 C, -0.24..-0.54 % of
+       drift at tt (up to -1.12 % at slow, +0.96 % at fast) that the benches do not see.
+     - costs margin: ratio_trimmed (about 0.5-1 % of the 5 % budget), law_drawn_typ
+     - Not fixed: the trim at 27 C, 1.2 V takes up the static part; the drift part is outside
+       the benches. A cell's small-signal termination (its output transistor's channel
+       resistance and drain capacitance, at the bench's corner) in the law and the AC benches
+       is the fix the review gives. Listed in signoff/pending (line-termination-model).
+     - trim (CI), which reads the resistor model only.
+   * - D4
+     - Stale comments after the move: flow/constraint.sdc (line drivers, 190 ps at tt),
+       cells/decoder_cosim.sp (1.5 kohm, 71 ps edges), cells/att_array.sp (s1's gate wiring
+       58 fF where the extraction has 45.3 fF).
+     - documents
+     - Rewritten from the netlists and the extraction.
+     - the files named.
+   * - D5
+     - The on switches' gates now sit at vddd, not vcc: vddd 50 mV above vcc at tt moves the
+       level amplitudes by -0.47..-0.62 % and A_7/A_1 by +0.45 %; 50 mV of 400 MHz ripple on
+       vddd would give AM sidebands near -50 dBc. Every bench ties vddd to vdd.
+     - documents
+     - The datasheet's pin table states that vddd follows vcc (the corners hold them equal) and
+       what a 50 mV offset does; no bench runs them apart.
+     - doc/datasheet.md (pins; ammlevelpa/datasheet.py).

@@ -252,6 +252,16 @@ CI took 56 minutes
    sign-off configurations run at once. The CI run of 2026-12-21 that followed, with the model
    and the decoder's flow added, took 2823 s (47 minutes, about 294 core-minutes of benches).
    The miss stands in signoff/pending (budget-cpu).
+   Attempt 4 (2026-12-21): the line drivers moved into the decoder's output cells. Each line
+   now runs from a standard cell of the routed decoder straight to its switch's gate
+   (cells/att_array.sp and cells/off_sw.sp hold no driver; cells/decoder_lines.sp models each
+   output cell as a ramp behind its equivalent resistance), which removes 124 of the chain's
+   160 MOS devices; the change got a fresh review (design review, D1-D5). The same 3 ns deck
+   at tt (acct, run alone): 15.3 s as it was, 5.0 s after (4934 iterations; KLU 5.2 s, not
+   taken). A whole ``signoff run`` of the driver's configuration then took 27.1 minutes wall
+   and 148 core-minutes (against about 294), with the decoder's flow and a review's decks
+   running beside it: rows 1368 s, the planted faults 259 s after them; trim 240-261 s a seed,
+   levels 291-331 s, walk 340-375 s, quiet 357-373 s, model 135-141 s a corner.
 
 The level law's bench mode on the drawn array
    Cause: ``design/level_law.py --bench`` sums each element's own on-off admittance, which is
@@ -262,6 +272,31 @@ The level law's bench mode on the drawn array
    the bench mode, which stays a tool of the schematic and fails as it should; the drawn array
    is judged by benches/att_array_law.sp, which simulates every state whole (worst ratio error
    0.10 % at tt, the row law_drawn_typ), and the crossings run that bench.
+
+The level law on the drawn array once the lines drive the gates directly
+   Cause: with the line drivers removed, every switch's gate is its line port, which the law
+   bench holds with an ideal source: an on switch's gate is then an AC short at 16.8 GHz where
+   a driver's output resistance stood before, and the channel-to-gate capacitance loads the
+   element. The drawn array (na unchanged at 115.0 fF, Catt 4.26 ohm) read the level ratios
+   1.4-2.2 % low at tt, law_drawn_typ 2.22 % against 0.3 % (signoff run of 2026-12-21). The same
+   extracted netlist with a resistor in series with every line read 0.58 % at 100 ohm, 2.8 % at
+   300 ohm and 5.3 % at 1 kohm: the law depends on the lines' source impedance at 16.8 GHz.
+   Fix: every deck that holds the lines, the level law's own included, holds each one as the
+   whole driver does: its DC source behind the line's output-cell resistance
+   (cells/decoder_lines.sp) with the 17 fF route on the line; the law then resized the rppds on
+   the drawn array (design run, five rounds, 2026-12-21: law 0.07 %, L2 0.2956 nH) and
+   law_drawn_typ reads 0.17 % at tt (``make layout``, 2026-12-21). A first sizing for the least
+   output cells (before D1 of the design review raised every line one drive step) stopped in
+   its fourth round on s1's rppd at its least length (0.5 um at 4.5 um wide).
+
+The model's front with off_sw's gate held at ground
+   Cause: the model's chain block (benches/model_chain.sp) tied every line to ground, so off_sw's
+   400-finger gate was an AC short at 16.8 GHz, where the driver has the line's output cell
+   (then 173 ohm) and its route: the gate's charge through that resistance is a loss at PD2's
+   input. The model read level 7 0.75 dB above the transistors at tt (model bench, 2026-12-21);
+   the driver's own level 7 with every line's resistance at 1 ohm read 0.840 V, with off_sw's
+   alone 0.806 V, as it is 0.742 V (model_driver deck, tt). Fix: the chain block holds every line
+   low through its output cell as the driver does: l7_err 0.021 dB at tt.
 
 Decoder and its co-simulation
 -----------------------------
@@ -317,6 +352,37 @@ The resizer ran 7.5 minutes and crashed
    design. The line loads in flow/constraint.sdc are the line drivers' input capacitances,
    copied by hand from cells/att_array.sp and cells/off_sw.sp: a resize of the drivers must
    carry them over.
+
+The heavy lines miss the 80 ps edge at the switch gate
+   Cause: with the array's line drivers removed, t0 drives off_sw's 400 fingers (131 fF with
+   its wiring and route) and t1 s1's 380 (174 fF); the largest stock buffer, sg13g2_buf_16,
+   gives them 74 and 91 ps (20-80 %) at the slow Liberty corner at the port, about 99 and
+   122 ps 10-90 on a ramp, where 80 ps 10-90 is 60 ps; the 100 um route's 210 ohm adds about 8
+   and 12 ps at the gate. The other 29 lines route at 38-51 ps (under 3 ps more at the gate).
+   Fix: none inside the decoder's stock cells: both stay on buf_16, listed among the flow's
+   electrical violations; the gate line of s1 and of off_sw split over two outputs, a wide
+   upper-metal route, or a budget of about 140 ps 10-90 for those two, is the array's choice.
+
+repair_design never ended below 0.095 ns
+   Cause: the gate behind the 23-fanout code register (an o21ai_1 into one inverter) cannot
+   meet 0.09 ns at any load while its input is still unrepaired, and repair_design buffered it
+   without end until OpenROAD overflowed its stack (sta::Levelize::visit, 8-9 minutes, in
+   timing-driven placement and in 3_4_place_resized alike); at 0.08 ns another gate, at 0.06 ns
+   the same.
+   This is also what the slew margin of "The resizer ran 7.5 minutes and crashed" met. Fix:
+   the design keeps 0.1 ns; the lines' own 0.06 ns limit stands on the output ports, and
+   flow/post_cts.tcl sizes each line's output buffer up to it.
+
+Timing-driven placement stopped on the heavy lines
+   Cause: its rebuffering estimates a buffer's edge as 1.39 R C against 80 % of the limit;
+   with buf_16's 393 ohm and t0's 131 fF plus a wire step no buffer passed, and OpenROAD stopped
+   with RSZ-2008 "wire step options empty" (0.1 ns limit). Fix: GPL_TIMING_DRIVEN = 0
+   (flow/config.mk); the later repairs size the lines, and the slack still closes (0.035 ns).
+
+Line edges routed above the placement estimate
+   Cause: lines that the placement-stage estimate put at 55-59 ps routed at 60-70 ps (slow).
+   Fix: the output buffers are sized to 80 % of the limit (flow/post_cts.tcl). A 0.05 ns limit
+   (buf_16 on 30 lines) cost 430 um2 more and left t0 and t1 as they were.
 
 Benches and measurements
 ------------------------
@@ -442,3 +508,7 @@ OpenROAD's repair and fanout count
    report_check_types instead). The clock tree's buffer distance that the sign-off tool's help
    suggests for a root (50-200 um) left this 141 um block's root at fanout 16; 40 um serves it
    ("The clock tree's root drove 16 buffers").
+   Below 0.095 ns of slew limit repair_design buffers without end and overflows the stack on
+   this design; timing-driven placement stops with RSZ-2008 on a port load that one buffer
+   cannot drive within 80 % of the limit by its RC estimate ("repair_design never ended below
+   0.095 ns", "Timing-driven placement stopped on the heavy lines").

@@ -17,7 +17,10 @@ the trim law that the trim procedure inverts. Every figure names the run that ma
   from the cell (``layout/att_array.py``), extracting it as the sign-off tool does (``signoff
   extract``), merging each element's fingers (``layout/merge_fingers.py``), simulating every
   element's on and off admittance on the extracted netlist, and resizing each element's rppd;
-  it wrote the generated section of ``cells/att_array.sp`` and the driver's L2;
+  it wrote the generated section of ``cells/att_array.sp``; the driver's L2 is the one that
+  run's last law prints (the run of 2026-12-21 after the line drivers moved into the decoder's
+  output cells: every line held in its decks as the driver holds it, its DC source behind the
+  line's output-cell resistance, cells/decoder_lines.sp, and 17 fF of route);
 * **trim law run**: ``python3 design/trim_law.py --write``, on the array of the design run
   (drawn and extracted again, then the whole RF chain at codes 0 and 15); it wrote
   ``ammlevelpa/trim_law.py`` (generated);
@@ -44,10 +47,10 @@ at DC) runs from the node to vcc; the law tunes it so that the node's susceptanc
 
     Y_node = Y_dev + 1 / (j w0 L2 + w0 L2 / 12)
 
-Design run: **L2 = 0.2915 nH** (371.8 ohm of parallel loss); ``l2_nh`` in
-``cells/ammlevelpa_rf.sp`` is this value. Node resistance at level 7: 72.8 ohm (93.0 ohm without
+Design run: **L2 = 0.2956 nH** (377.0 ohm of parallel loss); ``l2_nh`` in
+``cells/ammlevelpa_rf.sp`` is this value. Node resistance at level 7: 72.0 ohm (93.3 ohm without
 the array but with the same L2, 117.3 ohm without the array and L2 tuned to the node alone). The
-tank at level 7 holds 305.8 fF, a loaded Q of 2.35.
+tank at level 7 holds 301.5 fF, a loaded Q of 2.29.
 
 **Plan deviation.** The architecture ("The attenuator") asks for a node of R_n = 150..250 ohm.
 The node's own resistance is 124 ohm before any tank or array loss: the HBTs' Cbc feedback sets
@@ -64,7 +67,12 @@ With Y(L) the admittance that the array presents at ``att`` in the state of leve
 
 where Y_base is the array behind Catt with every switch off (off admittances, the hold resistor,
 the wiring) and dY_e = Y_on,e - Y_off,e is what element e adds when its line goes high. The
-elements are parallel one-ports at the array node, so the sum is exact.
+elements are parallel one-ports at the array node, so the sum is exact. Each switch's gate is its
+line, driven straight by the decoder's output cell; at 16.8 GHz an element's on and off
+admittance depend on how its gate is terminated (the gate's charge flows through the cell), so
+every admittance here is simulated with each line held as the driver holds it: a DC source behind
+the line's output-cell resistance (cells/decoder_lines.sp) with the 17 fF route on the line. With
+ideal sources on the lines the drawn array read the ratios 1.4-2.2 % low ("Design failures").
 
 Targets (architecture, "Level coding" and "The attenuator"):
 
@@ -90,12 +98,14 @@ the array was drawn and extracted (law bench, before this sizing; "Design failur
 wiring put about 115 fF on the array node and more on the source nodes. The design run therefore
 sizes on the extracted netlist itself. The finger counts and widths stay as the schematic sizing
 chose them; only each rppd's length changes, and every round draws, extracts and simulates again.
-Worst element conductance error against its target, design run: 2.68 % after round 1, then 0.96,
-0.74, 0.57 and 0.45 % (round 5, before its last write). Design run's law on the last extraction:
-worst A_N/A_1 error -0.061 % (level 7), L2 0.2915 nH, 277.6 fF of off capacitance behind Catt.
+Worst element conductance error against its target, design run: 2.51 % after round 1 (the
+array as the least output cells had sized it), then 1.01, 0.78, 0.59 and 0.45 % (round 5, before
+its last write; 0.33 % on the last extraction). Law on the last extraction (one more measuring
+pass, ``--extracted 1`` without ``--write``): worst A_N/A_1 error 0.073 % (level 7), L2
+0.2956 nH, 272.4 fF of off capacitance behind Catt.
 
 Merged fingers. The extraction gives each 0.15/0.13 um unit finger as its own transistor (about
-1800 with the dummies), which made the whole driver's transients about six times slower. The
+1500 with the dummies), which made the whole driver's transients about six times slower. The
 fingers of one element share all four nets, so ``layout/merge_fingers.py`` writes each group as
 one finger with m = the group's count and the group's mean junction areas and perimeters; a test
 deck of ten fingers read the same admittance to ten digits, on and off (its docstring). The
@@ -108,27 +118,29 @@ node stand-in of the node run at 27 C, 1.2 V):
 corner  L2 nH   worst A_N/A_1     level 2 (%)  level 7 (%)  LSB l2 / l7    loss l7
                 error (%)                                   at node (%)    (dB)
 ======  ======  ================  ===========  ===========  =============  =========
-tt      0.2915  0.10 (level 7)    +0.06        -0.10        2.16 / 2.28    -4.13
-slow    0.2842  3.54 (level 7)    +0.36        -3.54        2.16 / 1.91    -4.07
-fast    0.2984  1.67 (level 7)    -0.62        +1.67        1.97 / 2.41    -4.17
+tt      0.2956  0.17 (level 7)    -0.01        -0.17        2.16 / 2.29    -4.24
+slow    0.2871  3.31 (level 7)    +0.53        -3.31        2.17 / 1.93    -4.12
+fast    0.3033  2.03 (level 7)    -0.58        +2.03        1.97 / 2.43    -4.30
 ======  ======  ================  ===========  ===========  =============  =========
 
 ``loss l7`` is level 7 against the node without the array and with L2 tuned to the node alone;
-against the same L2 without the array it is -2.12 dB (design run), over the plan's -2 dB. The
+against the same L2 without the array it is -2.26 dB (design run), over the plan's -2 dB. The
 project's row law_drawn_typ holds the worst error at tt within 0.3 %; catt_reactance holds
-Catt's reactance (4.26 ohm at tt, 3.88 at slow, 4.73 at fast; limit 5).
+Catt's reactance (4.26 ohm at tt, 3.88 at slow, 4.73 at fast; limit 5). Law bench runs: ``make
+layout`` of 2026-12-21, after the design run.
 
 Element sizes
 -------------
 
 The generated section of ``cells/att_array.sp`` gives each element's size with its reason
-(admittance at 16.8 GHz, Ron share, rppd, TC left over, driver class). In short (design run):
+(admittance at 16.8 GHz, Ron share, rppd, TC left over). In short (design run):
 
-* 1068 unit fingers in all; s1 380 fingers, Ron 7.7 ohm;
-* Ron share: branches 12.6-14.3 % (**over the plan's 10 %**: the fingers are the schematic
-  sizing's, and the rppds came down on the drawn array's lossier node); trim bits 20-33 % (this
+* 1068 unit fingers in all; s1 380 fingers, Ron 7.7 ohm, its rppd at the least length
+  (0.5 um at 4.5 um wide);
+* Ron share: branches 12.9-14.4 % (**over the plan's 10 %**: the fingers are the schematic
+  sizing's, and the rppds came down on the drawn array's lossier node); trim bits 21-33 % (this
   law's own aim of about 25 %);
-* TC left over against rppd body: s1 -51 ppm/K, s2..s6 +186..+239, trim bits +379..+576 (one
+* TC left over against rppd body: s1 -51 ppm/K, s2..s6 +189..+249, trim bits +382..+587 (one
   rppd width a family gives up the heads' cancellation of each switch's TC).
 
 Predistortion and output slopes
@@ -145,8 +157,8 @@ The output slope s_N: the trim law run runs ``benches/sweep.sp`` on the whole RF
 
     s_N = ln( A_out(N, 0) / A_out(N, 15) ) / ln( k_N(0) / k_N(15) )
 
-with k_N(c) the node law below. Trim law run: s_N = 0.9440, 0.9465, 0.9495, 0.9509, 0.9484,
-0.9430 (N = 2..7), within 0.0002 of the slopes the design run sized with.
+with k_N(c) the node law below. Trim law run: s_N = 0.9468, 0.9496, 0.9527, 0.9554, 0.9522,
+0.9503 (N = 2..7), within 0.0075 of the slopes the design run sized with (0.9442..0.9508).
 
 The trim law
 ------------
@@ -158,9 +170,9 @@ For the trim procedure, each level's law at the output, against code 7::
 
 ``ammlevelpa/trim_law.py`` holds k_N(c) and s_N as the trim law run wrote them;
 ``tests/test_trim_law.py`` draws, extracts and simulates the array again and fails when the table
-is not the law of the array as it is. Trim law run, at the output: range +17.6..+18.2 % at code
-0 and -14.5..-14.6 % at code 15; the step from code 7 to 8 is 2.03, 2.03, 2.06, 2.07, 2.10,
-2.15 % for N = 2..7 (design value 2.15 %).
+is not the law of the array as it is. Trim law run, at the output: range +17.7..+18.2 % at code
+0 and -14.6..-14.7 % at code 15; the step from code 7 to 8 is 2.04, 2.06, 2.09, 2.08, 2.11,
+2.19 % for N = 2..7 (design value 2.15 %).
 
 The levels bench reads that step (level N at code 8 against code 7, one clock after two; CI run
 of 2026-12-21) as 1.81-2.04 % at tt, 1.51-1.94 % at slow, 1.63-1.83 % at cold and 1.65-2.41 %
@@ -176,16 +188,16 @@ Plan rules met and not met
 ===================================================  ==============================  ======
 rule (architecture, "The attenuator", "Budgets")     here                            met
 ===================================================  ==============================  ======
-R_n 150..250 ohm                                     72.8 ohm at level 7             no
-loaded Q <= 3                                        2.35 at level 7                 yes
-branch: rppd in series with its switch, Ron <= 10 %  12.6-14.3 %                     no
-trim bits: Ron about 25 % (this law's own aim)      20-33 %                         partly
-total off capacitance <= 25 % of the tank's          277.6 of 305.8 fF               no
+R_n 150..250 ohm                                     72.0 ohm at level 7             no
+loaded Q <= 3                                        2.29 at level 7                 yes
+branch: rppd in series with its switch, Ron <= 10 %  12.9-14.4 %                     no
+trim bits: Ron about 25 % (this law's own aim)      21-33 %                         partly
+total off capacitance <= 25 % of the tank's          272.4 of 301.5 fF               no
 Catt >= 2 pF, abs(X) <= 5 ohm                        2.22 pF, 4.26 ohm (extracted)   yes
 one instance per element, ng unit fingers            yes (m fingers after the merge) yes
-array -2 dB at level 7 (mid trim)                    -2.12 dB own loss; -4.13 with   no
+array -2 dB at level 7 (mid trim)                    -2.26 dB own loss; -4.24 with   no
                                                      L2's extra loss
-trim LSB 2.15 % at the output                        law 2.03-2.15 %; levels at tt   partly
+trim LSB 2.15 % at the output                        law 2.04-2.19 %; levels at tt   partly
                                                      1.81-2.04 %
 ===================================================  ==============================  ======
 

@@ -22,9 +22,16 @@ export FAST_LIB_FILES = $(PLATFORM_HOME)/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32
 
 # Floorplan: 58 registers and 58 gates from synthesis (3400 um2). 30 % leaves room for the
 # repair's buffers and the router for the 60 pins; the platform's 17.5 um core margin holds
-# its TopMetal power ring. The die comes out 141 um square.
+# its TopMetal power ring. The die comes out 141 um square. With the lines on the switches'
+# gates (constraint.sdc) the routed macro holds 6590 um2 of cells, 61 % of the core: 58
+# registers, 55 gates, 31 clock cells and 132 buffers (the lines' output buffers among them,
+# buf_8 and buf_16), against 3400 um2 from synthesis.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
+# No timing-driven global placement: its rebuffering stops the flow (RSZ-2008, "wire step
+# options empty") on t0 and t1, whose 131 and 174 fF its estimate finds beyond any one buffer
+# at 80 % of the 0.1 ns limit; the placement-stage repair and the later ones size them instead.
+export GPL_TIMING_DRIVEN = 0
 export MAKE_TRACKS      = $(FLOW_DECODER_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DECODER_DIR)/fastroute.tcl
 

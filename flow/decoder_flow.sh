@@ -11,6 +11,9 @@
 #                        follows it: cells/decoder_cosim.sp)
 #   line_first_C_ps      the earliest line's delay at C
 #   line_edge_C_ps       slowest line edge at C, Liberty slew (20-80 %)
+#   line_delay_typ_ps_L, line_edge_typ_ps_L   each line L's own delay and edge at typ
+#                        (L = t0..t6, g0..g23); each line's output cell, delay and edges
+#                        at slow, fast and typ stand in WORK/lines.txt and at the end of the log
 # It exits non-zero, with the reason on stderr and no figure on stdout, when a tool is
 # missing, the flow fails, a report is missing or a figure cannot be read.
 # Usage, from the project's root: sh flow/decoder_flow.sh [WORK]   (WORK: build/flow)
@@ -94,6 +97,27 @@ for name in slack_ns setup_slack_ns hold_slack_ns \
     n=$(grep -c "^$name = -\{0,1\}[0-9][0-9]*\(\.[0-9]*\)\{0,1\}$" "$all")
     [ "$n" -eq 1 ] || fail "figure $name found $n times in $all"
 done
-[ "$(wc -l <"$all")" -eq 21 ] || fail "unexpected lines in $all"
+lines="t0 t1 t2 t3 t4 t5 t6"
+k=0
+while [ $k -lt 24 ]; do lines="$lines g$k"; k=$((k + 1)); done
+for line in $lines; do
+    for name in line_delay_typ_ps_$line line_edge_typ_ps_$line; do
+        n=$(grep -c "^$name = [0-9][0-9]*\(\.[0-9]*\)\{0,1\}$" "$all")
+        [ "$n" -eq 1 ] || fail "figure $name found $n times in $all"
+    done
+done
+[ "$(wc -l <"$all")" -eq 83 ] || fail "unexpected lines in $all"
+
+# The lines' table: output cell, delay and edges of every line at every corner.
+table=$root/$work/lines.txt
+{
+    echo "# Each line's output cell (the lib cell driving its port), clk pin to line (ps, 50 % to"
+    echo "# 50 %, latest) and Liberty slew 20-80 % (ps), on the routed and extracted macro with the"
+    echo "# SDC's loads, no derate."
+    printf '%-6s %-18s %-5s %8s %8s %8s\n' line cell corner delay_ps rise_ps fall_ps
+    sort -s -k1,1V "$root/$work/figures_corners_lines.txt" "$root/$work/figures_typ_lines.txt"
+} >"$table" || fail "cannot write $table"
+[ "$(grep -vc '^#' "$table")" -eq 94 ] || fail "unexpected rows in $table"
+cat "$table" >>"$log"
 
 cat "$all"

@@ -23,6 +23,12 @@
 #   line_first_C_ps                 the earliest line's latest delay (the spread between lines)
 #   line_edge_C_ps                  slowest line edge, Liberty slew (20-80 %, as the library
 #                                   measures it), over both edges
+# With FIG_CORNERS = "typ", for each line L (t0..t6, g0..g23, the port's name without brackets):
+#   line_delay_typ_ps_L             its latest clk pin to line delay (50 % to 50 %)
+#   line_edge_typ_ps_L              its slower edge, Liberty slew (20-80 %)
+# At every corner named, the table [file rootname $FIG_OUT]_lines.txt: a row for each line and
+# corner: the lib cell of the instance that drives the port's net, the line's latest delay and its
+# rising and falling slews (cell names are no figures, so they stand in this table only).
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { error "figures.tcl: $name is not set" }
@@ -116,9 +122,11 @@ unset_timing_derate
 set lines {}
 foreach k {0 1 2 3 4 5 6} { lappend lines "t\[$k\]" }
 for {set k 0} {$k < 24} {incr k} { lappend lines "g\[$k\]" }
+set table {}
 foreach c $corners {
     set latest -1; set first 1e9; set edge -1
     foreach line $lines {
+        set line_edge -1; set line_slews {}
         set port [get_ports $line]
         if {$port eq ""} { error "figures.tcl: no port $line" }
         set ends [find_timing_paths -to $port -path_delay max -scenes $c]
@@ -133,12 +141,33 @@ foreach c $corners {
             set s [string trim [$vertex slew_scenes_string $rf [sta::find_scenes $c] max 0 5]]
             if {![string is double -strict $s]} { error "figures.tcl: slew of $line ($rf) at $c unread: '$s'" }
             set edge [expr {max($edge, $s * 1e3)}]
+            set line_edge [expr {max($line_edge, $s * 1e3)}]
+            lappend line_slews [format %.1f [expr {$s * 1e3}]]
+        }
+        # The output pin of the one instance on the port's net: the line's output cell.
+        set bterm [[ord::get_db_block] findBTerm $line]
+        if {$bterm eq "NULL" || [$bterm getNet] eq "NULL"} { error "figures.tcl: no net on port $line" }
+        set drivers {}
+        foreach iterm [[$bterm getNet] getITerms] {
+            if {[$iterm isOutputSignal]} { lappend drivers [[[$iterm getInst] getMaster] getName] }
+        }
+        if {[llength $drivers] != 1} { error "figures.tcl: port $line has [llength $drivers] drivers" }
+        lappend table [format "%-6s %-18s %-5s %8.1f %8.1f %8.1f" $line [lindex $drivers 0] $c \
+            $arrival {*}$line_slews]
+        if {$c eq "typ"} {
+            set tag [string map {\[ "" \] ""} $line]
+            figure line_delay_typ_ps_$tag [format %.1f $arrival]
+            figure line_edge_typ_ps_$tag  [format %.1f $line_edge]
         }
     }
     figure line_delay_${c}_ps [format %.1f $latest]
     figure line_first_${c}_ps [format %.1f $first]
     figure line_edge_${c}_ps  [format %.1f $edge]
 }
+
+set f [open [file rootname $out]_lines.txt w]
+foreach row $table { puts $f $row }
+close $f
 
 set f [open $out w]
 foreach line $figures { puts $f $line }

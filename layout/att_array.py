@@ -7,8 +7,9 @@ Run with the kit's Python and PCells:
         [--cell cells/att_array.sp] [--gds build/layout/att_array.gds] [--png doc/att_array_layout.png]
 
 Everything that is sized comes from the cell at run time: Catt, the hold resistor, every
-element's switch (finger count), its rppd and rhigh (w, l), its line driver and the driver
-classes' transistors.  Capacitor lines (estimated wire loads) are skipped: the drawing replaces
+element's switch (finger count), its rppd and rhigh (w, l).  Each switch's gate is its line, a
+port of the cell driven from the decoder's output cells outside the array; the array holds no
+line driver.  Capacitor lines (estimated wire loads) are skipped: the drawing replaces
 them.  The script stops with a message when the cell holds something it cannot draw.
 
 The drawing keeps the capacitance of the array node na and of the source nodes (switch to
@@ -20,9 +21,14 @@ strap add about 26 fF.
 
 Floor plan (x = 0 is the axis of Catt's strap, y grows upwards):
 
-  * line drivers in one row at the top (two CMOS inverters each, kit nmos and pmos PCells, one
-    ptap rail for gnd, one ntap rail for vcc); each line's input is a Metal2 pin at the top edge;
-  * the gate channel: one Metal4 line per element joins its gate tracks to its driver's Metal5
+  * the line pins at the top edge: one Metal5 drop a line runs from its gate line in the
+    channel up to the top edge, where it carries the line's pin (t1..t6, g2_0..g7_3).  Each drop
+    stands over its own element's gate tracks (at their mean x; moved right where two would come
+    closer than Metal5's least pitch, 0.20 um wide and 0.21 um apart), so that a line's Metal4
+    in the array is no longer than its gate tracks span and the route is the top level's;
+    gnd is a Metal1 pin on the strap at the left edge (a gnd strap at each edge, from the
+    resistors' gnd bar to the top edge);
+  * the gate channel: one Metal4 line per element joins its gate tracks to its line's Metal5
     drop (one gate line per line);
   * the switch array: NP pairs of rows of unit fingers (kit nmos, 0.15/0.13 um a finger, every
     finger drawn in the same orientation; the upper row of a pair is the lower one mirrored about
@@ -108,7 +114,7 @@ def fmt(v):
 # The schematic
 # ---------------------------------------------------------------------------------------------
 def read_cell(path):
-    """Instance lines of att_array and of its driver subcircuits, from the SPICE file."""
+    """Instance lines of att_array (and of any other subcircuit in the file), from the SPICE file."""
     with open(path) as f:
         raw = f.read().splitlines()
     lines = []
@@ -145,8 +151,9 @@ def read_cell(path):
 def elements(subs):
     """The array's elements, Catt and the hold resistor, traced by net from the instances."""
     top = subs['att_array']['inst']
+    ports = subs['att_array']['ports']
     catt = hold = None
-    sws, res, drv = [], [], {}
+    sws, res = [], []
     for i in top:
         m = i['model']
         if m == 'cap_cmim':
@@ -155,8 +162,6 @@ def elements(subs):
             sws.append(i)
         elif m in ('rppd', 'rhigh'):
             res.append(i)
-        elif m in subs:
-            drv[i['nets'][1]] = i
         else:
             sys.exit('att_array.py: unknown model %s in att_array' % m)
     if catt is None or catt['nets'][:2] != ['att', 'na']:
@@ -165,7 +170,7 @@ def elements(subs):
     if len(holds) != 1 or holds[0]['model'] != 'rhigh' or holds[0]['nets'][1] != 'gnd':
         sys.exit('att_array.py: expected one rhigh hold resistor from na to gnd')
     hold = holds[0]
-    out = []
+    out, lines = [], set()
     for s in sws:
         d, g, src, b = s['nets']
         if d != 'na' or b != 'gnd':
@@ -176,6 +181,11 @@ def elements(subs):
         w, l = um(s['par']['w']), um(s['par']['l'])
         if abs(w / ng - 0.15) > 1e-6 or abs(l - 0.13) > 1e-6:
             sys.exit('att_array.py: switch %s is not ng unit fingers of 0.15/0.13 um' % s['name'])
+        # the gate is the element's line, a port of the cell driven from outside the array
+        if g not in ports or g in ('att', 'na', 'gnd') or g in lines:
+            sys.exit('att_array.py: the gate of switch %s (%s) is not a line port of its own'
+                     % (s['name'], g))
+        lines.add(g)
         chain, node = [], src
         while node != 'gnd':
             nxt = [r for r in res if r['nets'][0] == node]
@@ -186,35 +196,10 @@ def elements(subs):
         if not chain or chain[0]['model'] != 'rppd' or len(chain) > 2 or \
                 (len(chain) == 2 and chain[1]['model'] != 'rhigh'):
             sys.exit('att_array.py: element %s must be rppd or rppd + rhigh' % s['name'])
-        if g not in drv:
-            sys.exit('att_array.py: no line driver drives %s' % g)
-        line = drv[g]['nets'][0]
-        name = g[2:] if g.startswith('g_') else g
-        kind = 'split' if re.fullmatch(r't\d+', line) or re.fullmatch(r'g\d+_0', line) else 'single'
-        out.append({'name': name, 'line': line, 'gate': g, 'src': src, 'ng': ng,
-                    'sw': s, 'rppd': chain[0], 'rhigh': chain[1] if len(chain) > 1 else None,
-                    'drv': drv[g], 'kind': kind})
+        name = src[2:] if src.startswith('s_') else s['name']
+        out.append({'name': name, 'line': g, 'src': src, 'ng': ng, 'sw': s,
+                    'rppd': chain[0], 'rhigh': chain[1] if len(chain) > 1 else None})
     return catt, hold, out
-
-
-def driver_stages(sub):
-    """Stages of a line-driver subcircuit: [(gate net, out net, nmos, pmos)] from in to out."""
-    inst = sub['inst']
-    stages, net = [], sub['ports'][0]
-    while net != sub['ports'][1]:
-        n = [i for i in inst if i['model'] == 'sg13_lv_nmos' and i['nets'][1] == net]
-        p = [i for i in inst if i['model'] == 'sg13_lv_pmos' and i['nets'][1] == net]
-        if len(n) != 1 or len(p) != 1 or n[0]['nets'][0] != p[0]['nets'][0]:
-            sys.exit('att_array.py: driver stage on %s is not one CMOS inverter' % net)
-        stages.append((net, n[0]['nets'][0], n[0], p[0]))
-        net = n[0]['nets'][0]
-        if len(stages) > 4:
-            sys.exit('att_array.py: driver has no path from in to out')
-    for net_in, net_out, n, p in stages:
-        if n['nets'][2:] != [sub['ports'][3], sub['ports'][3]] or \
-                p['nets'][2:] != [sub['ports'][2], sub['ports'][2]]:
-            sys.exit('att_array.py: driver inverter on %s must sit on gnd and vcc' % net_in)
-    return stages
 
 
 # ---------------------------------------------------------------------------------------------
@@ -317,6 +302,9 @@ SPLIT_MIN = 200     # an element of this many fingers and more is split in two c
 W_SP = 1.2          # Metal5 spine of na
 W_STRAP = 3.0       # Metal5 strap from the spine to Catt (88 mohm/sq: 1 ohm over its 33 um) ...
 W_STRAP_J = 2.0     # ... narrower where it crosses the source join lines
+W_DROP = 0.20       # Metal5 drop of a line (Mn.a 0.20; a Via4 0.19 enclosed by 0.005, M5.c)
+M5_SPACE = 0.21     # between the drops (Mn.b; under 0.39 wide, Mn.e's 0.24 does not apply)
+Y_PIN = 0.8         # top edge above the channel's top line (the pins, 0.4 tall, 0.27 um clear of it)
 G_TAP = 1.0         # source rail to ptap strip (Magic, a finger's source to gnd: 118 aF with the
                     # rail 0.14 um from the strip, 48 aF at 1 um, 45 aF at 2 um)
 
@@ -555,52 +543,6 @@ def draw(cell_path, gds_path, png_path=None):
     y_arr_lo = y_pair[0] + Y_TAP
     y_arr_hi = y_pair[-1] + 2 * YV - Y_TAP
 
-    # ---- line drivers: geometry of each class ----
-    drv_cells = {}
-    for sname, sub in subs.items():
-        if sname.startswith('att_array_drv'):
-            drv_cells[sname] = driver_stages(sub)
-
-    # driver layout constants (relative to the driver row's base)
-    DY_TAP = 0.0                    # ptap gnd rail (0.78 tall)
-    DY_N = 1.30                     # nmos activ bottom
-
-    def dev_cell(i):
-        p = i['par']
-        return d.pcell('nmos' if i['model'] == 'sg13_lv_nmos' else 'pmos',
-                       {'model': i['model'], 'w': p['w'], 'l': p['l'], 'ng': p.get('ng', '1')})
-
-    def fwidth(i):
-        return um(i['par']['w']) / int(i['par'].get('ng', '1'))
-
-    wn_max = max(fwidth(st_[2]) for stg in drv_cells.values() for st_ in stg)
-    wp_max = max(fwidth(st_[3]) for stg in drv_cells.values() for st_ in stg)
-    DY_NB = (DY_N + wn_max + 0.175, DY_N + wn_max + 0.475)        # nmos gate bar
-    DY_O = (DY_NB[1] + 0.36, DY_NB[1] + 0.62)                     # Metal1 output bar
-    DY_PB = (DY_O[1] + 0.36, DY_O[1] + 0.66)                      # pmos gate bar
-    DY_P = DY_PB[1] + 0.175                                       # pmos activ bottom
-    DY_NT = DY_P + wp_max + 0.75                                  # ntap vcc rail bottom (1 um)
-    DY_TOP = DY_NT + 1.0 + 0.6                                    # top edge (input pins)
-
-    def stage_width(n, p):
-        return max(mos_info(d, dev_cell(n))[2].width(), mos_info(d, dev_cell(p))[2].width())
-
-    def driver_width(cls):
-        w = 0.0
-        for net_in, net_out, n, p in drv_cells[cls]:
-            w += stage_width(n, p) + 1.4
-        return w + 0.8
-
-    # driver order: by the mean x of the element's gate tracks; packed, then centred
-    order = sorted(els, key=lambda e: (sum(lanes[e['name']]['g']) / len(lanes[e['name']]['g'])))
-    widths = [driver_width(e['drv']['model']) for e in order]
-    tot = sum(widths) + 0.4 * (len(order) - 1)
-    xd = -tot / 2
-    for e, w in zip(order, widths):
-        e['drv_x'] = xd
-        xd += w + 0.4
-    x_drv_half = tot / 2
-
     # ---- resistors: each under its own column's source track (split elements: under the
     # right column, a dummy of the same size under the left one); dummies under the row-end
     # columns.  The track lands on the top head 0.30 um inside its right end.
@@ -633,10 +575,9 @@ def draw(cell_path, gds_path, png_path=None):
     for k, e in enumerate(gate_order):
         e['y_gate'] = y_gch_lo + k * CH
     y_gch_hi = y_gch_lo + (n_el - 1) * CH
-    y_drv = y_gch_hi + 1.2                                    # driver row base
 
     # gate tracks (Metal3) from each column's lowest gate contact up to its element's line
-    # (Metal4), which runs to the driver's Metal5 drop
+    # (Metal4), which runs to the line's Metal5 drop
     for e in els:
         yl = e['y_gate']
         for x_, ylo in e['g_lo'].items():
@@ -731,105 +672,46 @@ def draw(cell_path, gds_path, png_path=None):
     d.box('Metal5', -W_STRAP / 2, y_jh, W_STRAP / 2, y_sp)
     d.label('TopMetal1', 'att', 0, y_catt_top - lc / 2, 1.0, 1.0)
 
-    # ---- drivers ----
-    y_in_top = None
-    for e in els:
-        cls = e['drv']['model']
-        x0 = e['drv_x'] + 0.4
-        yb = y_drv
-        prev_out = None
-        stages = drv_cells[cls]
-        for si, (net_in, net_out, n, p) in enumerate(stages):
-            cn, cp = dev_cell(n), dev_cell(p)
-            sn, gn, an = mos_info(d, cn)
-            sp_, gp, ap = mos_info(d, cp)
-            sw = max(an.width(), ap.width())
-            x0 = snap(x0)
-            xn = snap(x0 + (sw - an.width()) / 2)
-            xp = snap(x0 + (sw - ap.width()) / 2)
-            d.place(cn, xn, yb + DY_N)
-            d.place(cp, xp, yb + DY_P)
-            wn, wp = fwidth(n), fwidth(p)
-            # gate bars; poly from each finger to its bar
-            d.box('GatPoly', x0, yb + DY_NB[0], x0 + sw, yb + DY_NB[1])
-            d.box('GatPoly', x0, yb + DY_PB[0], x0 + sw, yb + DY_PB[1])
-            for g in gn:
-                d.box('GatPoly', xn + g[0], yb + DY_N + g[3] - 0.01, xn + g[1], yb + DY_NB[0] + 0.01)
-            for g in gp:
-                d.box('GatPoly', xp + g[0], yb + DY_PB[1] - 0.01, xp + g[1], yb + DY_P + g[2] + 0.01)
-            nsrc = [xn + s[0] for s in sn][0::2]
-            ndrn = [xn + s[0] for s in sn][1::2]
-            psrc = [xp + s[0] for s in sp_][0::2]
-            pdrn = [xp + s[0] for s in sp_][1::2]
-            # sources to the rails
-            for xc in nsrc:
-                d.box('Metal1', xc - 0.08, yb + DY_TAP + 0.3, xc + 0.08, yb + DY_N + 0.1)
-            for xc in psrc:
-                d.box('Metal1', xc - 0.08, yb + DY_P + wp - 0.1, xc + 0.08, yb + DY_NT + 0.3)
-            # drains to the output bar
-            for xc in ndrn:
-                d.box('Metal1', xc - 0.08, yb + DY_N + 0.1, xc + 0.08, yb + DY_O[1])
-            for xc in pdrn:
-                d.box('Metal1', xc - 0.08, yb + DY_O[0], xc + 0.08, yb + DY_P + 0.1)
-            x_ob0 = min(ndrn + pdrn) - 0.08
-            x_ob1 = max(ndrn + pdrn) + 0.08
-            # gate contacts over source strips, pads, Via1, Metal2 straps
-            for xs_, (yb0, yb1) in ((nsrc, DY_NB), (psrc, DY_PB)):
-                yc = (yb0 + yb1) / 2
-                for xc in xs_:
-                    d.box('Cont', xc - 0.08, yb + yc - 0.08, xc + 0.08, yb + yc + 0.08)
-                    d.box('Metal1', xc - 0.18, yb + yc - 0.13, xc + 0.18, yb + yc + 0.13)
-                    d.via('Via1', xc, yb + yc)
-            x_gl = x0 - 0.5                       # this stage's gate vertical (Metal2)
-            for (yb0, yb1) in (DY_NB, DY_PB):
-                d.box('Metal2', x_gl - TW / 2, yb + yb0, x0 + sw, yb + yb1 + 0.01)
-            d.box('Metal2', x_gl - TW / 2, yb + DY_NB[0], x_gl + TW / 2, yb + DY_PB[1] + 0.01)
-            if si == 0:
-                # the line's input: Metal2 up to the top edge, pin there
-                d.box('Metal2', x_gl - TW / 2, yb + DY_PB[0], x_gl + TW / 2, yb + DY_TOP)
-                d.label('Metal2', e['line'], x_gl, yb + DY_TOP - 0.25, TW, 0.4)
-                y_in_top = yb + DY_TOP
-            else:
-                # previous stage's output bar reaches this gate vertical
-                x_pa, y_o = prev_out
-                d.box('Metal1', x_pa, yb + DY_O[0], x_gl + 0.145, yb + DY_O[1])
-                d.box('Metal1', x_gl - 0.145, yb + (DY_O[0] + DY_O[1]) / 2 - 0.145,
-                      x_gl + 0.145, yb + (DY_O[0] + DY_O[1]) / 2 + 0.145)
-                d.via('Via1', x_gl, yb + (DY_O[0] + DY_O[1]) / 2)
-            d.box('Metal1', x_ob0, yb + DY_O[0], x_ob1, yb + DY_O[1])
-            prev_out = (x_ob0, x_ob1)
-            x0 += sw + 1.4
-        # last stage's output: Metal1 bar out to the right, stack up to Metal5, drop down
-        x_pa, x_pb = prev_out
-        x_out = x0 - 0.7
-        y_o = yb + (DY_O[0] + DY_O[1]) / 2
-        d.box('Metal1', x_pa, yb + DY_O[0], x_out + 0.145, yb + DY_O[1])
-        d.box('Metal1', x_out - 0.145, y_o - 0.145, x_out + 0.145, y_o + 0.145)
-        d.stack(x_out, y_o, 1, 5)
-        d.box('Metal5', x_out - 0.2, e['y_gate'] - 0.2, x_out + 0.2, y_o + PAD / 2)
-        # the element's gate line (Metal4) from its tracks to this drop
-        gx = lanes[e['name']]['g'] + [x_out]
+    # ---- line pins: one Metal5 drop a line, from its gate line up to the top edge ----
+    # Each drop stands over its own element's gate tracks (at their mean x), so that the gate
+    # line's Metal4 inside the array is no longer than its tracks span and the line's load is
+    # mostly the switch's own gate; drops that would come closer than Metal5's least pitch
+    # (W_DROP wide, the least width that encloses a Via4; M5_SPACE apart) are moved right, in the
+    # order of the mean x of the elements' gate tracks.  The routes from the decoder's output
+    # cells to these pins are the top level's (an estimated 17 fF a line, cells/ammlevelpa_rf.sp).
+    order = sorted(els, key=lambda e: (sum(lanes[e['name']]['g']) / len(lanes[e['name']]['g'])))
+    p_drop = W_DROP + M5_SPACE
+    xs_drop = []
+    for e in order:
+        g_ = lanes[e['name']]['g']
+        want = sum(g_) / len(g_)
+        if xs_drop:
+            want = max(want, xs_drop[-1] + p_drop)
+        xs_drop.append(snap(want))
+    y_top = y_gch_hi + Y_PIN                                  # top edge of the cell
+    for k, e in enumerate(order):
+        x_d = xs_drop[k]
+        d.box('Metal5', x_d - W_DROP / 2, e['y_gate'] - 0.2, x_d + W_DROP / 2, y_top)
+        d.label('Metal5', e['line'], x_d, y_top - 0.2, W_DROP, 0.4)
+        # the element's gate line (Metal4) from its tracks to its drop
+        gx = lanes[e['name']]['g'] + [x_d]
         xa_, xb_ = min(gx) - 0.2, max(gx) + 0.2
         if xb_ - xa_ < 0.6:                    # Metal4 least area (0.144 um^2 at 0.26 wide)
             xa_, xb_ = (xa_ + xb_) / 2 - 0.3, (xa_ + xb_) / 2 + 0.3
         d.box('Metal4', xa_, e['y_gate'] - TW / 2, xb_, e['y_gate'] + TW / 2)
-        d.via('Via4', x_out, e['y_gate'])
-        e['drv_end'] = x0
-    # driver rails: ptap (gnd) and ntap (vcc) across the whole row, one NWell
-    x_half_all = max(x_half, x_drv_half, x_res_half, wc / 2) + 2.0
+        d.via('Via4', x_d, e['y_gate'])
+    x_drop_half = max(abs(x_) for x_ in xs_drop) + W_DROP / 2
+
+    x_half_all = max(x_half, x_drop_half, x_res_half, wc / 2) + 2.0
     xa, xb = -x_half_all, x_half_all
-    d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.78u'}), xa, y_drv + DY_TAP)
-    d.place(d.pcell('ntap1', {'w': fmt(xb - xa - 1.0), 'l': '1u'}), xa + 0.5, y_drv + DY_NT)
-    d.box('NWell', xa + 0.2, y_drv + DY_P - 0.45, xb - 0.2, y_drv + DY_NT + 1.24)
-    d.label('Metal1', 'vcc', xb - 1.5, y_drv + DY_NT + 0.5, 0.4, 0.4)
 
     # ptap strips of the array rows, the gnd bar of the resistors, gnd straps at both edges
     for p in range(NP + 1):
         d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.3u'}), xa, p * P_PAIR + Y_TAP)
     d.place(d.pcell('ptap1', {'w': fmt(xb - xa), 'l': '0.78u'}), xa, y_gnd)
     for xs_ in (xa + 0.2, xb - 1.2):
-        d.box('Metal1', xs_, y_gnd + 0.2, xs_ + 1.0, y_drv + DY_TAP + 0.6)
-    d.label('Metal1', 'gnd', xa + 0.7, y_drv + DY_TAP + 0.39, 0.4, 0.4)
+        d.box('Metal1', xs_, y_gnd + 0.2, xs_ + 1.0, y_top)
+    d.label('Metal1', 'gnd', xa + 0.7, y_top - 0.3, 0.4, 0.4)
 
     d.ly.write(gds_path)
     info = {'elements': len(els), 'skipped': skipped, 'fingers': sum(e['ng'] for e in els),

@@ -4,7 +4,7 @@
     python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
 
 The sign-off tool's extraction of att_array (`signoff extract signoff/att_array.toml att_array`)
-gives every 0.15/0.13 um unit finger as its own transistor, about 1800 in all with the dummies,
+gives every 0.15/0.13 um unit finger as its own transistor, about 1500 in all with the dummies,
 which makes the whole driver's transients about six times slower than with the schematic's 31
 switch instances. The fingers of one element share all four nets (the array node, the element's
 gate line, its source node, gnd), so they are one device in parallel: this script writes each
@@ -16,8 +16,9 @@ the same admittance to ten digits, on and off), and the kit scales its mismatch 
 the total area (delvto's sigma over sqrt(m w l)). A merge into one device of ng fingers would not
 do: PSP spreads the given junctions over its own finger layout, which read 17 % less off
 capacitance. Dummies, whose four terminals are all on one net, carry no current and no charge to
-any other net, and are left out. Every other line (the parasitic capacitances, the line drivers'
-transistors, resistors, Catt) is kept as extracted.
+any other net, and are left out. Every other line (the parasitic capacitances, the resistors,
+Catt) is kept as extracted; the array holds no other transistor (its lines are driven from the
+decoder's output cells outside it).
 
 It stops with a message on an instance line it cannot read, and on fingers of one group that
 differ in width, length or model.

@@ -1,7 +1,7 @@
 // decoder: level and trim decoder of the ammlevelpa transmit driver.
 //
 // Code L (0..7) selects the output amplitude sqrt(L) times level 1; L = 0 is off.
-// Outputs drive the attenuator's line drivers:
+// Outputs drive the attenuator's switch gates directly (no line drivers):
 //   t[k] = (L <= k), k = 0..6     thermometer: level N turns on shunt branches
 //                                 s_N..s_6; level 0 turns on all of them and the
 //                                 off switch (t[0]); level 7 turns none on.

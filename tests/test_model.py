@@ -136,15 +136,17 @@ def test_yield_with_no_spread_passes_or_fails_on_the_check_conditions():
 
 
 def test_element_lines_and_monte_carlo_reading():
-    lines = [".subckt att_array att t1 vcc gnd"]
+    # each switch's gate is its element's line (t_k for s_k, gN_b for tN_b), as drawn
+    lines = [".subckt att_array att t1 gnd"]
     for e in M.ELEMENTS:
-        lines.append(f"XM{e} na g_{e} s_{e} gnd sg13_lv_nmos w=0.15u l=0.13u m=4")
+        line = "t" + e[1] if e.startswith("s") else "g" + e[1:]
+        lines.append(f"XM{e} na {line} s_{e} gnd sg13_lv_nmos w=0.15u l=0.13u m=4")
         lines.append(f"XR{e} s_{e} gnd gnd rppd w=2u l=1u b=0")
     lines.append(".ends")
     el = M.elements_of("\n".join(lines))
     assert el["t7_3"] == ("w=0.15u l=0.13u m=4", ["w=2u l=1u b=0"])
     with pytest.raises(M.ModelError, match="no switch or resistor"):
-        M.elements_of("\n".join(l for l in lines if "g_s3" not in l))
+        M.elements_of("\n".join(l for l in lines if " t3 " not in l))
     with pytest.raises(M.ModelError, match="no att_array"):
         M.elements_of("* nothing\n")
     # an ASCII raw file: two copies of each element, currents 1.0 and 1.2 mA (sigma 1/11)
