@@ -15,8 +15,8 @@ decoder_cosim_check: the decoder's co-simulation wrapper, clock to lines and lev
 *                 12 instants: 2 in reset, then one for each code of the walk
 *   checks        lines compared (372)
 * A wrong line is also printed as "wrong line NAME at TIME s, level L, reads V V".
-* One run takes about 1 s on one core (clock to line 565-567 ps, edges 71 ps into 20 fF at
-* typical; the routed decoder's 567 ps, flow/).
+* One run takes about 1 s on one core (2026-12-21: clock to t0 602-604 ps, edges 53 ps 10-90 %;
+* to t1 606 ps, 63 ps; the routed decoder's latest line 600 ps at typical, flow/).
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ

@@ -885,20 +885,27 @@ def element_line(e):
     return 't' + e[1] if e in BRANCHES else 'g%s_%s' % (e[1], e[3])
 
 
-def extracted_admittances(path, temp=27, vdd=VDD, mos='mos_tt'):
-    """Y_base, dY_e and Catt's impedance of the drawn array, from its extracted netlist: the array
-    driven at att (1 V AC, att at vdd DC as the L2 node is), every line low, then each element's
-    line alone high; the admittance behind Catt is the current over v(na)."""
+def extracted_deck_head(path, title, temp, vdd, mos):
+    """The drawn array's AC deck up to its control section: the extracted netlist driven at att
+    (1 V AC, att at vdd DC as the L2 node is), each line low from its source V<line> behind its
+    output-cell resistance and route, as the driver holds it."""
     if not os.path.isfile(path):
         fail('%s is missing: draw and extract the array first (make layout-extract)'
              % os.path.relpath(path, ROOT))
-    lines = ['* the drawn array, extracted', kit_header(mos), '.include %s' % path,
-             'Vatt att 0 dc %g ac 1' % vdd]
+    lines = ['* ' + title, kit_header(mos), '.include %s' % path, 'Vatt att 0 dc %g ac 1' % vdd]
     ro = line_ro()
     lines += ['V%s %s_s 0 0\nRo%s %s_s %s %g\nCr%s %s 0 %g' % (ln, ln, ln, ln, ln, ro[ln], ln, ln,
                                                              ROUTE_F) for ln in LINES]
     lines.append('XDUT att %s 0 att_array' % ' '.join(LINES))
     lines.append('.option method=gear reltol=1e-4\n.temp %g\n.control' % temp)
+    return lines
+
+
+def extracted_admittances(path, temp=27, vdd=VDD, mos='mos_tt'):
+    """Y_base, dY_e and Catt's impedance of the drawn array, from its extracted netlist: the array
+    driven at att (1 V AC, att at vdd DC as the L2 node is), every line low, then each element's
+    line alone high; the admittance behind Catt is the current over v(na)."""
+    lines = extracted_deck_head(path, 'the drawn array, extracted', temp, vdd, mos)
     names = []
     states = [('off', None)] + [(e, element_line(e)) for e in ELEMENTS]
     for tag, ln in states:
@@ -926,13 +933,7 @@ def extracted_states(path, temp=27, vdd=VDD, mos='mos_tt'):
     """Y(L) into att of the drawn array in the state of each level L = 1..7, every level's trim at
     code 7, each state simulated whole (all its lines high together), the lines held as in
     extracted_admittances."""
-    lines = ['* the drawn array, extracted: whole states', kit_header(mos), '.include %s' % path,
-             'Vatt att 0 dc %g ac 1' % vdd]
-    ro = line_ro()
-    lines += ['V%s %s_s 0 0\nRo%s %s_s %s %g\nCr%s %s 0 %g' % (ln, ln, ln, ln, ln, ro[ln], ln, ln,
-                                                             ROUTE_F) for ln in LINES]
-    lines.append('XDUT att %s 0 att_array' % ' '.join(LINES))
-    lines.append('.option method=gear reltol=1e-4\n.temp %g\n.control' % temp)
+    lines = extracted_deck_head(path, 'the drawn array, extracted: whole states', temp, vdd, mos)
     names = []
     for level in range(1, 8):
         on = sorted(element_line(e) for e in on_set(level, MID))

@@ -32,7 +32,7 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        raised its peak); the bias current follows absolute temperature (a Widlar source from
        iref in the bias cell); pre-driver gain set by inductive degeneration. The remaining
        spread is process: the PA's gain moves 1.8 dB between ss and ff. Margins are thin
-       (slow 4.24 dBm, fast 1.576 V, the second CI run of 2026-12-21; "Design failures", "Output-power
+       (slow 4.30 dBm, fast 1.559 V, the CI run of de9d090; "Design failures", "Output-power
        window"; the plan's budgets are missed, signoff/pending). At the crossings of
        passives against transistors the rows are missed (ss_bcs 3.66 dBm and 5.46 %, ff_wcs
        1.668 V; signoff/pending, crossing-passives).
@@ -80,11 +80,10 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
    * - R6
      - PD3 compresses at level 7 (85 % of its class-A ceiling).
      - costs margin
-     - PD3 at 7 mA with inductive degeneration. Its current swing at level 7 is 40 % at
-       typical, 41 % at fast and 45 % at cold, at and over the plan's 40 % at fast; PD2's is
-       53 %, 53 % and 60 % (CI run of 2026-12-21). Not fixed: the excess costs ratio drift,
-       which the trimmed row judges (at most 2.52 % over 20 seeds at tt; signoff/pending,
-       budget-pd-swing).
+     - PD3 at 7 mA with inductive degeneration. Its current swing at level 7 is 39.5 % at
+       typical, 39.8 % at fast and 44.6 % at cold: within the plan's 40 % at fast, over it at
+       cold; PD2's is 53 %, 53 % and 60 % (CI run of de9d090). Not fixed: the excess at cold
+       costs ratio drift, which the trimmed row judges (at most 2.79 % over 20 seeds at tt).
      - levels prints ``iswing_pd1_pct`` .. ``iswing_pd3_pct`` and each stage's swing at
        every corner.
    * - R7
@@ -145,7 +144,7 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        printed (drift_pct). The agreement with levels at tt is a row of the project
        (trim_bench_agrees, 0.3 %): after the PA's bias droop was cut (two replicas at 800 uA)
        and the procedure's input sweep holds each level 4 ns, levels reads 0.20 % at tt
-       (signoff sim of 2026-12-21).
+       (signoff sim of 2026-12-21; 0.24 % in the CI run of de9d090).
      - trim (``drift_pct``), levels at tt (``sweep_ratio_diff_pct``, row
        trim_bench_agrees); tests/test_post.py (the meter, the codes the sweeps must run at).
    * - L2
@@ -157,9 +156,10 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        PD3 as Nx=1 devices (four and eight draws), the bias cell's replicas as several
        instances; the node's LSB sized for 2.15 % at the output (the output slope s_N of
        each level measured on the chain); the trim procedure inverts each level's law at
-       the output. Codes of level 7: 4..6 at ss, 5..9 at tt, 7..13 at ff; with three sigma
-       2.4..13.9, one code inside the range at each end (CI run of 2026-12-21 and make mc;
-       the README's "Trim and mismatch").
+       the output. Codes of level 7: 4..7 at ss, 6..10 at tt, 9..14 at ff; with three sigma
+       2.8..14.4: one code inside the range at the bottom, 0.6 at the top (CI run of de9d090
+       and make mc after the line drivers moved; the README's "Trim and mismatch";
+       signoff/pending, budget-trim-range).
      - make mc (20 seeds each of tt, ss and ff); levels at slow and fast (the codes of the
        corner's process); tests/test_trim_law.py (the output step within 10 % of 2.15 %).
    * - L3
@@ -170,8 +170,8 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - The worst of the four level-7 readings is judged, the peak over every sample (S1).
        The rise has two causes (see "Design failures"): the PA's bias droop under its
        class-AB base current and the PA's self-heating; the walk prints each chip's drift.
-       With two PA replicas fed 800 uA, each chip moves by at most 0.35 % over its window at
-       every corner (CI run of 2026-12-21).
+       With two PA replicas fed 800 uA, each chip moves by at most 0.34 % over its window at
+       every corner (CI run of de9d090).
      - levels; walk (``chipK_drift_pct``, ``chip_err_trimmed_pct``).
    * - L4
      - quiet kicked PD3 and the PA at 2.0 and 2.5 ns, before vb4 settled (about 12-16 ns):

@@ -90,7 +90,9 @@ Crossings: passives against transistors
    ss_bcs and +0.52 dB at ff_wcs; the node and the array -0.06 / +0.06 dB; the gain after the
    node (PD3, the PA) -0.09 / +0.24 dB; in all -0.57 / +0.82 dB. The front's tanks are loaded by
    rppd de-Q resistors whose corner moves their gain against the devices'. Fix: none yet;
-   listed in signoff/pending (crossing-passives).
+   listed in signoff/pending (crossing-passives). The crossings run again after the line
+   drivers moved into the decoder's output cells (make crossings, 2026-12-21): 3.72 dBm and
+   5.52 % at ss_bcs, 1.651 V at ff_wcs, the same three rows missed.
 
 Level ratios spread by the kit's per-instance HBT area draw
    Cause: the kit's mismatch model draws each npn13G2 instance's area with 10 % sigma whatever
@@ -261,7 +263,11 @@ CI took 56 minutes
    taken). A whole ``signoff run`` of the driver's configuration then took 27.1 minutes wall
    and 148 core-minutes (against about 294), with the decoder's flow and a review's decks
    running beside it: rows 1368 s, the planted faults 259 s after them; trim 240-261 s a seed,
-   levels 291-331 s, walk 340-375 s, quiet 357-373 s, model 135-141 s a corner.
+   levels 291-331 s, walk 340-375 s, quiet 357-373 s, model 135-141 s a corner. The CI run of
+   de9d090 on a clean clone, nothing beside it: .ci/run 1395 s (23 minutes), 143 core-minutes;
+   rows 1165 s, faults 215 s. CI's 30 minutes are met; the plan's 130 core-minutes and the
+   per-bench budgets of levels, walk, quiet and trim are still missed (signoff/pending,
+   budget-cpu).
 
 The level law's bench mode on the drawn array
    Cause: ``design/level_law.py --bench`` sums each element's own on-off admittance, which is
@@ -283,11 +289,15 @@ The level law on the drawn array once the lines drive the gates directly
    300 ohm and 5.3 % at 1 kohm: the law depends on the lines' source impedance at 16.8 GHz.
    Fix: every deck that holds the lines, the level law's own included, holds each one as the
    whole driver does: its DC source behind the line's output-cell resistance
-   (cells/decoder_lines.sp) with the 17 fF route on the line; the law then resized the rppds on
-   the drawn array (design run, five rounds, 2026-12-21: law 0.07 %, L2 0.2956 nH) and
-   law_drawn_typ reads 0.17 % at tt (``make layout``, 2026-12-21). A first sizing for the least
-   output cells (before D1 of the design review raised every line one drive step) stopped in
-   its fourth round on s1's rppd at its least length (0.5 um at 4.5 um wide).
+   (cells/decoder_lines.sp) with the 17 fF route on the line, and the law resized the rppds on
+   the drawn array. Sized to the sum of each element's own admittance, the bench read 0.17 %,
+   then 0.32 % (over the row) once the lines carried the flow's cells: the sum's own error on
+   the drawn array, -0.07 % at level 2 to -0.24 % at level 7 ("The level law's bench mode on the
+   drawn array"). The law now simulates every level's state whole in each round and aims each
+   level off by that error (design run of 2026-12-21: whole states 0.019 %, L2 0.2966 nH);
+   law_drawn_typ reads 0.016 % at tt (``make layout``, 2026-12-21). With the flow's cells s1's
+   rppd fell under its least length (0.5 um at 4.5 um wide, 43.9 ohm wanted), so the branch_wide
+   family went to 5 um (s1 0.57 um, s2 3.22 um).
 
 The model's front with off_sw's gate held at ground
    Cause: the model's chain block (benches/model_chain.sp) tied every line to ground, so off_sw's

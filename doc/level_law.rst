@@ -11,9 +11,9 @@ the trim law that the trim procedure inverts. Every figure names the run that ma
   feed), small signal at its typical bias, at 27 C, 1.2 V and at each end of temperature (0,
   85 C) and supply (1.14, 1.26 V). It wrote ``design/attenuator_node.txt`` (generated; the
   script is its generator), which the other modes read;
-* **design run**: ``python3 design/level_law.py --extracted 5 --write --predistort
+* **design run**: ``python3 design/level_law.py --extracted 6 --write --predistort
   2=1.01563,3=1.02433,4=1.03048,5=1.03496,6=1.03776,7=1.04129 --slope
-  2=0.9442,3=0.9465,4=0.9494,5=0.9508,6=0.9482,7=0.9428``: five rounds of drawing the array
+  2=0.9442,3=0.9465,4=0.9494,5=0.9508,6=0.9482,7=0.9428``: up to six rounds of drawing the array
   from the cell (``layout/att_array.py``), extracting it as the sign-off tool does (``signoff
   extract``), merging each element's fingers (``layout/merge_fingers.py``), simulating every
   element's on and off admittance on the extracted netlist, and resizing each element's rppd;
@@ -26,9 +26,9 @@ the trim law that the trim procedure inverts. Every figure names the run that ma
   ``ammlevelpa/trim_law.py`` (generated);
 * **law bench runs**: ``signoff sim signoff/att_array.toml law`` at tt, slow and fast
   (``benches/att_array_law.sp`` on the extracted array, 2026-12-21);
-* **CI run of 2026-12-21**: ``signoff run signoff/ammlevelpa.toml`` in .ci/run on a clean
-  clone; its levels bench at the four corners (the whole driver with the decoder in the loop and
-  the extracted array).
+* **CI run of de9d090** (2026-12-21): ``signoff run signoff/ammlevelpa.toml`` in .ci/run on a
+  clean clone; its levels bench at the four corners (the whole driver with the decoder in the
+  loop and the extracted array).
 
 The node
 --------
@@ -47,10 +47,10 @@ at DC) runs from the node to vcc; the law tunes it so that the node's susceptanc
 
     Y_node = Y_dev + 1 / (j w0 L2 + w0 L2 / 12)
 
-Design run: **L2 = 0.2956 nH** (377.0 ohm of parallel loss); ``l2_nh`` in
-``cells/ammlevelpa_rf.sp`` is this value. Node resistance at level 7: 72.0 ohm (93.3 ohm without
+Design run: **L2 = 0.2966 nH** (378.3 ohm of parallel loss); ``l2_nh`` in
+``cells/ammlevelpa_rf.sp`` is this value. Node resistance at level 7: 72.5 ohm (93.4 ohm without
 the array but with the same L2, 117.3 ohm without the array and L2 tuned to the node alone). The
-tank at level 7 holds 301.5 fF, a loaded Q of 2.29.
+tank at level 7 holds 300.5 fF, a loaded Q of 2.30.
 
 **Plan deviation.** The architecture ("The attenuator") asks for a node of R_n = 150..250 ohm.
 The node's own resistance is 124 ohm before any tank or array loss: the HBTs' Cbc feedback sets
@@ -86,7 +86,7 @@ Targets (architecture, "Level coding" and "The attenuator"):
   width a family.
 
 Families. The rppds of one family have one width, so that they sit side by side in the drawing
-and match: s1 and s2 at 4.5 um, s3..s6 at 3 um, every trim bit at 2 um. Each width is about the
+and match: s1 and s2 at 5 um, s3..s6 at 3 um, every trim bit at 2 um. Each width is about the
 narrowest at which the family's lowest resistor still reaches the least SalBlock length (0.5 um):
 on the drawn array the node is lossier, and s1's resistor is only 46 ohm.
 
@@ -98,11 +98,17 @@ the array was drawn and extracted (law bench, before this sizing; "Design failur
 wiring put about 115 fF on the array node and more on the source nodes. The design run therefore
 sizes on the extracted netlist itself. The finger counts and widths stay as the schematic sizing
 chose them; only each rppd's length changes, and every round draws, extracts and simulates again.
-Worst element conductance error against its target, design run: 2.51 % after round 1 (the
-array as the least output cells had sized it), then 1.01, 0.78, 0.59 and 0.45 % (round 5, before
-its last write; 0.33 % on the last extraction). Law on the last extraction (one more measuring
-pass, ``--extracted 1`` without ``--write``): worst A_N/A_1 error 0.073 % (level 7), L2
-0.2956 nH, 272.4 fF of off capacitance behind Catt.
+On the drawn array the elements share wiring, so the sum of each element's own admittance is not
+exact: every round also simulates each level's state whole, and the law aims each level's ratio
+off its target by the sum's own error at that level (design run: -0.07 % at level 2 to -0.24 %
+at level 7, the same every round), so that the whole states meet the targets. Worst element
+conductance error against its aim, design run: 0.52 % after round 1, then 0.13, 0.21 and 0.09 %
+(round 4, within 0.1 %: the cell as round 3 wrote it). Law on that extraction: the whole states'
+worst A_N/A_1 error 0.019 % (the sum's own 0.23 %, by the aim), L2 0.2966 nH, 270.8 fF of off
+capacitance behind Catt. The rounds before this run (2026-12-21, the same day): with the least
+output cells, then with every line one drive step up, the law sized to the sum alone read
+0.17-0.32 % on the bench; with the flow's cells s1's rppd came below its least length at
+4.5 um, and the branch_wide family went to 5 um.
 
 Merged fingers. The extraction gives each 0.15/0.13 um unit finger as its own transistor (about
 1500 with the dummies), which made the whole driver's transients about six times slower. The
@@ -118,13 +124,13 @@ node stand-in of the node run at 27 C, 1.2 V):
 corner  L2 nH   worst A_N/A_1     level 2 (%)  level 7 (%)  LSB l2 / l7    loss l7
                 error (%)                                   at node (%)    (dB)
 ======  ======  ================  ===========  ===========  =============  =========
-tt      0.2956  0.17 (level 7)    -0.01        -0.17        2.16 / 2.29    -4.24
-slow    0.2871  3.31 (level 7)    +0.53        -3.31        2.17 / 1.93    -4.12
-fast    0.3033  2.03 (level 7)    -0.58        +2.03        1.97 / 2.43    -4.30
+tt      0.2966  0.02 (level 3)    -0.01        -0.01        2.19 / 2.31    -4.18
+slow    0.2881  3.42 (level 7)    +0.27        -3.42        2.21 / 1.93    -4.06
+fast    0.3044  2.43 (level 7)    -0.36        +2.43        2.00 / 2.47    -4.24
 ======  ======  ================  ===========  ===========  =============  =========
 
 ``loss l7`` is level 7 against the node without the array and with L2 tuned to the node alone;
-against the same L2 without the array it is -2.26 dB (design run), over the plan's -2 dB. The
+against the same L2 without the array it is -2.21 dB (design run), over the plan's -2 dB. The
 project's row law_drawn_typ holds the worst error at tt within 0.3 %; catt_reactance holds
 Catt's reactance (4.26 ohm at tt, 3.88 at slow, 4.73 at fast; limit 5). Law bench runs: ``make
 layout`` of 2026-12-21, after the design run.
@@ -135,12 +141,12 @@ Element sizes
 The generated section of ``cells/att_array.sp`` gives each element's size with its reason
 (admittance at 16.8 GHz, Ron share, rppd, TC left over). In short (design run):
 
-* 1068 unit fingers in all; s1 380 fingers, Ron 7.7 ohm, its rppd at the least length
-  (0.5 um at 4.5 um wide);
-* Ron share: branches 12.9-14.4 % (**over the plan's 10 %**: the fingers are the schematic
-  sizing's, and the rppds came down on the drawn array's lossier node); trim bits 21-33 % (this
-  law's own aim of about 25 %);
-* TC left over against rppd body: s1 -51 ppm/K, s2..s6 +189..+249, trim bits +382..+587 (one
+* 1068 unit fingers in all; s1 380 fingers, Ron 7.7 ohm, its rppd 44 ohm (0.57 um at 5 um
+  wide);
+* Ron share: branches 12.8-15.0 % (**over the plan's 10 %**: the fingers are the schematic
+  sizing's, and the rppds came down on the drawn array's lossier node); trim bits 20.5-32.8 %
+  (this law's own aim of about 25 %);
+* TC left over against rppd body: s1 -19 ppm/K, s2..s6 +196..+247, trim bits +379..+581 (one
   rppd width a family gives up the heads' cancellation of each switch's TC).
 
 Predistortion and output slopes
@@ -149,16 +155,18 @@ Predistortion and output slopes
 p_N = 1.01563, 1.02433, 1.03048, 1.03496, 1.03776, 1.04129 (N = 2..7): corrected from the levels
 bench's output ratios at tt on the array before this one (each factor times sqrt(N) over the
 ratio read); that run is not kept. On this array the levels bench reads the untrimmed output ratios
-within 0.23 % of sqrt(N) at tt (CI run of 2026-12-21; 5.4 % at slow, 6.8 % at fast, 5.3 % at
-cold, which the trim takes up).
+within 1.42 % of sqrt(N) at tt (CI run of de9d090; 4.97 % at slow, 9.25 % at fast, 4.68 % at
+cold, which the trim takes up): the predistortion was measured with the line drivers in the
+array, and the output slopes have moved since (above).
 
 The output slope s_N: the trim law run runs ``benches/sweep.sp`` on the whole RF chain at 27 C,
 1.2 V, typical, every level held 4 ns, once at code 0 and once at code 15, and takes
 
     s_N = ln( A_out(N, 0) / A_out(N, 15) ) / ln( k_N(0) / k_N(15) )
 
-with k_N(c) the node law below. Trim law run: s_N = 0.9468, 0.9496, 0.9527, 0.9554, 0.9522,
-0.9503 (N = 2..7), within 0.0075 of the slopes the design run sized with (0.9442..0.9508).
+with k_N(c) the node law below. Trim law run: s_N = 0.9507, 0.9551, 0.9602, 0.9646, 0.9656,
+0.9634 (N = 2..7), 0.006-0.021 above the slopes the design run sized with (0.9428..0.9508,
+measured on the array with its line drivers): the node's LSB is that much larger at the output.
 
 The trim law
 ------------
@@ -170,14 +178,14 @@ For the trim procedure, each level's law at the output, against code 7::
 
 ``ammlevelpa/trim_law.py`` holds k_N(c) and s_N as the trim law run wrote them;
 ``tests/test_trim_law.py`` draws, extracts and simulates the array again and fails when the table
-is not the law of the array as it is. Trim law run, at the output: range +17.7..+18.2 % at code
-0 and -14.6..-14.7 % at code 15; the step from code 7 to 8 is 2.04, 2.06, 2.09, 2.08, 2.11,
-2.19 % for N = 2..7 (design value 2.15 %).
+is not the law of the array as it is. Trim law run, at the output: range +18.0..+18.3 % at code
+0 and -14.7..-14.8 % at code 15; the step from code 7 to 8 is 2.08, 2.09, 2.07, 2.11, 2.17,
+2.23 % for N = 2..7 (design value 2.15 %).
 
 The levels bench reads that step (level N at code 8 against code 7, one clock after two; CI run
-of 2026-12-21) as 1.81-2.04 % at tt, 1.51-1.94 % at slow, 1.63-1.83 % at cold and 1.65-2.41 %
+of de9d090) as 1.90-2.11 % at tt, 1.54-1.97 % at slow, 1.64-1.81 % at cold and 1.76-2.54 %
 at fast: below the
-law at tt by up to 0.22 % (level 2; the reading follows a level change by one clock, and its
+law at tt by up to 0.19 % (level 3; the reading follows a level change by one clock, and its
 cause is not settled), and at the process corners moved as the law bench's node LSB moves (the
 rppd's corner against a node set by HBTs). The architecture's budget, the step within 10 % of
 2.15 %, is missed at slow and fast; it stands in the pending list.
@@ -188,17 +196,17 @@ Plan rules met and not met
 ===================================================  ==============================  ======
 rule (architecture, "The attenuator", "Budgets")     here                            met
 ===================================================  ==============================  ======
-R_n 150..250 ohm                                     72.0 ohm at level 7             no
-loaded Q <= 3                                        2.29 at level 7                 yes
-branch: rppd in series with its switch, Ron <= 10 %  12.9-14.4 %                     no
-trim bits: Ron about 25 % (this law's own aim)      21-33 %                         partly
-total off capacitance <= 25 % of the tank's          272.4 of 301.5 fF               no
+R_n 150..250 ohm                                     72.5 ohm at level 7             no
+loaded Q <= 3                                        2.30 at level 7                 yes
+branch: rppd in series with its switch, Ron <= 10 %  12.8-15.0 %                     no
+trim bits: Ron about 25 % (this law's own aim)      20.5-32.8 %                     partly
+total off capacitance <= 25 % of the tank's          270.8 of 300.5 fF               no
 Catt >= 2 pF, abs(X) <= 5 ohm                        2.22 pF, 4.26 ohm (extracted)   yes
 one instance per element, ng unit fingers            yes (m fingers after the merge) yes
-array -2 dB at level 7 (mid trim)                    -2.26 dB own loss; -4.24 with   no
+array -2 dB at level 7 (mid trim)                    -2.21 dB own loss; -4.18 with   no
                                                      L2's extra loss
-trim LSB 2.15 % at the output                        law 2.04-2.19 %; levels at tt   partly
-                                                     1.81-2.04 %
+trim LSB 2.15 % at the output                        law 2.07-2.23 %; levels at tt   partly
+                                                     1.90-2.11 %
 ===================================================  ==============================  ======
 
 Not run here

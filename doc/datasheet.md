@@ -5,8 +5,8 @@ Generated: edit ammlevelpa/datasheet.py, not this file.
 - Command: `python3 -m ammlevelpa.datasheet build/signoff/ammlevelpa` (`make datasheet` runs it on build/signoff/ammlevelpa).
 - Run: `build/signoff/ammlevelpa`, left by `signoff run signoff/ammlevelpa.toml` (signoff 1.6c).
 - Verdict of that run (report.json): **PASS**: every check passed, or had nothing to judge.
-- Date: report.json records none; its file time is 2026-12-21 09:38 UTC.
-- Commit: cdbdfa047a8a, checked out in the clone that holds the run when this was generated; the run itself records no commit.
+- Date: report.json records none; its file time is 2026-12-21 14:43 UTC.
+- Commit: de9d090ffc0a, checked out in the clone that holds the run when this was generated; the run itself records no commit.
 
 ## What it is
 
@@ -29,7 +29,7 @@ Checked against the `.subckt ammlevelpa` line of cells/ammlevelpa.sp.
 | rf_in | in | 16.8 GHz carrier, -20 dBm from 50 ohm |
 | rf_out | out | the levels into 50 ohm |
 | vcc | supply | 1.14..1.26 V: the RF chain and its bias |
-| vddd | supply | 1.14..1.26 V, follows vcc: the decoder and its line outputs |
+| vddd | supply | 1.14..1.26 V, follows vcc: the decoder, whose output cells drive the switches' gates; 50 mV of vddd above vcc moves the levels by about -0.5 % and A7/A1 by +0.45 % (tt, design review D5) |
 | gnd | ground |  |
 | iref | in | 100 uA reference current from outside into the pin |
 | clk | in | 400 MHz clock of the decoder |
@@ -60,23 +60,23 @@ are the run's spec/values.csv, each worst figure checked against report.json.
 
 | row | what it holds | limit | worst | unit | where | margin | held at | source | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_typ | Main function at typical: worst chip of the 16-chip walk against sqrt(N) times level 1, untrimmed (within the trim range) | <= 15 | 1.9553 | % | tt | +13.04 | tt | att_array extracted, other blocks schematic | met |
-| function | Main function at every corner: worst chip of the 16-chip walk against sqrt(N) times level 1, untrimmed | <= 15 | 7.0899 | % | cold | +7.91 | every corner | att_array extracted, other blocks schematic | met |
-| pout_l7 | Level-7 output power into 50 ohm | >= 4 | 4.2375 | dBm | slow | +0.2375 | every corner | att_array extracted, other blocks schematic | met |
-| vc_peak_l7 | Peak collector voltage at level 7, highest of any HBT in the chain | <= 1.6 | 1.5756 | V | fast | +0.02437 | every corner | att_array extracted, other blocks schematic | met |
-| ratio_trimmed | Worst level-N to level-1 amplitude ratio error against sqrt(N); each seed is trimmed once at 27 C and 1.2 V, then measured at vdd 1.14 and 1.26 V, each at 0 and 85 C | <= 6 | 2.5237 | % | tt sample 2 | +3.476 | 20 seeds at tt | att_array extracted, other blocks schematic | met |
-| ratio_untrimmed (stretch) | Worst level-N to level-1 amplitude ratio error against sqrt(N) at the untrimmed code, 27 C and 1.2 V | <= 10 | 4.6377 | % | tt sample 8 | +5.362 | 20 seeds at tt | att_array extracted, other blocks schematic | met |
-| off_level | Level 0 below level 1 | >= 20 | 28.255 | dB | slow | +8.255 | every corner | att_array extracted, other blocks schematic | met |
+| function_typ | Main function at typical: worst chip of the 16-chip walk against sqrt(N) times level 1, untrimmed (within the trim range) | <= 15 | 0.75663 | % | tt | +14.24 | tt | att_array extracted, other blocks schematic | met |
+| function | Main function at every corner: worst chip of the 16-chip walk against sqrt(N) times level 1, untrimmed | <= 15 | 7.1822 | % | fast | +7.818 | every corner | att_array extracted, other blocks schematic | met |
+| pout_l7 | Level-7 output power into 50 ohm | >= 4 | 4.2992 | dBm | slow | +0.2992 | every corner | att_array extracted, other blocks schematic | met |
+| vc_peak_l7 | Peak collector voltage at level 7, highest of any HBT in the chain | <= 1.6 | 1.5593 | V | fast | +0.04066 | every corner | att_array extracted, other blocks schematic | met |
+| ratio_trimmed | Worst level-N to level-1 amplitude ratio error against sqrt(N); each seed is trimmed once at 27 C and 1.2 V, then measured at vdd 1.14 and 1.26 V, each at 0 and 85 C | <= 6 | 2.7934 | % | tt sample 8 | +3.207 | 20 seeds at tt | att_array extracted, other blocks schematic | met |
+| ratio_untrimmed (stretch) | Worst level-N to level-1 amplitude ratio error against sqrt(N) at the untrimmed code, 27 C and 1.2 V | <= 10 | 7.1462 | % | tt sample 8 | +2.854 | 20 seeds at tt | att_array extracted, other blocks schematic | met |
+| off_level | Level 0 below level 1 | >= 20 | 28.272 | dB | slow | +8.272 | every corner | att_array extracted, other blocks schematic | met |
 | quiet | Total output power with the carrier removed, every code and all switches off, from 20 ns after power-up (a growing tail extrapolated) | <= -40 | -95.071 | dBm | cold | +55.07 | every corner | att_array extracted, other blocks schematic | met |
-| transition | Worst 10-90% envelope transition over the 16-chip level walk | <= 500 | 154.57 | ps | slow | +345.4 | slow | att_array extracted, other blocks schematic | met |
-| pae_l7 | Level-7 power-added efficiency including pre-drivers and bias | >= 6 | 6.4513 | % | slow | +0.4513 | every corner | att_array extracted, other blocks schematic | met |
-| pdc_l7 | DC power at level 7 | <= 60 | 53.365 | mW | tt | +6.635 | tt | att_array extracted, other blocks schematic | met |
+| transition | Worst 10-90% envelope transition over the 16-chip level walk | <= 500 | 205.15 | ps | slow | +294.9 | slow | att_array extracted, other blocks schematic | met |
+| pae_l7 | Level-7 power-added efficiency including pre-drivers and bias | >= 6 | 6.5211 | % | slow | +0.5211 | every corner | att_array extracted, other blocks schematic | met |
+| pdc_l7 | DC power at level 7 | <= 60 | 53.085 | mW | tt | +6.915 | tt | att_array extracted, other blocks schematic | met |
 | stability | Least stability factor mu of each stage in its real surroundings and of the whole chain, 0.5 to 60 GHz, at every code | >= 1 | 1.0537 |  | fast | +0.05369 | every corner | att_array extracted, other blocks schematic | met |
-| model_l7 | Model against transistors: level-7 output amplitude | <= 0.5 | 0.046579 | dB | fast | +0.4534 | every corner | model, against transistors (att_array extracted, other blocks schematic) | met |
+| model_l7 | Model against transistors: level-7 output amplitude | <= 0.5 | 0.064447 | dB | fast | +0.4356 | every corner | model, against transistors (att_array extracted, other blocks schematic) | met |
 | model_yield (stretch) | Trimmed yield over 1000 mismatch draws of the model | >= 99 | 100 | % | tt | +1 | every corner | model, against transistors (att_array extracted, other blocks schematic) | met |
 | logic_bench | Decoder: self-checking bench around the reference model, mismatching cycles | <= 0 | 0 |  | tt | +0 | tt | logic simulation (Icarus), no circuit | met |
 | logic_reset | Decoder: outputs unknown after reset | <= 0 | 0 |  | tt | +0 | tt | logic simulation (Icarus), no circuit | met |
-| logic_slack | Decoder through the stock OpenROAD flow: worst setup and hold slack at slow and fast Liberty, 5% derate | >= 0 | 0.0253 | ns | tt | +0.0253 | tt | the routed decoder (OpenROAD flow, slow and fast Liberty) | met |
+| logic_slack | Decoder through the stock OpenROAD flow: worst setup and hold slack at slow and fast Liberty, 5% derate | >= 0 | 0.033 | ns | tt | +0.033 | tt | the routed decoder (OpenROAD flow, slow and fast Liberty) | met |
 | logic_routed | Decoder through the stock OpenROAD flow: routing DRC violations, unrouted nets and antenna violations | <= 0 | 0 |  | tt | +0 | tt | the routed decoder (OpenROAD flow, slow and fast Liberty) | met |
 
 ### The project's own rows
@@ -85,11 +85,11 @@ are the run's spec/values.csv, each worst figure checked against report.json.
 |---|---|---|---|---|---|---|---|---|---|
 | mirror_headroom | The bias cell's pMOS mirrors: least margin of source-drain voltage above PSP's saturation voltage, loaded by the stages (design review L5) | >= 0.03 | 0.046283 | V | slow | +0.01628 | every corner | schematic | met |
 | iref_headroom | The iref pin at least 0.25 V below vcc (architecture, Budgets: headroom) | >= 0.25 | 0.33427 | V | cold | +0.08427 | every corner | schematic | met |
-| trim_bench_agrees | The trim sweep (no decoder, 27 C, 1.2 V, no mismatch) reads the untrimmed level ratios as the levels bench does: worst difference | <= 0.3 | 0.19432 | % | tt | +0.1057 | tt | att_array extracted, other blocks schematic | met |
-| off_level_typ | Level 0 below level 1, at typical: the row the planted fault off_sw_line is aimed at | >= 20 | 30.643 | dB | tt | +10.64 | tt | att_array extracted, other blocks schematic | met |
+| trim_bench_agrees | The trim sweep (no decoder, 27 C, 1.2 V, no mismatch) reads the untrimmed level ratios as the levels bench does: worst difference | <= 0.3 | 0.24252 | % | tt | +0.05748 | tt | att_array extracted, other blocks schematic | met |
+| off_level_typ | Level 0 below level 1, at typical: the row the planted fault off_sw_line is aimed at | >= 20 | 30.526 | dB | tt | +10.53 | tt | att_array extracted, other blocks schematic | met |
 | trimmable | A part of the corner's process, without mismatch, trimmed at 27 C and 1.2 V: the trim procedure finds its six codes (1 when it refuses the part, which then runs untrimmed) | <= 0 | 0 |  | tt | +0 | every corner | att_array extracted, other blocks schematic | met |
 | trimmable_walk | The same for the walk's part: the trim procedure finds its codes | <= 0 | 0 |  | tt | +0 | every corner | att_array extracted, other blocks schematic | met |
-| model_pout_l7 | The model's level-7 output power (code 7, settled) against the specification's 4 dBm: the row the planted fault pd2_deq_half is aimed at | >= 4 | 4.2576 | dBm | slow | +0.2576 | slow | model, against transistors (att_array extracted, other blocks schematic) | met |
+| model_pout_l7 | The model's level-7 output power (code 7, settled) against the specification's 4 dBm: the row the planted fault pd2_deq_half is aimed at | >= 4 | 4.3129 | dBm | slow | +0.3129 | slow | model, against transistors (att_array extracted, other blocks schematic) | met |
 
 25 rows measured, all met;
 every row measured. A stretch row is printed and gates nothing.
@@ -145,18 +145,18 @@ voltage of any HBT over the run.
 ![The attenuator array as drawn](att_array_layout.png)
 
 The attenuator array, the drawn core (att_array_layout.png, drawn by `make layout-png`; not redrawn
-here). Its own sign-off (build/signoff/att_array/report.json): verdict **PASS**, area 24838 um2.
+here). Its own sign-off (build/signoff/att_array/report.json): verdict **PASS**, area 21584 um2.
 
 | check | item | status | result |
 |---|---|---|---|
 | drc | att_array | pass | no violation |
-| lvs | att_array | pass | 182 devices and 33 ports match |
+| lvs | att_array | pass | 62 devices and 32 ports match |
 | lvs | att_array/port_order | pass | as the configuration's ports |
-| pex | att_array | pass | 646.4 fF and 0 resistors of wiring in build/signoff/att_array/netlists/att_array.spice |
-| spec | catt_reactance | pass | 4.728935 ohm (at most 5) at fast; 3 values from 3.8768 to 4.7289 |
-| spec | law_drawn_typ | pass | 0.1007577 % (at most 0.3) at tt |
+| pex | att_array | pass | 438 fF and 0 resistors of wiring in build/signoff/att_array/netlists/att_array.spice |
+| spec | catt_reactance | pass | 4.726251 ohm (at most 5) at fast; 3 values from 3.8753 to 4.7263 |
+| spec | law_drawn_typ | pass | 0.01599651 % (at most 0.3) at tt |
 | spec | corners | pass | tt, slow, fast |
-| faults | drain_via | pass | caught by lvs:att_array: sg13_lv_nmos: 112 in the layout, 90 in the schematic (parallel ones as one); 175 nets in the... |
+| faults | drain_via | pass | caught by lvs:att_array: sg13_lv_nmos: 52 in the layout, 30 in the schematic (parallel ones as one); 114 nets in the ... |
 
 ## Trim procedure
 
@@ -173,28 +173,28 @@ Worked example: the seed of the run's trim bench with the largest untrimmed rati
 
 ```
 level,power_dbm
-1,-1.866016
-2,1.231812
-3,3.082819
-4,4.383802
-5,5.417301
-6,6.276917
-7,6.986715
+1,-2.116555
+2,1.027143
+3,2.892212
+4,4.256619
+5,5.279305
+6,6.191669
+7,6.942238
 ```
 
 The procedure, run on that file when this datasheet was generated, prints:
 
 ```
-trim2 = 7
+trim2 = 8
 trim3 = 8
-trim4 = 8
+trim4 = 9
 trim5 = 9
-trim6 = 9
-trim7 = 9
+trim6 = 10
+trim7 = 10
 ```
 
 the codes the run used for that seed. Its worst ratio error went from
-4.64 % untrimmed (27 C, 1.2 V) to 2.49 % trimmed
+7.15 % untrimmed (27 C, 1.2 V) to 2.79 % trimmed
 (worst of 1.14 / 1.26 V at 0 / 85 C).
 
 ## Outside CI
