@@ -285,7 +285,7 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - a failing circuit passes a bench (decoder_flow's figures met on the wrong loads)
      - The loads are the cell's and the extraction's (gate at 0.26 fF a finger, the array's
        extracted gate wiring, 17 fF of route), flow/constraint.sdc. The check of the routed
-       cells against cells/decoder_lines.sp is not built; listed in signoff/pending
+       cells against cells/decoder_lines.sp is not made yet; listed in signoff/pending
        (line-cells-check).
      - decoder_flow (CI).
    * - D3
