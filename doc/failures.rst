@@ -299,6 +299,18 @@ The level law on the drawn array once the lines drive the gates directly
    rppd fell under its least length (0.5 um at 4.5 um wide, 43.9 ohm wanted), so the branch_wide
    family went to 5 um (s1 0.57 um, s2 3.22 um).
 
+The level law's node with off_sw's gate held at ground
+   Cause: the node run (design/level_law.py --node) that gives the law its node, Y_dev, ties
+   every line to ground, off_sw's gate line t0 among them, where the driver holds t0 low through
+   its output cell (173 ohm). PD2's output admittance follows the load on its input: with t0
+   through that cell the run reads Y_dev 3.1 % lower in conductance and 1.9 fF higher at 27 C,
+   1.2 V (run of 2026-12-21, not kept), and on that node the drawn array's whole-state ratios
+   read +0.26 % at level 2 to +1.12 % at level 7 against their targets (0.02 % on the law's node);
+   the trim law's node table moves by up to 0.45 %. Found in the last read of the change that
+   moved the line drivers, after its CI runs. Fix: not made here (the node run, the law's design
+   run, the trim law and the law bench's stand-in go together); listed in signoff/pending
+   (node-run-termination). The whole driver's benches do not use this node.
+
 The model's front with off_sw's gate held at ground
    Cause: the model's chain block (benches/model_chain.sp) tied every line to ground, so off_sw's
    400-finger gate was an AC short at 16.8 GHz, where the driver has the line's output cell
