@@ -14,10 +14,18 @@ ngspice on it in the run's folder (one thread: the start-up file that the sign-o
   called from inside the run (so the sample keeps its mismatch), the four trimmed sweeps.
 * levels: benches/trim_sweep.sp (levels 1..7 at 27 C, 1.2 V, code 7, this corner's process),
   the power meter's reading and the trim procedure (python3 -m ammlevelpa.trim), then
-  benches/levels.sp at the corner with level 7's trimmed code as `.param c7t`. A part that the
+  benches/levels.sp at the corner with level 7's trimmed code as `.param c7t` and the routed
+  decoder's timing at the Liberty corner of the run's process (`.param dec_dly`, `dec_edge`:
+  slow for ss, fast for ff, typical otherwise; cells/decoder_lines.sp), which decoder.txt in the
+  run's folder keeps for the post script's windows; then benches/levels_idle.sp with the same
+  part and timing: level 7 at the trimmed code as the first level after the operating point
+  (the idle state), one of level 7's readings. A part that the
   procedure refuses runs at code 7 and prints trim_refused = 1 (a row holds it at 0).
 * walk: the same sweep and procedure, then benches/walk.sp at the corner twice: at the six
   trimmed codes (`.param c2t .. c7t`, trimmed = 1), then at code 7 (trimmed = 0).
+* settle: benches/trim_sweep.sp (each level held 4 ns) and benches/settle_sweep.sp (each held
+  until settled, 30 ns) on the same part, the power meter's reading of each and the trim
+  procedure on each (post.settle): how far the 4 ns holds move the ratios and codes.
 * model: the model's block runs (benches/model_array.sp; benches/model_chain.sp with the
   array's instance taken out of the chain, once for the node and the drive at the model's five
   conditions, then once a condition for the gain after the node; benches/model_driver.sp at the
@@ -120,9 +128,12 @@ def ngspice(folder, deck, log):
 
 
 def trim_codes(folder, sweep="sweep0.txt"):
-    """The power meter's reading of the untrimmed sweep, and the trim procedure on it, called as
-    a user calls it: {N: code}."""
-    post.meter(os.path.join(folder, sweep), os.path.join(folder, "levels.csv"))
+    """The power meter's reading of the untrimmed sweep (levels_4ns.csv), taken to a tester's
+    reading of the part (levels held until settled: post.held, levels.csv), and the trim
+    procedure on it, called as a user calls it: {N: code}."""
+    # the 4 ns sweep's reading, then what a tester reads of the same part (held levels)
+    post.meter(os.path.join(folder, sweep), os.path.join(folder, "levels_4ns.csv"))
+    post.held(os.path.join(folder, "levels_4ns.csv"), os.path.join(folder, "levels.csv"))
     res = subprocess.run([sys.executable, "-m", "ammlevelpa.trim", "levels.csv"], cwd=folder,
                          capture_output=True, text=True,
                          env=dict(os.environ, PYTHONPATH=ROOT))
@@ -150,8 +161,14 @@ def run(bench):
         with open(os.path.join(folder, "codes.txt"), "w") as fh:
             fh.write("".join(f"trim{n} = {codes[n]}\n" for n in range(2, 8)))
         params = {f"c{n}t": codes[n] for n in range(2, 8)}
+        # the decoder's clock to its output cells' inputs and their edge at the Liberty corner
+        # of this corner's process (cells/decoder_lines.sp); decoder.txt keeps it for the reader
+        params.update(post.write_decoder(folder, env("SIGNOFF_PROCESS")))
         if bench == "levels":
             ngspice(folder, write_deck(folder, "benches/levels.sp", "run.sp", params), "run.log")
+            # level 7 after a long idle: the first level 7 after the operating point
+            ngspice(folder, write_deck(folder, "benches/levels_idle.sp", "idle.sp", params),
+                    "idle.log")
         else:
             # two runs: the co-simulated decoder does not come back after ngspice's reset
             for trimmed, name in ((1, "walk_trimmed.txt"), (0, "walk.txt")):
@@ -162,8 +179,27 @@ def run(bench):
         post.BENCHES[bench](folder)
     elif bench == "model":
         run_model(folder)
+    elif bench == "settle":
+        run_settle(folder)
     else:
         raise CommandError(f"no command bench {bench!r} (trim, levels, walk, model)")
+
+
+def run_settle(folder):
+    """The settle bench (design review C3; design/settle.toml): a part of this corner's process
+    without mismatch, at 27 C and 1.2 V, swept twice: benches/trim_sweep.sp as the levels bench
+    runs it (each level held 4 ns, sweep_4ns.txt), then benches/settle_sweep.sp with every level
+    held until settled (30 ns, sweep_settled.txt). The power meter's reading of each
+    (levels_4ns.csv, levels_settled.csv), then the figures (post.settle), which call the trim
+    procedure on each reading as a user calls it. Both sweeps are written at ngspice's own time
+    points, as every bench's (benches/settle_sweep.sp says why)."""
+    ngspice(folder, write_deck(folder, "benches/trim_sweep.sp", "sweep_4ns.sp"), "sweep_4ns.log")
+    os.replace(os.path.join(folder, "sweep0.txt"), os.path.join(folder, "sweep_4ns.txt"))
+    ngspice(folder, write_deck(folder, "benches/settle_sweep.sp", "sweep_settled.sp"),
+            "sweep_settled.log")
+    for _, sweep, csv, tl, t0 in post.SETTLE_RUNS:
+        post.meter(os.path.join(folder, sweep), os.path.join(folder, csv), tl=tl, t0=t0)
+    post.settle(folder)
 
 
 XATT = r"^Xatt\s.*$"            # the array's instance in cells/ammlevelpa_rf.sp

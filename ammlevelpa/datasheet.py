@@ -576,7 +576,7 @@ def plot_level7(l7, corners):
         ax.set_xticks(x, corners, fontsize=8)
         ax.set_title(label, fontsize=9)
         ax.grid(alpha=0.3, axis="y")
-    fig.suptitle("Level 7 at the corners (worst of its four readings)", fontsize=10)
+    fig.suptitle("Level 7 at the corners (worst of its five readings)", fontsize=10)
     return _png(fig)
 
 
@@ -852,9 +852,10 @@ four conditions 1.14 / 1.26 V at 0 / 85 C.
 
 ![Level 7 at the corners](level7.png)
 
-Level 7 from the levels bench: output power and PAE at the worst of its four readings (code 7
-after level 6, the trimmed code, and each right after level 0), and the highest collector
-voltage of any HBT over the run.
+Level 7 from the levels bench: output power and PAE at the worst of its five readings (code 7
+after level 6, the trimmed code, each right after level 0, and the trimmed code as the first
+level after the operating point, the idle state), and the highest collector voltage of any HBT
+over the run.
 
 ## Layout
 
@@ -868,13 +869,18 @@ here). """ + d["array_text"] + f"""
     python -m ammlevelpa.trim levels.csv
 
 levels.csv has the header `level,power_dbm` and one row for each level 1..7: the power of the
-held level, every trim code at the untrimmed 7, read by a power meter at 27 C and 1.2 V. The
-procedure prints six lines `trimN = CODE` (N = 2..7, CODE 0..15), to be applied to the static
-pins as trim[(N-2)*4 + b] = bit b of CODE; for a file it cannot use, or a part out of the trim
-range, it prints a message on stderr and exits non-zero.
+level held until the power meter settles, every trim code at the untrimmed 7, read at 27 C and
+1.2 V. The procedure prints six lines `trimN = CODE` (N = 2..7, CODE 0..15), to be applied to
+the static pins as trim[(N-2)*4 + b] = bit b of CODE; for a file it cannot use, or a part out of
+the trim range, it prints a message on stderr and exits non-zero. It aims each ratio read on
+held levels at sqrt(N) h_N, where h_N carries the measured difference between a level held
+until settled and the same level 4 ns into a rising sweep, as the part is used
+(ammlevelpa/held_law.py, from `make settle`; up to 0.7 % at the fast process).
 
 Worked example: the seed of the run's trim bench with the largest untrimmed ratio error
-({d['trim']['where']}). Its power meter reading (spec/trim/{trim_dir}/levels.csv):
+({d['trim']['where']}). The bench reads each level held 4 ns (levels_4ns.csv) and gives the
+procedure what a tester reads of the same part, each level plus the measured held difference
+(spec/trim/{trim_dir}/levels.csv):
 
 ```
 {d['trim']['csv']}

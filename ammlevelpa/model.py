@@ -204,7 +204,9 @@ def draw_deviations(sigmas, rng):
 def trimmed_worst_pct(conds, dev=None):
     """One part: trimmed at condition 0 by the product procedure, its worst |e_N| over the four
     checks. Returns (worst %, codes); raises trim.TrimError when the procedure refuses it."""
-    codes = trim.trim_codes(powers_dbm(conds[0], untrimmed(), dev))
+    # the model's levels are read as the benches read them (held 4 ns): a tester's reading of
+    # the same part first (ammlevelpa.trim.tester_powers), then the product's procedure
+    codes = trim.trim_codes(trim.tester_powers(powers_dbm(conds[0], untrimmed(), dev)))
     worst = 0.0
     for cond in conds[1:]:
         errs = level_errors_pct(cond, codes, dev)

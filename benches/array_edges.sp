@@ -1,12 +1,13 @@
 array_edges: gate edges at the switches from the decoder's output cells, and the kick they give
 * Plain ngspice deck: cells att_array and off_sw by name, ind_q12 (models/ind_q12.lib), the
 * decoder's output cells (cells/decoder_lines.sp); logic high {vddd}.
-* Every line is driven as the decoder drives it: a tr_line ramp 0 -> vddd -> 0 behind the line's
-* output resistance (ro_<line>, cells/decoder_lines.sp) and the 17 fF route of
+* Every line is driven as the decoder drives it: a tr_line ramp 0 -> vddd -> 0 at the input of the
+* line's output cell, the kit's transistors on vddd (line_<line>, cells/decoder_lines.sp), and the
+* 17 fF route of
 * cells/ammlevelpa_rf.sp, straight into the switch's gate (the array and off_sw hold no line
 * driver). First window (1..5 ns): t1 (branch s1, the largest switch) and t0 (off_sw) toggle,
 * every other line is held low. Second window (6..8 ns): all 30 array lines toggle at once. The
-* array's node sits at vdd through the level law's node stand-in (124.6 ohm, 52.43 fF and L2 as
+* array's node sits at vdd through the level law's node stand-in (123.5 ohm, 52.10 fF and L2 as
 * ind_q12 with the law's value, as in benches/array_ac.sp); off_sw's node (PD2's input) through
 * 200 ohm and a Q-12 inductor of 0.632 nH.
 * Prints (10-90 % of vddd at the line, ps; mV):
@@ -20,7 +21,9 @@ array_edges: gate edges at the switches from the decoder's output cells, and the
 * A measurement that fails leaves 1 s in its figure, so it shows as a failed edge, never a pass.
 
 .include cells/decoder_lines.sp
-.param rdev = 124.642 cdev = 52.43f l2val = 0.49822n
+* the decoder's supply (its output cells'), at the decoder's high level
+Vddd vddd 0 {vddd}
+.param rdev = 123.538 cdev = 52.098f l2val = 0.29268n
 .csparam vsup = {vdd}
 .csparam vlog = {vddd}
 Vrf vrf 0 {vdd}
@@ -37,69 +40,69 @@ XLO node vrf ind_q12 l=0.632n
 
 * t1 toggles in both windows; t0 in the first; every other array line in the second
 V1 s1 0 pwl(0 0 1n 0 {1n+tr_line} {vddd} 5n {vddd} {5n+tr_line} 0 6n 0 {6n+tr_line} {vddd} 8n {vddd} {8n+tr_line} 0)
-R1 s1 t1 {ro_t1}
+X1 s1 t1 vddd 0 line_t1
 Cr1 t1 0 17f
 V0 s0 0 pwl(0 0 1n 0 {1n+tr_line} {vddd} 5n {vddd} {5n+tr_line} 0)
-R0 s0 t0 {ro_t0}
+X0 s0 t0 vddd 0 line_t0
 Cr0 t0 0 17f
 VA sa 0 pwl(0 0 6n 0 {6n+tr_line} {vddd} 8n {vddd} {8n+tr_line} 0)
-R_t2 sa t2 {ro_t2}
+X_t2 sa t2 vddd 0 line_t2
 Cr_t2 t2 0 17f
-R_t3 sa t3 {ro_t3}
+X_t3 sa t3 vddd 0 line_t3
 Cr_t3 t3 0 17f
-R_t4 sa t4 {ro_t4}
+X_t4 sa t4 vddd 0 line_t4
 Cr_t4 t4 0 17f
-R_t5 sa t5 {ro_t5}
+X_t5 sa t5 vddd 0 line_t5
 Cr_t5 t5 0 17f
-R_t6 sa t6 {ro_t6}
+X_t6 sa t6 vddd 0 line_t6
 Cr_t6 t6 0 17f
-R_g2_0 sa g2_0 {ro_g0}
+X_g2_0 sa g2_0 vddd 0 line_g0
 Cr_g2_0 g2_0 0 17f
-R_g2_1 sa g2_1 {ro_g1}
+X_g2_1 sa g2_1 vddd 0 line_g1
 Cr_g2_1 g2_1 0 17f
-R_g2_2 sa g2_2 {ro_g2}
+X_g2_2 sa g2_2 vddd 0 line_g2
 Cr_g2_2 g2_2 0 17f
-R_g2_3 sa g2_3 {ro_g3}
+X_g2_3 sa g2_3 vddd 0 line_g3
 Cr_g2_3 g2_3 0 17f
-R_g3_0 sa g3_0 {ro_g4}
+X_g3_0 sa g3_0 vddd 0 line_g4
 Cr_g3_0 g3_0 0 17f
-R_g3_1 sa g3_1 {ro_g5}
+X_g3_1 sa g3_1 vddd 0 line_g5
 Cr_g3_1 g3_1 0 17f
-R_g3_2 sa g3_2 {ro_g6}
+X_g3_2 sa g3_2 vddd 0 line_g6
 Cr_g3_2 g3_2 0 17f
-R_g3_3 sa g3_3 {ro_g7}
+X_g3_3 sa g3_3 vddd 0 line_g7
 Cr_g3_3 g3_3 0 17f
-R_g4_0 sa g4_0 {ro_g8}
+X_g4_0 sa g4_0 vddd 0 line_g8
 Cr_g4_0 g4_0 0 17f
-R_g4_1 sa g4_1 {ro_g9}
+X_g4_1 sa g4_1 vddd 0 line_g9
 Cr_g4_1 g4_1 0 17f
-R_g4_2 sa g4_2 {ro_g10}
+X_g4_2 sa g4_2 vddd 0 line_g10
 Cr_g4_2 g4_2 0 17f
-R_g4_3 sa g4_3 {ro_g11}
+X_g4_3 sa g4_3 vddd 0 line_g11
 Cr_g4_3 g4_3 0 17f
-R_g5_0 sa g5_0 {ro_g12}
+X_g5_0 sa g5_0 vddd 0 line_g12
 Cr_g5_0 g5_0 0 17f
-R_g5_1 sa g5_1 {ro_g13}
+X_g5_1 sa g5_1 vddd 0 line_g13
 Cr_g5_1 g5_1 0 17f
-R_g5_2 sa g5_2 {ro_g14}
+X_g5_2 sa g5_2 vddd 0 line_g14
 Cr_g5_2 g5_2 0 17f
-R_g5_3 sa g5_3 {ro_g15}
+X_g5_3 sa g5_3 vddd 0 line_g15
 Cr_g5_3 g5_3 0 17f
-R_g6_0 sa g6_0 {ro_g16}
+X_g6_0 sa g6_0 vddd 0 line_g16
 Cr_g6_0 g6_0 0 17f
-R_g6_1 sa g6_1 {ro_g17}
+X_g6_1 sa g6_1 vddd 0 line_g17
 Cr_g6_1 g6_1 0 17f
-R_g6_2 sa g6_2 {ro_g18}
+X_g6_2 sa g6_2 vddd 0 line_g18
 Cr_g6_2 g6_2 0 17f
-R_g6_3 sa g6_3 {ro_g19}
+X_g6_3 sa g6_3 vddd 0 line_g19
 Cr_g6_3 g6_3 0 17f
-R_g7_0 sa g7_0 {ro_g20}
+X_g7_0 sa g7_0 vddd 0 line_g20
 Cr_g7_0 g7_0 0 17f
-R_g7_1 sa g7_1 {ro_g21}
+X_g7_1 sa g7_1 vddd 0 line_g21
 Cr_g7_1 g7_1 0 17f
-R_g7_2 sa g7_2 {ro_g22}
+X_g7_2 sa g7_2 vddd 0 line_g22
 Cr_g7_2 g7_2 0 17f
-R_g7_3 sa g7_3 {ro_g23}
+X_g7_3 sa g7_3 vddd 0 line_g23
 Cr_g7_3 g7_3 0 17f
 
 .option method=gear reltol=1e-4
@@ -107,7 +110,10 @@ Cr_g7_3 g7_3 0 17f
 .save v(t0) v(att) v(node) v(s1) v(sa)
 
 .control
-tran 1p 8.6n 0 1p
+* the largest step is 0.999 ps, not 1 ps: a step grid that lands on the sources' breakpoints
+* left ngspice a 2.5e-24 s step at one of them in 5 of 20 trim samples with the
+* output cells as transistors ('Timestep too small'; "Design failures")
+tran 1p 8.6n 0 0.999p
 set numdgt = 6
 let v10 = 0.1*vlog
 let v50 = 0.5*vlog

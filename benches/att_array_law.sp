@@ -25,8 +25,9 @@ att_array_law: the level law of the attenuator array alone at 16.8 GHz, node sta
 * Only catt_x_ohm is held by a row (signoff/att_array.toml); the law's figures are printed for
 * the record of what the drawn array does to the law.
 
-* node stand-in: design/attenuator_node.txt at 27 C, 1.2 V (G = 8.063030e-3 S, C = 52.6052 fF)
-.param rdev = 124.023 cdev = 52.605f
+* node stand-in: design/attenuator_node.txt at 27 C, 1.2 V (G = 8.094660e-3 S, C = 52.0982 fF; the
+* node run of 2026-12-21 with every line of the chain held low through its output cell)
+.param rdev = 123.538 cdev = 52.098f
 .param p2 = 1.0156 p3 = 1.0243 p4 = 1.0305 p5 = 1.0350 p6 = 1.0378 p7 = 1.0413
 .csparam rdev = {rdev}
 .csparam cdev = {cdev}
@@ -46,95 +47,97 @@ XDUT att t1 t2 t3 t4 t5 t6 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g4_0 g4_1 g4_
 * 17 fF route of cells/ammlevelpa_rf.sp, as in the whole driver: at 16.8 GHz an on switch's
 * element depends on its gate's termination (the level law sizes the array for this one)
 .include cells/decoder_lines.sp
+* the decoder's supply (its output cells'), at the decoder's high level
+Vddd vddd 0 {vdd}
 Vs1 t1_s 0 0
-Ro_t1 t1_s t1 {ro_t1}
+Xo_t1 t1_s t1 vddd 0 line_t1
 Cr_t1 t1 0 17f
 Vs2 t2_s 0 0
-Ro_t2 t2_s t2 {ro_t2}
+Xo_t2 t2_s t2 vddd 0 line_t2
 Cr_t2 t2 0 17f
 Vs3 t3_s 0 0
-Ro_t3 t3_s t3 {ro_t3}
+Xo_t3 t3_s t3 vddd 0 line_t3
 Cr_t3 t3 0 17f
 Vs4 t4_s 0 0
-Ro_t4 t4_s t4 {ro_t4}
+Xo_t4 t4_s t4 vddd 0 line_t4
 Cr_t4 t4 0 17f
 Vs5 t5_s 0 0
-Ro_t5 t5_s t5 {ro_t5}
+Xo_t5 t5_s t5 vddd 0 line_t5
 Cr_t5 t5 0 17f
 Vs6 t6_s 0 0
-Ro_t6 t6_s t6 {ro_t6}
+Xo_t6 t6_s t6 vddd 0 line_t6
 Cr_t6 t6 0 17f
 Vt2_0 g2_0_s 0 0
-Ro_g2_0 g2_0_s g2_0 {ro_g0}
+Xo_g2_0 g2_0_s g2_0 vddd 0 line_g0
 Cr_g2_0 g2_0 0 17f
 Vt2_1 g2_1_s 0 0
-Ro_g2_1 g2_1_s g2_1 {ro_g1}
+Xo_g2_1 g2_1_s g2_1 vddd 0 line_g1
 Cr_g2_1 g2_1 0 17f
 Vt2_2 g2_2_s 0 0
-Ro_g2_2 g2_2_s g2_2 {ro_g2}
+Xo_g2_2 g2_2_s g2_2 vddd 0 line_g2
 Cr_g2_2 g2_2 0 17f
 Vt2_3 g2_3_s 0 0
-Ro_g2_3 g2_3_s g2_3 {ro_g3}
+Xo_g2_3 g2_3_s g2_3 vddd 0 line_g3
 Cr_g2_3 g2_3 0 17f
 Vt3_0 g3_0_s 0 0
-Ro_g3_0 g3_0_s g3_0 {ro_g4}
+Xo_g3_0 g3_0_s g3_0 vddd 0 line_g4
 Cr_g3_0 g3_0 0 17f
 Vt3_1 g3_1_s 0 0
-Ro_g3_1 g3_1_s g3_1 {ro_g5}
+Xo_g3_1 g3_1_s g3_1 vddd 0 line_g5
 Cr_g3_1 g3_1 0 17f
 Vt3_2 g3_2_s 0 0
-Ro_g3_2 g3_2_s g3_2 {ro_g6}
+Xo_g3_2 g3_2_s g3_2 vddd 0 line_g6
 Cr_g3_2 g3_2 0 17f
 Vt3_3 g3_3_s 0 0
-Ro_g3_3 g3_3_s g3_3 {ro_g7}
+Xo_g3_3 g3_3_s g3_3 vddd 0 line_g7
 Cr_g3_3 g3_3 0 17f
 Vt4_0 g4_0_s 0 0
-Ro_g4_0 g4_0_s g4_0 {ro_g8}
+Xo_g4_0 g4_0_s g4_0 vddd 0 line_g8
 Cr_g4_0 g4_0 0 17f
 Vt4_1 g4_1_s 0 0
-Ro_g4_1 g4_1_s g4_1 {ro_g9}
+Xo_g4_1 g4_1_s g4_1 vddd 0 line_g9
 Cr_g4_1 g4_1 0 17f
 Vt4_2 g4_2_s 0 0
-Ro_g4_2 g4_2_s g4_2 {ro_g10}
+Xo_g4_2 g4_2_s g4_2 vddd 0 line_g10
 Cr_g4_2 g4_2 0 17f
 Vt4_3 g4_3_s 0 0
-Ro_g4_3 g4_3_s g4_3 {ro_g11}
+Xo_g4_3 g4_3_s g4_3 vddd 0 line_g11
 Cr_g4_3 g4_3 0 17f
 Vt5_0 g5_0_s 0 0
-Ro_g5_0 g5_0_s g5_0 {ro_g12}
+Xo_g5_0 g5_0_s g5_0 vddd 0 line_g12
 Cr_g5_0 g5_0 0 17f
 Vt5_1 g5_1_s 0 0
-Ro_g5_1 g5_1_s g5_1 {ro_g13}
+Xo_g5_1 g5_1_s g5_1 vddd 0 line_g13
 Cr_g5_1 g5_1 0 17f
 Vt5_2 g5_2_s 0 0
-Ro_g5_2 g5_2_s g5_2 {ro_g14}
+Xo_g5_2 g5_2_s g5_2 vddd 0 line_g14
 Cr_g5_2 g5_2 0 17f
 Vt5_3 g5_3_s 0 0
-Ro_g5_3 g5_3_s g5_3 {ro_g15}
+Xo_g5_3 g5_3_s g5_3 vddd 0 line_g15
 Cr_g5_3 g5_3 0 17f
 Vt6_0 g6_0_s 0 0
-Ro_g6_0 g6_0_s g6_0 {ro_g16}
+Xo_g6_0 g6_0_s g6_0 vddd 0 line_g16
 Cr_g6_0 g6_0 0 17f
 Vt6_1 g6_1_s 0 0
-Ro_g6_1 g6_1_s g6_1 {ro_g17}
+Xo_g6_1 g6_1_s g6_1 vddd 0 line_g17
 Cr_g6_1 g6_1 0 17f
 Vt6_2 g6_2_s 0 0
-Ro_g6_2 g6_2_s g6_2 {ro_g18}
+Xo_g6_2 g6_2_s g6_2 vddd 0 line_g18
 Cr_g6_2 g6_2 0 17f
 Vt6_3 g6_3_s 0 0
-Ro_g6_3 g6_3_s g6_3 {ro_g19}
+Xo_g6_3 g6_3_s g6_3 vddd 0 line_g19
 Cr_g6_3 g6_3 0 17f
 Vt7_0 g7_0_s 0 0
-Ro_g7_0 g7_0_s g7_0 {ro_g20}
+Xo_g7_0 g7_0_s g7_0 vddd 0 line_g20
 Cr_g7_0 g7_0 0 17f
 Vt7_1 g7_1_s 0 0
-Ro_g7_1 g7_1_s g7_1 {ro_g21}
+Xo_g7_1 g7_1_s g7_1 vddd 0 line_g21
 Cr_g7_1 g7_1 0 17f
 Vt7_2 g7_2_s 0 0
-Ro_g7_2 g7_2_s g7_2 {ro_g22}
+Xo_g7_2 g7_2_s g7_2 vddd 0 line_g22
 Cr_g7_2 g7_2 0 17f
 Vt7_3 g7_3_s 0 0
-Ro_g7_3 g7_3_s g7_3 {ro_g23}
+Xo_g7_3 g7_3_s g7_3 vddd 0 line_g23
 Cr_g7_3 g7_3 0 17f
 
 .option method=gear reltol=1e-4

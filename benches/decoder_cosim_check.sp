@@ -15,13 +15,17 @@ decoder_cosim_check: the decoder's co-simulation wrapper, clock to lines and lev
 *                 12 instants: 2 in reset, then one for each code of the walk
 *   checks        lines compared (372)
 * A wrong line is also printed as "wrong line NAME at TIME s, level L, reads V V".
-* One run takes about 1 s on one core (2026-12-21: clock to t0 602-604 ps, edges 53 ps 10-90 %;
-* to t1 606 ps, 63 ps; the routed decoder's latest line 600 ps at typical, flow/).
+* Each line leaves through its output cell as the kit's transistors (cells/decoder_lines.sp), the
+* cell's input driven by the co-simulation's bridge at the typical Liberty corner's timing.
+* A run (signoff sim at tt, 2026-12-21): clock to t0 588-591 ps, edges 51-61 ps 10-90 %; to t1
+* 595 ps, 59 ps; no line wrong in 372 checks; the routed decoder's latest line 600 ps at typical
+* (flow/).
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/decoder_cosim.sp
 
 * Decoder supply, typical; .csparam hands it to the control section below.

@@ -118,8 +118,10 @@ Xdut rf_in rf_out vcc vddd gnd iref clk rst_n code0 code1 code2
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-tran 2p 79n 0 2p
-linearize
+* the largest step is 1.999 ps, not 2 ps: a step grid that lands on the sources' breakpoints
+* left ngspice a 2.5e-24 s step at one of them in 5 of 20 trim samples with the
+* output cells as transistors ('Timestep too small'; "Design failures")
+tran 2p 79n 0 1.999p
 wrdata levels.txt v(rf_out) v(rf_in) v(vcc) v(clk) v(code0) v(code1) v(code2) i(Vcc) i(Vddd) v(xdut.xrf.n1) v(xdut.xrf.n2) v(xdut.xrf.n3) v(xdut.xrf.xpa.c) v(xdut.xrf.xpd1.e) v(xdut.xrf.xpd2.e) v(xdut.xrf.xpd3.e) v(xdut.xrf.vb4) v(xdut.xrf.xpa.vf) v(trim20) v(trim21) v(trim22) v(trim23)
 .endc
 .end

@@ -2,7 +2,7 @@ model_chain: the chain with the array taken out: the node's admittance, the driv
 * Block runs of the model bench (python3 -m ammlevelpa.command model; ammlevelpa/model.py). The RF
 * chain as the driver wires it (cells/ammlevelpa_rf.sp), with the attenuator array's instance
 * taken out by the command when it writes the run's copy (every other block, inductor and wire
-* load as drawn up), -20 dBm carrier through 50 ohm, 50 ohm load, every line low through its
+* load as drawn up), -20 dBm carrier through 50 ohm, 50 ohm load, off_sw's line low through its
 * decoder output cell (off_sw off).
 * The attenuator node n2 (PD2's collector, PD3's input, L2) gets a branch to ground: 100 pF,
 * a resistor rx and a source vx (0 V, or a forcing carrier); with rx = 1e12 it is open.
@@ -36,39 +36,44 @@ Rload rf_out 0 50
 .include cells/decoder_lines.sp
 Xdut rf_in rf_out vcc 0 iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13
 + g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 ammlevelpa_rf
-* every line low through its decoder output cell (cells/decoder_lines.sp), as in the driver: at
-* 16.8 GHz the gate's termination is part of off_sw's load on the L1 node
-Ro_t0 t0 0 {ro_t0}
-Ro_t1 t1 0 {ro_t1}
-Ro_t2 t2 0 {ro_t2}
-Ro_t3 t3 0 {ro_t3}
-Ro_t4 t4 0 {ro_t4}
-Ro_t5 t5 0 {ro_t5}
-Ro_t6 t6 0 {ro_t6}
-Ro_g0 g0 0 {ro_g0}
-Ro_g1 g1 0 {ro_g1}
-Ro_g2 g2 0 {ro_g2}
-Ro_g3 g3 0 {ro_g3}
-Ro_g4 g4 0 {ro_g4}
-Ro_g5 g5 0 {ro_g5}
-Ro_g6 g6 0 {ro_g6}
-Ro_g7 g7 0 {ro_g7}
-Ro_g8 g8 0 {ro_g8}
-Ro_g9 g9 0 {ro_g9}
-Ro_g10 g10 0 {ro_g10}
-Ro_g11 g11 0 {ro_g11}
-Ro_g12 g12 0 {ro_g12}
-Ro_g13 g13 0 {ro_g13}
-Ro_g14 g14 0 {ro_g14}
-Ro_g15 g15 0 {ro_g15}
-Ro_g16 g16 0 {ro_g16}
-Ro_g17 g17 0 {ro_g17}
-Ro_g18 g18 0 {ro_g18}
-Ro_g19 g19 0 {ro_g19}
-Ro_g20 g20 0 {ro_g20}
-Ro_g21 g21 0 {ro_g21}
-Ro_g22 g22 0 {ro_g22}
-Ro_g23 g23 0 {ro_g23}
+* off_sw's line t0 low through its decoder output cell, the kit's transistors on vddd
+* (cells/decoder_lines.sp), the cell's input at ground, as in the driver: at 16.8 GHz the
+* gate's termination is part of off_sw's load on the L1 node. The array's 30 lines lead
+* nowhere once the command takes the array out (each is its 17 fF of route alone): a 0 V
+* source holds each, and no output cell is simulated for them.
+Xl_t0 0 t0 vddd 0 line_t0
+Vnc_t1 t1 0 0
+Vnc_t2 t2 0 0
+Vnc_t3 t3 0 0
+Vnc_t4 t4 0 0
+Vnc_t5 t5 0 0
+Vnc_t6 t6 0 0
+Vnc_g0 g0 0 0
+Vnc_g1 g1 0 0
+Vnc_g2 g2 0 0
+Vnc_g3 g3 0 0
+Vnc_g4 g4 0 0
+Vnc_g5 g5 0 0
+Vnc_g6 g6 0 0
+Vnc_g7 g7 0 0
+Vnc_g8 g8 0 0
+Vnc_g9 g9 0 0
+Vnc_g10 g10 0 0
+Vnc_g11 g11 0 0
+Vnc_g12 g12 0 0
+Vnc_g13 g13 0 0
+Vnc_g14 g14 0 0
+Vnc_g15 g15 0 0
+Vnc_g16 g16 0 0
+Vnc_g17 g17 0 0
+Vnc_g18 g18 0 0
+Vnc_g19 g19 0 0
+Vnc_g20 g20 0 0
+Vnc_g21 g21 0 0
+Vnc_g22 g22 0 0
+Vnc_g23 g23 0 0
+* the decoder's supply follows vdd
+Vddd vddd 0 {vdd}
 
 * probe current for the node run
 Inode 0 xdut.n2 dc 0 ac 0
@@ -110,8 +115,11 @@ if run eq 1
     alterparam rx = 1m
     reset
     option temp = $&tv
-    tran 1p 2.2n 0 1p
-    linearize
+    * the largest step is 0.999 ps here and 1.999 ps below, not 1 and 2 ps: a step grid that
+    * lands on the sources' breakpoints
+    * left ngspice a 2.5e-24 s step at one of them in 5 of 20 trim samples with the output
+    * cells as transistors ('Timestep too small'; "Design failures")
+    tran 1p 2.2n 0 0.999p
     wrdata drive$kv i(vsx)
     destroy all
     setplot const
@@ -123,8 +131,7 @@ if run eq 2
   alterparam arf = 0
   reset
   option temp = $&tc
-  tran 2p 14.5n 0 2p
-  linearize
+  tran 2p 14.5n 0 1.999p
   wrdata gain.txt v(rf_out) v(env)
 end
 .endc

@@ -75,67 +75,43 @@ Rp10 e10 p10 50
 .param st0=1 st1=1 st2=1 st3=1 st4=1 st5=1 st6=1
 .param sg0=0 sg1=0 sg2=0 sg3=0 sg4=0 sg5=0 sg6=0 sg7=0 sg8=0 sg9=0 sg10=0 sg11=0 sg12=0 sg13=0 sg14=0 sg15=0 sg16=0 sg17=0 sg18=0 sg19=0 sg20=0 sg21=0 sg22=0 sg23=0
 Vt0 t0_s gnd dc {vdd*st0}
-Rt0 t0_s t0 {ro_t0}
 Vt1 t1_s gnd dc {vdd*st1}
-Rt1 t1_s t1 {ro_t1}
 Vt2 t2_s gnd dc {vdd*st2}
-Rt2 t2_s t2 {ro_t2}
 Vt3 t3_s gnd dc {vdd*st3}
-Rt3 t3_s t3 {ro_t3}
 Vt4 t4_s gnd dc {vdd*st4}
-Rt4 t4_s t4 {ro_t4}
 Vt5 t5_s gnd dc {vdd*st5}
-Rt5 t5_s t5 {ro_t5}
 Vt6 t6_s gnd dc {vdd*st6}
-Rt6 t6_s t6 {ro_t6}
 Vg0 g0_s gnd dc {vdd*sg0}
-Rg0 g0_s g0 {ro_g0}
 Vg1 g1_s gnd dc {vdd*sg1}
-Rg1 g1_s g1 {ro_g1}
 Vg2 g2_s gnd dc {vdd*sg2}
-Rg2 g2_s g2 {ro_g2}
 Vg3 g3_s gnd dc {vdd*sg3}
-Rg3 g3_s g3 {ro_g3}
 Vg4 g4_s gnd dc {vdd*sg4}
-Rg4 g4_s g4 {ro_g4}
 Vg5 g5_s gnd dc {vdd*sg5}
-Rg5 g5_s g5 {ro_g5}
 Vg6 g6_s gnd dc {vdd*sg6}
-Rg6 g6_s g6 {ro_g6}
 Vg7 g7_s gnd dc {vdd*sg7}
-Rg7 g7_s g7 {ro_g7}
 Vg8 g8_s gnd dc {vdd*sg8}
-Rg8 g8_s g8 {ro_g8}
 Vg9 g9_s gnd dc {vdd*sg9}
-Rg9 g9_s g9 {ro_g9}
 Vg10 g10_s gnd dc {vdd*sg10}
-Rg10 g10_s g10 {ro_g10}
 Vg11 g11_s gnd dc {vdd*sg11}
-Rg11 g11_s g11 {ro_g11}
 Vg12 g12_s gnd dc {vdd*sg12}
-Rg12 g12_s g12 {ro_g12}
 Vg13 g13_s gnd dc {vdd*sg13}
-Rg13 g13_s g13 {ro_g13}
 Vg14 g14_s gnd dc {vdd*sg14}
-Rg14 g14_s g14 {ro_g14}
 Vg15 g15_s gnd dc {vdd*sg15}
-Rg15 g15_s g15 {ro_g15}
 Vg16 g16_s gnd dc {vdd*sg16}
-Rg16 g16_s g16 {ro_g16}
 Vg17 g17_s gnd dc {vdd*sg17}
-Rg17 g17_s g17 {ro_g17}
 Vg18 g18_s gnd dc {vdd*sg18}
-Rg18 g18_s g18 {ro_g18}
 Vg19 g19_s gnd dc {vdd*sg19}
-Rg19 g19_s g19 {ro_g19}
 Vg20 g20_s gnd dc {vdd*sg20}
-Rg20 g20_s g20 {ro_g20}
 Vg21 g21_s gnd dc {vdd*sg21}
-Rg21 g21_s g21 {ro_g21}
 Vg22 g22_s gnd dc {vdd*sg22}
-Rg22 g22_s g22 {ro_g22}
 Vg23 g23_s gnd dc {vdd*sg23}
-Rg23 g23_s g23 {ro_g23}
+* the decoder's output cells as the kit's transistors on vddd (cells/decoder_lines.sp), each
+* driven at its input by the source above, straight into its line
+Xlines t0_s t1_s t2_s t3_s t4_s t5_s t6_s g0_s g1_s g2_s g3_s g4_s g5_s g6_s g7_s g8_s
++ g9_s g10_s g11_s g12_s g13_s g14_s g15_s g16_s g17_s g18_s g19_s g20_s g21_s g22_s g23_s
++ t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 vddd gnd decoder_lines
+* the decoder's supply follows vdd
+Vddd vddd gnd {vdd}
 
 .control
 * state 0: level 0, trim code 7 on the active level

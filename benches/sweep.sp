@@ -1,9 +1,9 @@
 * sweep: the RF chain holding levels 1..7 in turn, for the trim procedure's input and its check
 * Bench circuit, included by benches/trim.sp and benches/trim_levels.sp (their control sections
 * run it). The RF chain (ammlevelpa_rf) with a -20 dBm carrier through 50 ohm and its 50 ohm
-* load; the decoder's 31 lines driven by sources through the decoder's output cells (each line's
-* ramp and output resistance, cells/decoder_lines.sp, as in cells/decoder_cosim.sp) straight into
-* the switches' gates. The levels rise one at a time, as a
+* load; the decoder's 31 lines driven through the decoder's output cells as the kit's transistors
+* on vddd (cells/decoder_lines.sp, as in cells/decoder_cosim.sp), each cell's input driven by a
+* source with the routed decoder's edge (tr_line), straight into the switches' gates. The levels rise one at a time, as a
 * part is measured level by level on a power meter: level 1 from 0 to t0s (the bias starts
 * settled from the operating point, and the PA's self-heating at level 1 is close to its
 * quiescent state), then levels 2..7 for tls each, the lines changing at t0s + tls (N - 2).
@@ -32,70 +32,46 @@ Rload rf_out gnd 50
 Xdut rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13
 + g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 ammlevelpa_rf
 
-* decoder lines through the output cells' resistance: t_k high at levels 1..k (t0, level 0,
-* stays low); g lines from the trim codes during their level's slot
+* the output cells' inputs: t_k high at levels 1..k (t0, level 0, stays low); g lines from the
+* trim codes during their level's slot
 Vt0 t0_s gnd 0
-Rt0 t0_s t0 {ro_t0}
 Vt1 t1_s gnd pwl(0 {vdd} {t0s} {vdd} {t0s+tr_line} 0)
-Rt1 t1_s t1 {ro_t1}
 Vt2 t2_s gnd pwl(0 {vdd} {t0s+1*tls} {vdd} {t0s+1*tls+tr_line} 0)
-Rt2 t2_s t2 {ro_t2}
 Vt3 t3_s gnd pwl(0 {vdd} {t0s+2*tls} {vdd} {t0s+2*tls+tr_line} 0)
-Rt3 t3_s t3 {ro_t3}
 Vt4 t4_s gnd pwl(0 {vdd} {t0s+3*tls} {vdd} {t0s+3*tls+tr_line} 0)
-Rt4 t4_s t4 {ro_t4}
 Vt5 t5_s gnd pwl(0 {vdd} {t0s+4*tls} {vdd} {t0s+4*tls+tr_line} 0)
-Rt5 t5_s t5 {ro_t5}
 Vt6 t6_s gnd pwl(0 {vdd} {t0s+5*tls} {vdd} {t0s+5*tls+tr_line} 0)
-Rt6 t6_s t6 {ro_t6}
 Vg0 g0_s gnd pwl(0 0 {t0s} 0 {t0s+tr_line} {vdd*(floor(c2/1)-2*floor(c2/2))} {t0s+1*tls} {vdd*(floor(c2/1)-2*floor(c2/2))} {t0s+1*tls+tr_line} 0)
-Rg0 g0_s g0 {ro_g0}
 Vg1 g1_s gnd pwl(0 0 {t0s} 0 {t0s+tr_line} {vdd*(floor(c2/2)-2*floor(c2/4))} {t0s+1*tls} {vdd*(floor(c2/2)-2*floor(c2/4))} {t0s+1*tls+tr_line} 0)
-Rg1 g1_s g1 {ro_g1}
 Vg2 g2_s gnd pwl(0 0 {t0s} 0 {t0s+tr_line} {vdd*(floor(c2/4)-2*floor(c2/8))} {t0s+1*tls} {vdd*(floor(c2/4)-2*floor(c2/8))} {t0s+1*tls+tr_line} 0)
-Rg2 g2_s g2 {ro_g2}
 Vg3 g3_s gnd pwl(0 0 {t0s} 0 {t0s+tr_line} {vdd*(floor(c2/8)-2*floor(c2/16))} {t0s+1*tls} {vdd*(floor(c2/8)-2*floor(c2/16))} {t0s+1*tls+tr_line} 0)
-Rg3 g3_s g3 {ro_g3}
 Vg4 g4_s gnd pwl(0 0 {t0s+1*tls} 0 {t0s+1*tls+tr_line} {vdd*(floor(c3/1)-2*floor(c3/2))} {t0s+2*tls} {vdd*(floor(c3/1)-2*floor(c3/2))} {t0s+2*tls+tr_line} 0)
-Rg4 g4_s g4 {ro_g4}
 Vg5 g5_s gnd pwl(0 0 {t0s+1*tls} 0 {t0s+1*tls+tr_line} {vdd*(floor(c3/2)-2*floor(c3/4))} {t0s+2*tls} {vdd*(floor(c3/2)-2*floor(c3/4))} {t0s+2*tls+tr_line} 0)
-Rg5 g5_s g5 {ro_g5}
 Vg6 g6_s gnd pwl(0 0 {t0s+1*tls} 0 {t0s+1*tls+tr_line} {vdd*(floor(c3/4)-2*floor(c3/8))} {t0s+2*tls} {vdd*(floor(c3/4)-2*floor(c3/8))} {t0s+2*tls+tr_line} 0)
-Rg6 g6_s g6 {ro_g6}
 Vg7 g7_s gnd pwl(0 0 {t0s+1*tls} 0 {t0s+1*tls+tr_line} {vdd*(floor(c3/8)-2*floor(c3/16))} {t0s+2*tls} {vdd*(floor(c3/8)-2*floor(c3/16))} {t0s+2*tls+tr_line} 0)
-Rg7 g7_s g7 {ro_g7}
 Vg8 g8_s gnd pwl(0 0 {t0s+2*tls} 0 {t0s+2*tls+tr_line} {vdd*(floor(c4/1)-2*floor(c4/2))} {t0s+3*tls} {vdd*(floor(c4/1)-2*floor(c4/2))} {t0s+3*tls+tr_line} 0)
-Rg8 g8_s g8 {ro_g8}
 Vg9 g9_s gnd pwl(0 0 {t0s+2*tls} 0 {t0s+2*tls+tr_line} {vdd*(floor(c4/2)-2*floor(c4/4))} {t0s+3*tls} {vdd*(floor(c4/2)-2*floor(c4/4))} {t0s+3*tls+tr_line} 0)
-Rg9 g9_s g9 {ro_g9}
 Vg10 g10_s gnd pwl(0 0 {t0s+2*tls} 0 {t0s+2*tls+tr_line} {vdd*(floor(c4/4)-2*floor(c4/8))} {t0s+3*tls} {vdd*(floor(c4/4)-2*floor(c4/8))} {t0s+3*tls+tr_line} 0)
-Rg10 g10_s g10 {ro_g10}
 Vg11 g11_s gnd pwl(0 0 {t0s+2*tls} 0 {t0s+2*tls+tr_line} {vdd*(floor(c4/8)-2*floor(c4/16))} {t0s+3*tls} {vdd*(floor(c4/8)-2*floor(c4/16))} {t0s+3*tls+tr_line} 0)
-Rg11 g11_s g11 {ro_g11}
 Vg12 g12_s gnd pwl(0 0 {t0s+3*tls} 0 {t0s+3*tls+tr_line} {vdd*(floor(c5/1)-2*floor(c5/2))} {t0s+4*tls} {vdd*(floor(c5/1)-2*floor(c5/2))} {t0s+4*tls+tr_line} 0)
-Rg12 g12_s g12 {ro_g12}
 Vg13 g13_s gnd pwl(0 0 {t0s+3*tls} 0 {t0s+3*tls+tr_line} {vdd*(floor(c5/2)-2*floor(c5/4))} {t0s+4*tls} {vdd*(floor(c5/2)-2*floor(c5/4))} {t0s+4*tls+tr_line} 0)
-Rg13 g13_s g13 {ro_g13}
 Vg14 g14_s gnd pwl(0 0 {t0s+3*tls} 0 {t0s+3*tls+tr_line} {vdd*(floor(c5/4)-2*floor(c5/8))} {t0s+4*tls} {vdd*(floor(c5/4)-2*floor(c5/8))} {t0s+4*tls+tr_line} 0)
-Rg14 g14_s g14 {ro_g14}
 Vg15 g15_s gnd pwl(0 0 {t0s+3*tls} 0 {t0s+3*tls+tr_line} {vdd*(floor(c5/8)-2*floor(c5/16))} {t0s+4*tls} {vdd*(floor(c5/8)-2*floor(c5/16))} {t0s+4*tls+tr_line} 0)
-Rg15 g15_s g15 {ro_g15}
 Vg16 g16_s gnd pwl(0 0 {t0s+4*tls} 0 {t0s+4*tls+tr_line} {vdd*(floor(c6/1)-2*floor(c6/2))} {t0s+5*tls} {vdd*(floor(c6/1)-2*floor(c6/2))} {t0s+5*tls+tr_line} 0)
-Rg16 g16_s g16 {ro_g16}
 Vg17 g17_s gnd pwl(0 0 {t0s+4*tls} 0 {t0s+4*tls+tr_line} {vdd*(floor(c6/2)-2*floor(c6/4))} {t0s+5*tls} {vdd*(floor(c6/2)-2*floor(c6/4))} {t0s+5*tls+tr_line} 0)
-Rg17 g17_s g17 {ro_g17}
 Vg18 g18_s gnd pwl(0 0 {t0s+4*tls} 0 {t0s+4*tls+tr_line} {vdd*(floor(c6/4)-2*floor(c6/8))} {t0s+5*tls} {vdd*(floor(c6/4)-2*floor(c6/8))} {t0s+5*tls+tr_line} 0)
-Rg18 g18_s g18 {ro_g18}
 Vg19 g19_s gnd pwl(0 0 {t0s+4*tls} 0 {t0s+4*tls+tr_line} {vdd*(floor(c6/8)-2*floor(c6/16))} {t0s+5*tls} {vdd*(floor(c6/8)-2*floor(c6/16))} {t0s+5*tls+tr_line} 0)
-Rg19 g19_s g19 {ro_g19}
 Vg20 g20_s gnd pwl(0 0 {t0s+5*tls} 0 {t0s+5*tls+tr_line} {vdd*(floor(c7/1)-2*floor(c7/2))})
-Rg20 g20_s g20 {ro_g20}
 Vg21 g21_s gnd pwl(0 0 {t0s+5*tls} 0 {t0s+5*tls+tr_line} {vdd*(floor(c7/2)-2*floor(c7/4))})
-Rg21 g21_s g21 {ro_g21}
 Vg22 g22_s gnd pwl(0 0 {t0s+5*tls} 0 {t0s+5*tls+tr_line} {vdd*(floor(c7/4)-2*floor(c7/8))})
-Rg22 g22_s g22 {ro_g22}
 Vg23 g23_s gnd pwl(0 0 {t0s+5*tls} 0 {t0s+5*tls+tr_line} {vdd*(floor(c7/8)-2*floor(c7/16))})
-Rg23 g23_s g23 {ro_g23}
+* the decoder's output cells as the kit's transistors on vddd (cells/decoder_lines.sp), each
+* driven at its input by the source above, straight into its line
+Xlines t0_s t1_s t2_s t3_s t4_s t5_s t6_s g0_s g1_s g2_s g3_s g4_s g5_s g6_s g7_s g8_s
++ g9_s g10_s g11_s g12_s g13_s g14_s g15_s g16_s g17_s g18_s g19_s g20_s g21_s g22_s g23_s
++ t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 vddd gnd decoder_lines
+* the decoder's supply follows vdd
+Vddd vddd gnd {vdd}
 
 .save v(rf_out) v(vcc) i(Vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 .save v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11)

@@ -15,8 +15,10 @@ set wr_vecnames
 alterparam vdd=1.2
 reset
 option temp=27
-tran 2p 27.5n 0 2p
-linearize
+* the largest step is 1.999 ps, not 2 ps: a step grid that lands on the sources' breakpoints
+* left ngspice a 2.5e-24 s step at one of them in 5 of 20 trim samples with the
+* output cells as transistors ('Timestep too small'; "Design failures")
+tran 2p 27.5n 0 1.999p
 wrdata sweep0.txt v(rf_out) v(vcc) i(vcc) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15) v(g16) v(g17) v(g18) v(g19) v(g20) v(g21) v(g22) v(g23) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.xpa.c)
 .endc
 .end

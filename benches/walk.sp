@@ -111,8 +111,10 @@ Xdut rf_in rf_out vcc vddd gnd iref clk rst_n code0 code1 code2
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-tran 2p 48.5n 0 2p
-linearize
+* the largest step is 1.999 ps, not 2 ps: a step grid that lands on the sources' breakpoints
+* left ngspice a 2.5e-24 s step at one of them in 5 of 20 trim samples with the
+* output cells as transistors ('Timestep too small'; "Design failures")
+tran 2p 48.5n 0 1.999p
 wrdata walk.txt v(rf_out) v(vcc) v(code0) v(code1) v(code2) v(xdut.xrf.n1) v(xdut.xrf.n2) v(xdut.xrf.n3) v(xdut.xrf.xpa.c) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23)
 .endc
 .end

@@ -11,7 +11,7 @@
 * prints l2_nh): it tunes the attenuator node at level 7, mid trim, with the extracted array's
 * capacitance.
 .param l1_nh = 1.025
-.param l2_nh = 0.29662
+.param l2_nh = 0.29268
 .param l3_nh = 0.4962
 .subckt ammlevelpa_rf rf_in rf_out vcc gnd iref t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23
 Xbias iref vb1 vb2 vb3 vb4 vcc gnd bias

@@ -1,14 +1,15 @@
 * decoder_cosim: the decoder (rtl/decoder.sv) inside a transistor-level netlist.
 * ngspice's d_cosim runs it in Icarus Verilog (top decoder_cosim, rtl/decoder_cosim.sv,
 * compiled by logic/decoder.mk to build/logic/decoder.vvp); XSPICE bridges carry the
-* pins across, and each of the 31 lines leaves through the output resistance of the standard
-* cell that drives it (cells/decoder_lines.sp), straight into its switch's gate, so the switch
-* sees a real edge.
+* pins across. Each of the 31 lines leaves through the kit's transistor netlist of the output
+* cell that the routed decoder puts on it (cells/decoder_lines.sp, on the vddd net), straight
+* into its switch's gate: the output bridge drives that cell's input pin A, so the line's edge,
+* its drive and its termination at 16.8 GHz are the cell's own at the corner.
 *
 * Ports: clk rst_n code0..code2 trim0..trim23 (trim[(N-2)*4 + b] = trimN[b]),
 *        t0..t6 g0..g23 (g[(N-2)*4 + b] = g_N[b]), vddd gnd.
-* Levels: inputs switch at half of the vddd port's voltage; the output bridges swing
-*        from 0 to the deck's .param vddd, which must equal the vddd port's voltage.
+* Levels: inputs switch at half of the vddd port's voltage; the output bridges swing the cells'
+*        inputs from 0 to the deck's .param vddd, which must equal the vddd port's voltage.
 * Path: d_cosim's Icarus interface takes the compiled design from sim_args[0], with
 *        no default (ngspice 45 stops with a segmentation fault without sim_args),
 *        so it is given in full. $ROOT is the project's root, which the sign-off run
@@ -17,18 +18,18 @@
 *        input file." and runs on with every line low. The build writes
 *        build/logic/decoder_cosim.inc beside the design, and this file includes it,
 *        so that a deck run before the build stops with an error instead.
-* Timing: clock at vddd/2 to line at vddd/2 is about 600 ps on t0, the routed decoder's latest
-*        line at typical (its clock tree, flip-flop and output buffer: the decoder through
-*        OpenROAD, flow/, 1.2 V, 25 C; lines 527-600 ps; 394 ps at the fast and 942 ps at the
-*        slow Liberty corner, which this wrapper does not follow: one delay serves every line and
-*        corner): the input bridge (1 ps), the co-simulation's output delay (574 ps), the output
-*        bridge's tr_line ramp and each line's output resistance into its load
-*        (benches/decoder_cosim_check.sp prints it on t0 and t1; the routed lines' edges are
-*        25-58 ps 20-80 % at typical, cells/decoder_lines.sp).
-* At time zero d_cosim holds every line low until the reset reaches the lines, one
+* Timing: .param dec_dly and dec_edge set the clock pin to output-cell input delay and the edge
+*        at the cells' inputs (10-90 %). They default to the routed decoder's figures at the
+*        typical Liberty corner (cells/decoder_lines.sp: dec_in_dly_typ, dec_in_edge_typ, the
+*        latest line's clock tree and flip-flop, from the flow); the benches that run the decoder
+*        set them to the slow or fast Liberty corner's figures at the corresponding process
+*        (ammlevelpa/command.py). The output cell's own delay and edge into its line are
+*        simulated. benches/decoder_cosim_check.sp prints clock to line on t0 and t1.
+* At time zero d_cosim holds every output low until the reset reaches the lines, one
 *        clock-to-line delay later; the lines then read level 0.
 
 .include cells/decoder_lines.sp
+.param dec_dly = {dec_in_dly_typ} dec_edge = {dec_in_edge_typ}
 .subckt decoder_cosim clk rst_n code0 code1 code2
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
 + trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23
@@ -85,7 +86,8 @@ Ain [ %vd(trim23 th) %vd(trim22 th) %vd(trim21 th) %vd(trim20 th) %vd(trim19 th)
 .model dec_adc adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 
 * The decoder, one output vector most significant bit first: dout = {g[23:0], t[6:0]}.
-* delay: the routed decoder's clock to line at typical, less the output ramp and RC below.
+* delay: the routed decoder's clock pin to the output cells' inputs at the corner (dec_dly), less
+* the bridge's half edge (the input bridge's 1 ps is negligible).
 .include $ROOT/build/logic/decoder_cosim.inc
 Adec [ d_trim23 d_trim22 d_trim21 d_trim20 d_trim19 d_trim18 d_trim17 d_trim16 d_trim15
 + d_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_trim9 d_trim8 d_trim7 d_trim6 d_trim5
@@ -93,52 +95,24 @@ Adec [ d_trim23 d_trim22 d_trim21 d_trim20 d_trim19 d_trim18 d_trim17 d_trim16 d
 + [ d_g23 d_g22 d_g21 d_g20 d_g19 d_g18 d_g17 d_g16 d_g15 d_g14 d_g13 d_g12 d_g11 d_g10
 + d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 ] dec_vlog
 .model dec_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/decoder.vvp"]
-+ delay=574p
++ delay={dec_dly-dec_edge/1.6}
 
-* Outputs: tr_line ramps between gnd and vddd (the default is 1 ns); an unknown line
-* sits at vddd/2, where the check bench sees it.
+* Outputs: ramps between gnd and vddd at each output cell's input, 0-100 % in dec_edge / 0.8 (the
+* default is 1 ns); an unknown output sits at vddd/2, where the cell amplifies it and the check
+* bench sees it.
 Aout [ d_g23 d_g22 d_g21 d_g20 d_g19 d_g18 d_g17 d_g16 d_g15 d_g14 d_g13 d_g12 d_g11
 + d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1
 + d_t0 ]
 + [ a_g23 a_g22 a_g21 a_g20 a_g19 a_g18 a_g17 a_g16 a_g15 a_g14 a_g13 a_g12 a_g11 a_g10
 + a_g9 a_g8 a_g7 a_g6 a_g5 a_g4 a_g3 a_g2 a_g1 a_g0 a_t6 a_t5 a_t4 a_t3 a_t2 a_t1 a_t0 ] dec_dac
 .model dec_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
-+ t_rise={tr_line} t_fall={tr_line}
++ t_rise={dec_edge/0.8} t_fall={dec_edge/0.8}
 
-* Output of every line: the output cell that the flow put on it, as its equivalent output
-* resistance ro_<line> (cells/decoder_lines.sp), straight into the switch's gate and the route.
-* A behavioural stand-in for the logic's output stage, kept to resistors so that the whole
-* driver's transient is not slowed by the logic's transistors.
-Ro_t0 a_t0 t0 {ro_t0}
-Ro_t1 a_t1 t1 {ro_t1}
-Ro_t2 a_t2 t2 {ro_t2}
-Ro_t3 a_t3 t3 {ro_t3}
-Ro_t4 a_t4 t4 {ro_t4}
-Ro_t5 a_t5 t5 {ro_t5}
-Ro_t6 a_t6 t6 {ro_t6}
-Ro_g0 a_g0 g0 {ro_g0}
-Ro_g1 a_g1 g1 {ro_g1}
-Ro_g2 a_g2 g2 {ro_g2}
-Ro_g3 a_g3 g3 {ro_g3}
-Ro_g4 a_g4 g4 {ro_g4}
-Ro_g5 a_g5 g5 {ro_g5}
-Ro_g6 a_g6 g6 {ro_g6}
-Ro_g7 a_g7 g7 {ro_g7}
-Ro_g8 a_g8 g8 {ro_g8}
-Ro_g9 a_g9 g9 {ro_g9}
-Ro_g10 a_g10 g10 {ro_g10}
-Ro_g11 a_g11 g11 {ro_g11}
-Ro_g12 a_g12 g12 {ro_g12}
-Ro_g13 a_g13 g13 {ro_g13}
-Ro_g14 a_g14 g14 {ro_g14}
-Ro_g15 a_g15 g15 {ro_g15}
-Ro_g16 a_g16 g16 {ro_g16}
-Ro_g17 a_g17 g17 {ro_g17}
-Ro_g18 a_g18 g18 {ro_g18}
-Ro_g19 a_g19 g19 {ro_g19}
-Ro_g20 a_g20 g20 {ro_g20}
-Ro_g21 a_g21 g21 {ro_g21}
-Ro_g22 a_g22 g22 {ro_g22}
-Ro_g23 a_g23 g23 {ro_g23}
+* Output of every line: the output cell that the routed decoder puts on it, as the kit's
+* transistors on vddd (cells/decoder_lines.sp), straight into the switch's gate and the route.
+Xcells a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_t6 a_g0 a_g1 a_g2 a_g3 a_g4 a_g5 a_g6 a_g7 a_g8 a_g9
++ a_g10 a_g11 a_g12 a_g13 a_g14 a_g15 a_g16 a_g17 a_g18 a_g19 a_g20 a_g21 a_g22 a_g23
++ t0 t1 t2 t3 t4 t5 t6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19
++ g20 g21 g22 g23 vddd gnd decoder_lines
 .ends decoder_cosim
 

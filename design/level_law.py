@@ -14,7 +14,9 @@ place.  With Y(L) the admittance that the array presents at `att` in the state o
 Every element (branch s_k, trim bit of level N) is one nMOS switch on the node side of its
 resistor; on, it is R_seg in series with Ron (plus the switch's channel and junction capacitance);
 off, it is the switch's drain capacitance.  Both are taken from the kit by simulation, never from
-a lumped guess.
+a lumped guess, with each switch's gate held as the driver holds it: through its line's decoder
+output cell, the kit's transistor netlist of the cell (cells/decoder_lines.sp), and the line's
+17 fF route.  The node run holds every line of the chain the same way, low.
 
 Targets (architecture, "Level coding" and "The attenuator"):
   * A_N / A_1 = sqrt(N) * p_N, N = 2..7, each at its own trim code 7 (the untrimmed state), with
@@ -36,6 +38,14 @@ Usage:
   python3 design/level_law.py --bench LOG   the law with the admittances that benches/array_ac.sp
                                             printed into LOG, compared with the bench's own ratios
                                             and with the targets (0.05 % each, else it fails)
+  python3 design/level_law.py --node        the node run: the chain without the array, every line
+                                            low through its output cell; writes
+                                            design/attenuator_node.txt, which the other modes read
+  python3 design/level_law.py --extracted R --write
+                                            the design run: up to R rounds of resizing each rppd
+                                            on the drawn and extracted array (each round draws and
+                                            extracts again); rewrites the generated section
+  --slope 2=S2,...,7=S7                     output slopes s_N (the node's LSB is 2.15 % / s_N)
   --predistort 2=1.0,3=1.0,...,7=1.0        factors p_N on the targets A_N/A_1 (any subset of
                                             N = 2..7; the others stay 1.0), in every mode; in
                                             bench mode they must be the bench's own (its pre_lN)
@@ -58,9 +68,11 @@ Q_L2 = 12.0                     # models/ind_q12.lib: R = w0 L / 12, the same R 
 # The attenuator node's own admittance at 16.8 GHz, without the array and without L2 (node mode,
 # --node): the driver's chain (cells/ammlevelpa_rf.sp with its cells as they are, the array
 # removed, L2 replaced by an ideal 1 uH feed) biased at typical, small signal, at 27 C and
-# 1.2 V and at every end of temperature (0, 85 C) and supply (1.14, 1.26 V).  It includes
-# PD2's de-Q rppd, PD3's input and the node's estimated wire load outside the array.  The run
-# writes design/attenuator_node.txt, which design mode reads.
+# 1.2 V and at every end of temperature (0, 85 C) and supply (1.14, 1.26 V), every line of the
+# chain held low as the driver holds it, through its decoder output cell on vddd (off_sw's t0
+# included: its gate's termination is part of off_sw's load on PD2's input, which PD2's output
+# follows).  It includes PD2's de-Q rppd, PD3's input and the chain's estimated wire load on the
+# node.  The run writes design/attenuator_node.txt, which design mode reads.
 NODE_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'attenuator_node.txt')
 NODE_PVT = [(t, v) for t in (0, 27, 85) for v in (1.14, 1.2, 1.26)]
 Q_PLAN = 3.0                    # the plan's loaded Q of the node, for the off-capacitance rule
@@ -104,31 +116,56 @@ WIDE = ('s1', 's2')
 def family(e):
     return 'branch_wide' if e in WIDE else 'branch' if e in BRANCHES else 'trim'
 # Every switch's gate is its line, driven by the decoder's output cell for it: the array holds no
-# line driver (cells/att_array.sp).  At 16.8 GHz an on element's admittance depends on its gate's
-# termination, so every deck here holds each line as the whole driver does: a DC source behind
-# the line's output-cell resistance (cells/decoder_lines.sp, ro_<line>) with the 17 fF route of
-# cells/ammlevelpa_rf.sp on the line.
+# line driver (cells/att_array.sp).  At 16.8 GHz an element's on and off admittance depend on its
+# gate's termination (the gate's charge flows through the cell), so every deck here holds each
+# line as the whole driver does: through its output cell, the kit's own transistor netlist
+# (cells/decoder_lines.sp, one subcircuit line_<name> a y vddd gnd a line, over the kit's
+# standard-cell SPICE view), the cell's input at 0 or at the supply from a DC source, the cell on
+# a vddd source at the deck's supply, with the 17 fF route of cells/ammlevelpa_rf.sp on the line.
 LINE_CELLS = os.path.join(ROOT, 'cells', 'decoder_lines.sp')
 ROUTE_F = 17e-15
 
 
-def line_ro():
-    """{array line name: its decoder output cell's resistance, ohm} from cells/decoder_lines.sp."""
+def stdcell_spice():
+    """The kit's standard cells as transistors (the output cells' subcircuits)."""
+    pdk = os.environ.get('PDK_ROOT')
+    if not pdk:
+        fail('PDK_ROOT is not set')
+    path = os.path.join(pdk, 'ihp-sg13g2', 'libs.ref', 'sg13g2_stdcell', 'spice',
+                        'sg13g2_stdcell.spice')
+    if not os.path.isfile(path):
+        fail('the kit\'s standard-cell SPICE view is missing: %s' % path)
+    return path
+
+
+def decoder_line(ln):
+    """The decoder's name of an array line: t1..t6 as they are, g<N>_<b> is g[(N-2)*4 + b]."""
+    m = re.match(r'^g(\d)_(\d)$', ln)
+    return 'g%d' % ((int(m.group(1)) - 2) * 4 + int(m.group(2))) if m else ln
+
+
+def line_cells():
+    """The deck lines that make the output cells available: the kit's standard cells and
+    cells/decoder_lines.sp, which must define line_<name> for every line t0..t6, g0..g23."""
     try:
         text = open(LINE_CELLS).read()
     except OSError as exc:
         fail('cannot read %s: %s' % (LINE_CELLS, exc))
-    vals = dict(re.findall(r'\bro_(\w+)\s*=\s*([0-9.]+)\b', text))
-    out = {}
-    for k in range(0, 7):
-        out['t%d' % k] = vals.get('t%d' % k)
-    for n in range(2, 8):
-        for b in range(4):
-            out['g%d_%d' % (n, b)] = vals.get('g%d' % ((n - 2) * 4 + b))
-    missing = [k for k, v in out.items() if v is None]
+    have = set(re.findall(r'^\.subckt\s+line_(\w+)\s+a\s+y\s+vddd\s+gnd\s*$', text,
+                          re.M | re.I))
+    need = ['t%d' % k for k in range(7)] + ['g%d' % i for i in range(24)]
+    missing = [n for n in need if n not in have]
     if missing:
-        fail('%s lacks ro_ for %s' % (os.path.relpath(LINE_CELLS, ROOT), missing))
-    return {k: float(v) for k, v in out.items()}
+        fail('%s lacks the output cells line_%s (a y vddd gnd)'
+             % (os.path.relpath(LINE_CELLS, ROOT), ', line_'.join(missing)))
+    return '.include %s\n.include %s' % (stdcell_spice(), LINE_CELLS)
+
+
+def line_held(ln, src, vdd_net='vddd'):
+    """Deck lines that hold array line `ln` through its output cell: the cell's input at node
+    `src` (a source sets it low or high), the 17 fF route on the line."""
+    return 'Xo%s %s %s %s 0 line_%s\nCr%s %s 0 %g' % (ln, src, ln, vdd_net, decoder_line(ln),
+                                                    ln, ln, ROUTE_F)
 
 BRANCHES = ['s%d' % k for k in range(1, 7)]
 TRIMS = ['t%d_%d' % (n, b) for n in range(2, 8) for b in range(4)]
@@ -168,7 +205,9 @@ def y_dev(temp=27, vdd=None):
 
 
 def node_mode():
-    """Simulate the chain without the array and write design/attenuator_node.txt."""
+    """Simulate the chain without the array and write design/attenuator_node.txt: every line
+    of the chain (t0..t6, g0..g23) low through its decoder output cell, the cells on a vddd
+    source that follows the chain's supply; the 17 fF routes are the chain's own."""
     rf = open(os.path.join(ROOT, 'cells', 'ammlevelpa_rf.sp')).read()
     if not re.search(r'^Xatt\s', rf, re.M) or not re.search(r'^XL2\s', rf, re.M):
         fail('cells/ammlevelpa_rf.sp has no Xatt or XL2 line to take out')
@@ -181,23 +220,31 @@ def node_mode():
     for c in ('bias', 'pd1', 'pd2', 'pd3', 'pa', 'off_sw'):
         lines.append('.include %s' % os.path.join(ROOT, 'cells', c + '.sp'))
     lines.append('.include %s' % os.path.join(ROOT, 'models', 'ind_q12.lib'))
+    lines.append(line_cells())
     lines.append(rf)
     lines.append('Vcc vcc 0 %g\nIref vcc iref 100u\nRrf rf_in 0 50\nRload rf_out 0 50' % VDD)
-    lines.append('Xdut rf_in rf_out vcc 0 iref 0 ' + ' '.join('t%d' % k for k in range(1, 7)) +
-                 ' ' + ' '.join('g%d' % i for i in range(24)) + ' ammlevelpa_rf')
+    chain_lines = ['t%d' % k for k in range(7)] + ['g%d' % i for i in range(24)]
+    lines.append('Xdut rf_in rf_out vcc 0 iref ' + ' '.join(chain_lines) + ' ammlevelpa_rf')
+    # every line low through its output cell, as the driver holds it with the array off
+    lines.append('Vddd vddd 0 %g' % VDD)
+    lines.append('Xlines ' + ' '.join('0' for _ in chain_lines) + ' ' + ' '.join(chain_lines) +
+                 ' vddd 0 decoder_lines')
     lines.append('Inode 0 xdut.n2 dc 0 ac 1')
     lines.append('.control')
     names = []
     for temp, vdd in NODE_PVT:
         tag = 'T%d_V%d' % (temp, round(vdd * 100))
-        lines.append('option temp=%d\nalter Vcc dc = %g\nac lin 1 %g %g' % (temp, vdd, F0, F0))
+        lines.append('option temp=%d\nalter Vcc dc = %g\nalter Vddd dc = %g\nac lin 1 %g %g'
+                     % (temp, vdd, vdd, F0, F0))
         lines.append('let y = 1/v(xdut.n2)\nlet g = real(y)\nlet c = imag(y)/%r' % W0)
         lines.append('echo "g_%s = $&g"\necho "c_%s = $&c"' % (tag, tag))
         names += ['g_' + tag, 'c_' + tag]
     lines.append('.endc\n.end\n')
     v = spice('\n'.join(lines), names)
     out = ['# The attenuator node\'s own admittance at 16.8 GHz: the chain without the array, L2',
-           '# replaced by an ideal 1 uH feed, small signal at its typical bias.',
+           '# replaced by an ideal 1 uH feed, small signal at its typical bias, every line (t0..t6,',
+           '# g0..g23) held low through its decoder output cell (cells/decoder_lines.sp) on vddd at',
+           '# the supply.',
            '# Generated by python3 design/level_law.py --node; do not edit.',
            '# temp_C vdd_V G_S C_F']
     for temp, vdd in NODE_PVT:
@@ -419,20 +466,26 @@ def geometry(k, rr, ron, tcs, family):
     return wp, lp, resid, 'family'
 
 
+def grid_step(k, d):
+    """One drawing-grid step of an element's rppd length, as a share of its resistance."""
+    rsh, dw, _ = k['rppd'][27]
+    return rsh * GRID / (d['wp'] + dw) / (d['ron'] + res_value(k, 'rppd', d['wp'], d['lp']))
+
+
 def element_deck(design, k, temp=27, vdd=VDD, mos='mos_tt'):
     """One deck: every element alone, node at 0 V DC driven by 1 V AC, gates low then high (the
-    line itself, as the decoder's output cell drives it); Catt and the hold resistor alone."""
+    line itself, through the decoder's output cell for it, whose input source Vlin sets);
+    Catt and the hold resistor alone."""
     fx = cell_fixed()
-    ro = line_ro()
-    lines = ['* array elements, one by one', kit_header(mos), '.include %s' % CELL,
-             'Vlin lin 0 0']
+    lines = ['* array elements, one by one', kit_header(mos), line_cells(), '.include %s' % CELL,
+             'Vlin lin 0 0', 'Vddd vddd 0 %g' % vdd]
     for e in ELEMENTS:
         d = design[e]
         lines.append('V%s n%s 0 dc 0 ac 1' % (e, e))
         ln = element_line(e)
-        lines.append('Ro%s lin g%s %g\nCr%s g%s 0 %g' % (e, e, ro[ln], e, e, ROUTE_F))
-        lines.append('Xsw%s n%s g%s s%s 0 sg13_lv_nmos w=%gu l=0.13u ng=%d'
-                     % (e, e, e, e, d['ng'] * 0.15, d['ng']))
+        lines.append(line_held(ln, 'lin'))
+        lines.append('Xsw%s n%s %s s%s 0 sg13_lv_nmos w=%gu l=0.13u ng=%d'
+                     % (e, e, ln, e, d['ng'] * 0.15, d['ng']))
         lines.append('Xrp%s s%s 0 0 rppd w=%gu l=%gu b=0' % (e, e, d['wp'], d['lp']))
     lines.append('Vcatt nc 0 dc 0 ac 1\nXcatt nc 0 cap_cmim w=%gu l=%gu' % fx['catt_wl'])
     lines.append('Vhold nh 0 dc 0 ac 1\nXhold nh 0 0 rhigh w=%gu l=%gu b=0' % fx['hold_wl'])
@@ -887,15 +940,15 @@ def element_line(e):
 
 def extracted_deck_head(path, title, temp, vdd, mos):
     """The drawn array's AC deck up to its control section: the extracted netlist driven at att
-    (1 V AC, att at vdd DC as the L2 node is), each line low from its source V<line> behind its
-    output-cell resistance and route, as the driver holds it."""
+    (1 V AC, att at vdd DC as the L2 node is), each line held as the driver holds it: through
+    its decoder output cell on vddd (at vdd), the cell's input from its source V<line> (low
+    here), the 17 fF route on the line."""
     if not os.path.isfile(path):
         fail('%s is missing: draw and extract the array first (make layout-extract)'
              % os.path.relpath(path, ROOT))
-    lines = ['* ' + title, kit_header(mos), '.include %s' % path, 'Vatt att 0 dc %g ac 1' % vdd]
-    ro = line_ro()
-    lines += ['V%s %s_s 0 0\nRo%s %s_s %s %g\nCr%s %s 0 %g' % (ln, ln, ln, ln, ln, ro[ln], ln, ln,
-                                                             ROUTE_F) for ln in LINES]
+    lines = ['* ' + title, kit_header(mos), line_cells(), '.include %s' % path,
+             'Vatt att 0 dc %g ac 1' % vdd, 'Vddd vddd 0 %g' % vdd]
+    lines += ['V%s %s_s 0 0\n%s' % (ln, ln, line_held(ln, ln + '_s')) for ln in LINES]
     lines.append('XDUT att %s 0 att_array' % ' '.join(LINES))
     lines.append('.option method=gear reltol=1e-4\n.temp %g\n.control' % temp)
     return lines
@@ -1020,6 +1073,11 @@ def extracted_mode(pre, rounds, write):
               % (rnd + 1, 100 * errs[worst], worst))
         if abs(errs[worst]) < 1e-3 or not write:
             break
+        if rnd == rounds - 1:
+            # the last round: its resizing is drawn, and the law below is that array's
+            print('# extracted: %d rounds without every element within 0.1 %% (one drawing-grid '
+                  'step of %s\'s rppd is %.2f %% of its resistance)'
+                  % (rounds, worst, 100 * grid_step(k, design[worst])))
         for e in ELEMENTS:
             design[e]['rt'] *= 1 + errs[e]
             realise(e)
@@ -1027,9 +1085,29 @@ def extracted_mode(pre, rounds, write):
         law = Law(ybase, dy, zc)
         write_cell(section_lines(design, k, tcs, law, pre))
         redraw_and_extract()
+        if rnd == rounds - 1:
+            ybase, dy, zc = extracted_admittances(EXTRACTED)
+            yw = extracted_states(EXTRACTED)
+            rw, law0 = whole_ratios(yw), Law(ybase, dy, zc)
+            corr = {n: rw[n] / (law0.amp(n) / law0.amp(1)) for n in range(2, 8)}
+            pre_aim = {n: pre[n] / corr[n] if n in corr else pre[n] for n in pre}
+            g = solve_targets(ybase, dy, zc, pre_aim)
+            errs = {e: dy[e].real / g[e] - 1 for e in ELEMENTS}
+            worst = max(ELEMENTS, key=lambda e: abs(errs[e]))
+            print('# extracted, as drawn after round %d: worst element conductance error %.3f %% '
+                  '(%s; one grid step of its rppd %.2f %%)'
+                  % (rnd + 1, 100 * errs[worst], worst, 100 * grid_step(k, design[worst])))
     law = Law(ybase, dy, zc)
     for e in ELEMENTS:
         design[e]['g'] = dy[e].real
+    if write:
+        # the generated section's figures (G, L2, R_n7) are those of the array as drawn now;
+        # its sizes are the ones drawn, so the drawing and extraction stay the same
+        head, section, tail = read_cell()
+        new_section = section_lines(design, k, tcs, law, pre)
+        if new_section != section:
+            write_cell(new_section)
+            redraw_and_extract()
     report_node(law, '')
     report_law(law, 'law', pre)
     rw = whole_ratios(extracted_states(EXTRACTED))

@@ -10,7 +10,9 @@ the node its amplitude at trim code c, against code 7, is the level law of the a
 
 with Y(N, c) the array's admittance through Catt in that state (every element's on and off
 admittance, simulated on the array as drawn: its netlist as the sign-off tool extracts it from
-layout/att_array.py's drawing, design/level_law.py's Law) and Y_node the node's own admittance
+layout/att_array.py's drawing, each line held through its decoder output cell as the kit's
+transistors with its 17 fF route, design/level_law.py's Law) and Y_node the node's own admittance
+(design/attenuator_node.txt, the node run's, every line of the chain held low through its cell)
 with L2 as the driver has it. PD3 and the PA follow the node with a slight compression, so a change of the
 node's amplitude reaches the output a little smaller; over the trim range (about +-16 %) that is
 a power law with the level's own exponent s_N:
@@ -18,7 +20,8 @@ a power law with the level's own exponent s_N:
     law(N, c) = A_out(N, c) / A_out(N, 7) = k_N(c) ^ s_N
 
 s_N is measured on the whole RF chain at 27 C, 1.2 V, typical: benches/sweep.sp run with every
-level at code 0 and again at code 15 (levels held as the trim bench holds them),
+level at code 0 and again at code 15 (levels held as the trim bench holds them, every line through
+its decoder output cell, cells/decoder_lines.sp over the kit's standard-cell SPICE view),
 
     s_N = ln( A_out(N, 0) / A_out(N, 15) ) / ln( k_N(0) / k_N(15) )
 
@@ -87,14 +90,17 @@ def chain_sweep(code):
             '.lib %s/cornerMOSlv.lib mos_tt\n.lib %s/cornerRES.lib res_typ\n'
             '.lib %s/cornerCAP.lib cap_typ\n.lib %s/cornerHBT.lib hbt_typ\n'
             '.lib %s/cornerDIO.lib dio_tt' % (m, m, m, m, m),
-            '.option reltol=1e-3\n.temp 27\n.param vdd=1.2']
+            '.option reltol=1e-3\n.temp 27\n.param vdd=1.2',
+            # the kit's standard cells as transistors: the decoder's output cells, which
+            # benches/sweep.sp takes from cells/decoder_lines.sp on its vddd source at vdd
+            '.include %s' % ll.stdcell_spice()]
     deck += ['.include %s' % p for p in inc]
     # the bench circuit with its own project includes (the decoder's output cells) expanded in
     # place, as the command benches write it (ammlevelpa/command.py)
     deck.append(command.expand('benches/sweep.sp'))
     deck.append('.param ' + ' '.join('c%d=%d' % (n, code) for n in LEVELS))
     deck.append('.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n'
-                'tran 2p 27.5n 0 2p\nlinearize\nwrdata SWEEP %s\necho "done = 1"\n.endc\n.end'
+                'tran 2p 27.5n 0 1.999p\nwrdata SWEEP %s\necho "done = 1"\n.endc\n.end'
                 % vecs)
     text = '\n'.join(deck)
     import tempfile

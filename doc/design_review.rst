@@ -10,7 +10,9 @@ specification, the plan and those files only; it read them and ran the bias cell
 small decks of its own, one thread each), and of a fresh review of the line drivers' move into
 the decoder's output cells (D1-D5, below the table's B rows: given the specification and the
 changed files only; it read them and ran about 14 small decks of its own with the kit's
-transistor-level sg13g2_buf cells, two at a time). Each finding keeps its failing case, its severity, the fix (or the
+transistor-level sg13g2_buf cells, two at a time), and of the review of the specification built
+(C1-C6: the netlists, the benches and a sign-off run read, levels run at the crossings of
+devices against passives and the trim bench at three process points). Each finding keeps its failing case, its severity, the fix (or the
 reason for none) and the test or run that covers it in this project. "levels", "walk", "quiet", "stab" and "trim" are the benches
 of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .ci/run calls it.
 
@@ -285,9 +287,10 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - a failing circuit passes a bench (decoder_flow's figures met on the wrong loads)
      - The loads are the cell's and the extraction's (gate at 0.26 fF a finger, the array's
        extracted gate wiring, 17 fF of route), flow/constraint.sdc. The check of the routed
-       cells against cells/decoder_lines.sp is not made yet; listed in signoff/pending
-       (line-cells-check).
-     - decoder_flow (CI).
+       cells against cells/decoder_lines.sp is made since the review of the specification built
+       (C2): flow/line_cells.py writes the table from the routed netlist, and decoder_flow
+       fails when the committed one differs.
+     - decoder_flow (CI); tests/test_line_cells.py.
    * - D3
      - A resistor is not the output cell's termination at 16.8 GHz: with each gate held by the
        kit's cell (high or low), every level at trim code 7, the extracted array's A_N/A_1
@@ -295,11 +298,10 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
        (tt), +0.9..+2.0 % apart at fast; from 1.2 V, 27 C to 1.14 V, 85 C, -0.24..-0.54 % of
        drift at tt (up to -1.12 % at slow, +0.96 % at fast) that the benches do not see.
      - costs margin: ratio_trimmed (about 0.5-1 % of the 5 % budget), law_drawn_typ
-     - Not fixed: the trim at 27 C, 1.2 V takes up the static part; the drift part is outside
-       the benches. A cell's small-signal termination (its output transistor's channel
-       resistance and drain capacitance, at the bench's corner) in the law and the AC benches
-       is the fix the review gives. Listed in signoff/pending (line-termination-model).
-     - trim (CI), which reads the resistor model only.
+     - Fixed with C2: every line reaches its switch through its routed cell's transistors in
+       every bench, in the level law, the trim law and the model, so the termination and its
+       drift are the cells' own at each corner and condition.
+     - trim, levels, walk (CI); law_driven_typ (CI); the law bench.
    * - D4
      - Stale comments after the move: flow/constraint.sdc (line drivers, 190 ps at tt),
        cells/decoder_cosim.sp (1.5 kohm, 71 ps edges), cells/att_array.sp (s1's gate wiring
@@ -315,3 +317,69 @@ of signoff/ammlevelpa.toml; "CI" is ``signoff run signoff/ammlevelpa.toml`` as .
      - The datasheet's pin table states that vddd follows vcc (the corners hold them equal) and
        what a 50 mV offset does; no bench runs them apart.
      - doc/datasheet.md (pins; ammlevelpa/datasheet.py).
+   * - C1
+     - The locked corners paired passives against devices in the sense that cancels in the
+       gain: at ss devices with bcs passives (1.14 V, 85 C) level 7 read 3.72 dBm and PAE
+       5.52 %, at ff with wcs passives (1.26 V, 0 C) the collector peaked at 1.651 V, while
+       the sign-off said PASS.
+     - blocks pout_l7, pae_l7, vc_peak_l7
+     - The lock now pairs them in the sense that adds up (slow: ss, wcs HBTs, bcs resistors and
+       capacitors; fast: ff, bcs HBTs, wcs passives); signoff/att_array.toml follows;
+       make crossings runs the earlier pairings, fast and hot at the low supply and the mixed
+       MOS corners. The rows missed there stand in signoff/pending under their own keys
+       (ammlevelpa:spec:ROW) until the window is closed (C6).
+     - levels, walk, quiet, stab, model at the four locked corners (CI); make crossings.
+   * - C2
+     - Each line was an XSPICE ramp to a parameter behind the typical output resistance at
+       every corner, with one delay at every corner; the switches' gate termination and its
+       drift went unseen, and i(Vddd) was zero yet summed into pdc7_mw.
+     - hides error in ratio_trimmed; a false figure in pdc_l7
+     - Every line leaves through the kit's transistor netlist of the cell the routed decoder
+       puts on it (cells/decoder_lines.sp, its table generated by flow/line_cells.py from the
+       routed netlist and checked by decoder_flow at each route), powered from vddd, the
+       bridge driving the cell's input; the co-simulation's delay and the readers' windows
+       follow the Liberty corner of the run's process; pdc7_mw is vcc, the cells' vddd
+       (simulated) and the rest of the decoder from the flow's power report at 400 MHz
+       (printed apart: pdc7_cells_mw, pdc7_logic_mw). The whole driver runs 2.2 times longer
+       ("Design failures"; budget-cpu in signoff/pending).
+     - every bench (CI); decoder_flow (CI); tests/test_line_cells.py, tests/test_post.py.
+   * - C3
+     - The trim procedure's input was each level held 4 ns in a rising sweep, where a tester
+       reads each level held until settled; measured at tt only.
+     - small at tt; unknown at the process ends
+     - make settle at tt, slow and fast (nominal parts, 27 C, 1.2 V, 30 ns holds against 4 ns):
+       no code changes, the ratios move by up to 0.22 % at tt, 0.09 % at slow and 0.72 % at
+       fast. The procedure's law carries the measured difference (ammlevelpa/held_law.py,
+       generated from the settle run, interpolated in the part's level-7 power, with tests),
+       the benches give it what a tester reads of their part, and the trimmed walk's chip
+       error is a row (function_trimmed); the trimmed checks read held levels at the four
+       conditions as before.
+     - make settle (design/held_law.py --check); trim (CI); function_trimmed (CI);
+       tests/test_trim.py, tests/test_settle.py.
+   * - C4
+     - The level law's node run held off_sw's line at ground, where the driver holds it through
+       its output cell; the drawn array read +0.26..+1.12 % off its targets on the node as
+       driven, and the trim law carried the same node.
+     - hides error in ratios, trim law
+     - The node run holds every line through its cell's transistors; the law's design run, the
+       trim law and the law bench's stand-in were made again on that node (design/level_law.py,
+       design/trim_law.py; "Level law of the attenuator array"); law_drawn_typ says it judges
+       the drawing against the law's own targets, and the new row law_driven_typ holds the
+       drawn array's whole states on the node the chain makes in the same run.
+     - law_drawn_typ (signoff/att_array.toml), law_driven_typ (CI).
+   * - C5
+     - Level 7 was read at most one clock after level 0; after a long idle the PA is colder.
+     - costs margin: pout_l7
+     - The levels bench adds a reading of the first level 7 after the operating point (the idle
+       state, the PA at its quiescent temperature), at the part's trimmed code, in a deck of
+       its own (benches/levels_idle.sp: in the main deck's sequence it warmed the PA before the
+       ratio readings); pout7_dbm and pae7_pct stay the worst of the five readings.
+     - levels (CI: p7_trimmed_idle_dbm).
+   * - C6
+     - Level 7 spans about 6 dB over the corners and crossings at the trimmed code; the window
+       between 4 dBm and the 1.6 V peak is about 4.7 dB, no margin is left at both ends.
+     - blocks pout_l7 and vc_peak_l7 at the new corners
+     - Not closed here: the rows missed at the new corners stand in signoff/pending with their
+       figures (C1). A gain trim set at test and a flatter temperature law close the window
+       (the architecture's "Gain trim").
+     - levels at the four locked corners (CI).

@@ -297,7 +297,8 @@ The level law on the drawn array once the lines drive the gates directly
    level off by that error (design run of 2026-12-21: whole states 0.019 %, L2 0.2966 nH);
    law_drawn_typ reads 0.016 % at tt (``make layout``, 2026-12-21). With the flow's cells s1's
    rppd fell under its least length (0.5 um at 4.5 um wide, 43.9 ohm wanted), so the branch_wide
-   family went to 5 um (s1 0.57 um, s2 3.22 um).
+   family went to 5 um (s1 0.57 um, s2 3.22 um). The resistor stood for the cell until the decks
+   took the cells' transistors ("The level law's node with off_sw's gate held at ground").
 
 The level law's node with off_sw's gate held at ground
    Cause: the node run (design/level_law.py --node) that gives the law its node, Y_dev, ties
@@ -307,9 +308,16 @@ The level law's node with off_sw's gate held at ground
    1.2 V (run of 2026-12-21, not kept), and on that node the drawn array's whole-state ratios
    read +0.26 % at level 2 to +1.12 % at level 7 against their targets (0.02 % on the law's node);
    the trim law's node table moves by up to 0.45 %. Found in the last read of the change that
-   moved the line drivers, after its CI runs. Fix: not made here (the node run, the law's design
-   run, the trim law and the law bench's stand-in go together); listed in signoff/pending
-   (node-run-termination). The whole driver's benches do not use this node.
+   moved the line drivers, after its CI runs. The whole driver's benches do not use this node.
+   Fix (2026-12-21): every deck of design/level_law.py and design/trim_law.py holds each line
+   through its output cell as the kit's transistors (cells/decoder_lines.sp; the resistor
+   stand-ins are gone), and the node run holds every line of the chain low that way, t0
+   included: Y_dev 8.095 mS + j w 52.10 fF (the same chain with t0 at ground 8.522 mS + j w
+   51.95 fF; the stored node, 8.063 mS + j w 52.61 fF, was also older than the chain). The node
+   run, the design run (rppds -1.3..+2.3 %, L2 0.29268 nH), the trim law and the law bench's
+   stand-in were made again together; the drawn array reads 0.04 % on the law's node and 0.036 %
+   on the node as the chain makes it in the same run (the new row law_driven_typ, so a node
+   that drifts from the law's is seen).
 
 The model's front with off_sw's gate held at ground
    Cause: the model's chain block (benches/model_chain.sp) tied every line to ground, so off_sw's
@@ -322,6 +330,50 @@ The model's front with off_sw's gate held at ground
 
 Decoder and its co-simulation
 -----------------------------
+
+The decoder's output cells as transistors doubled the whole driver's time
+   Cause: each of the 31 lines now leaves through the kit's transistor netlist of its routed
+   output cell (sg13g2_buf_8 or buf_16, four PSP devices each: 124 more PSP devices beside the
+   chain's 36); PSP's evaluation is most of a time step's work (perf on the sweep deck: 47 % in
+   psp103.osdi, 18 % more in its pow, log and exp). The whole driver, decoder in the loop, 6 ns
+   at tt, the two decks side by side on an idle machine (2026-12-21): 10.0 s with the lines as
+   ramps behind resistors, 22.0 s with the cells (1.67 and 3.67 s per simulated ns; 9336 and
+   9419 Newton iterations); the sweep deck alone 7.0 and 14.9 s for 6 ns. A sign-off run of the
+   driver then took 49 minutes wall and 269 core-minutes (three settle runs shared the machine
+   for part of it), against CI's 30 minutes.
+   Attempt 1: the solver and the devices: KLU halves the factor time (1.7 to 0.9 s of 15 s) and
+   leaves the run as long (15.3 s against 14.9 s); ngspice's bypass leaves OSDI devices alone
+   (15.3 s). Not taken.
+   Attempt 2: an inverter as each line's output cell (two PSP devices where a buffer has four),
+   the register holding the complement, routed once in a scratch copy of the flow: every port
+   on sg13g2_inv_16, slack 0.055 ns, no violation; but 32 electrical violations (a register
+   drives inv_16's 30 um gate directly, 0.15 ns slews), t0 and t1 at 82 and 94.5 ps at slow
+   against the buffers' 75 and 86 ps, a 206 ps edge at the cells' inputs, and the RTL holding
+   kit cells by name. The sweep deck took 9.9 s for 6 ns (34 % less than with buffers). Not
+   taken: it makes the heavy lines' edges worse to save simulation time.
+   Attempt 3: benches: the model's chain block, whose array is taken out, no longer simulates
+   the 30 array lines' cells (they lead to their route alone; held at 0 V); the walk's two runs
+   in one transient would save one operating point and about 8 ns of 97 (not taken: it changes
+   the trimmed walk's history). Taken: the first.
+   The miss stands in signoff/pending (budget-cpu), with the CI run's time.
+
+Trim samples stopped with "Timestep too small" at 6 ns
+   Cause: in 5 of the 20 trim samples (sign-off run of 2026-12-21), ngspice stopped at
+   6.000 ns of a trimmed check ("trouble with node vddd#branch", step 2.5e-24 s): with the
+   largest step at 2 ps the step grid lands within a few ulps of the sources' breakpoints at
+   t0s + tls, a step of 2.5e-24 s is left, and with the output cells' transistors on the lines
+   Newton does not converge in it (the same deck ran with resistor stand-ins). Fix: every
+   transient's largest step is 1.999 ps (0.999 and 4.999 ps where it was 1 and 5 ps), off the
+   breakpoints' grid; the failing sample's deck then ran all five sweeps. The step's accuracy
+   is unchanged (0.05 % shorter).
+
+The co-simulated lines' delay at every corner
+   Cause: the co-simulation held one clock-to-line delay (574 ps plus a ramp and a resistor) at
+   every corner, where the routed decoder's latest line takes 394 ps at the fast and 942 ps at
+   the slow Liberty corner. Fix: the wrapper's delay is the clock pin to the output cells' inputs
+   at the Liberty corner of the run's process (cells/decoder_lines.sp's generated figures: 496,
+   778 and 326 ps at typical, slow and fast), the cells' own delay simulated; the readers' windows
+   follow the same corner (decoder.txt in the run's folder).
 
 The reset test was blind to a synchronous input reset
    Cause: every reset in the bench spanned a rising edge. Fix: 600 ps reset pulses between
@@ -408,6 +460,41 @@ Line edges routed above the placement estimate
 
 Benches and measurements
 ------------------------
+
+linearize read the carrier up to 0.56 % low
+   Cause: every deck wrote its transient through ngspice's `linearize`, which interpolates
+   ngspice's own points onto a 2 ps grid; after a line's ramp (95 ps) the points sit 1 ps off
+   that grid, and measure.py's DFT interpolates a second time, which reads the carrier up to
+   0.56 % low (0.37 % on ngspice's own 2 ps points, alike for every level). Level 1's window in
+   the sweeps lay off the grid and the others on it or off by another share: every ratio of the
+   trim procedure's input read about 0.45 % high, and at slow a 27 ns beat of +-0.25 % showed in
+   levels 4, 6 and 7 (the settle bench, 2026-12-21; the beat is the same in percent at n2, n3,
+   vb4 and rf_out, with the supply current flat). Fix: no deck linearizes; every reader works
+   on ngspice's own points (tests/test_settle.py holds the decks to it). trim_bench_agrees (the
+   trim sweep against the levels bench at tt) read 0.50 % through linearize and reads 0.07 % on
+   ngspice's own points (levels at tt, 2026-12-21).
+
+Level 7 read first in the levels bench moved its level ratios
+   Cause: a level-7 slot at the start of benches/levels.sp, for level 7 after a long idle
+   (design review C5), came 5 ns before level 0 and 10 ns before level 1 and changed the
+   history of every later reading: trim_bench_agrees read 0.97 % against 0.50 % without the
+   slot (levels at tt, 2026-12-21, both still read through linearize, above, so the two causes
+   were not separated). Fix: the idle reading is a deck of its own (benches/levels_idle.sp: the
+   first level 7 after the operating point, run after levels.sp with the same part and timing),
+   and levels.sp keeps its sequence; with both fixes trim_bench_agrees reads 0.07 % at tt.
+
+The trim input read on 4 ns holds differs from a tester's by up to 0.72 % at fast
+   Cause: the procedure was given each level held 4 ns in a rising sweep, level 1 3.5 ns after the
+   operating point; a tester holds each level until its power meter settles (the PA's
+   self-heating: the npn13G2 model's rth x cth at the PA's Nx = 8, 5.4 ns). make settle
+   (2026-12-21, nominal parts at 27 C, 1.2 V, 30 ns holds against 4 ns): the ratios move by
+   -0.22..+0.08 % at tt, -0.00..+0.09 % at slow and -0.02..-0.72 % at fast (level 1 still rising
+   at its window: 0.87 % higher settled), no code changed on these parts. Fix: the procedure
+   aims each ratio read on held levels at sqrt(N) h_N, h_N from the measured difference
+   (ammlevelpa/held_law.py, generated by design/held_law.py from the settle run and checked
+   against it by make settle), interpolated in the part's level-7 power; the benches, which
+   read 4 ns holds, give the procedure what a tester reads of the same part (post.held), so
+   that their codes are a tester's; the trimmed walk's chip error is a row (function_trimmed).
 
 The bias bench printed no figures
    Cause: benches/bias_dc.sp took each stage's start-up as the last crossing of +2 % of its final

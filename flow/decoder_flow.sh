@@ -14,8 +14,18 @@
 #   line_delay_typ_ps_L, line_edge_typ_ps_L   each line L's own delay and edge at typ
 #                        (L = t0..t6, g0..g23); each line's output cell, delay and edges
 #                        at slow, fast and typ stand in WORK/lines.txt and at the end of the log
+#   line_in_delay_C_ps, line_in_first_C_ps, line_in_edge_C_ps, line_in_edge_1090_C_ps
+#                        the same at the output cells' input pins A (latest, earliest line,
+#                        slowest edge as Liberty slew and 10-90 %), C = slow, fast and typ,
+#                        with lib_slew_lower_C_pct, lib_slew_upper_C_pct, lib_slew_derate_C
+#   power_*              the decoder's power at typ (report_power): total, output cells, logic
+#                        and the activity it is for (flow/figures.tcl)
+# Then flow/line_cells.py --check compares the generated section of cells/decoder_lines.sp (each
+# line's output cell, the figures at the cells' inputs, the logic's power) with this route; a
+# difference fails the bench (write the section again: make -s -f flow/flow.mk line_cells).
 # It exits non-zero, with the reason on stderr and no figure on stdout, when a tool is
-# missing, the flow fails, a report is missing or a figure cannot be read.
+# missing, the flow fails, a report is missing, a figure cannot be read or the generated
+# section of cells/decoder_lines.sp differs from the route.
 # Usage, from the project's root: sh flow/decoder_flow.sh [WORK]   (WORK: build/flow)
 # The flow's logs, reports and results stay in WORK; the run's summary in WORK/decoder_flow.log.
 set -u
@@ -34,6 +44,8 @@ fail() {
 command -v "$OPENROAD" >/dev/null 2>&1 || fail "openroad not found"
 command -v yosys >/dev/null 2>&1 || fail "yosys not found"
 command -v timeout >/dev/null 2>&1 || fail "timeout not found"
+command -v python3 >/dev/null 2>&1 || fail "python3 not found"
+[ -f flow/line_cells.py ] || fail "flow/line_cells.py is missing"
 case $work in
     build/*) ;;
     *) fail "the work folder must lie under build/ (got $work)" ;;
@@ -93,9 +105,20 @@ for name in slack_ns setup_slack_ns hold_slack_ns \
         violations drc_violations unrouted_nets antenna_violations electrical_violations \
         line_delay_slow_ps line_edge_slow_ps line_first_slow_ps \
         line_delay_fast_ps line_edge_fast_ps line_first_fast_ps \
-        line_delay_typ_ps line_edge_typ_ps line_first_typ_ps; do
+        line_delay_typ_ps line_edge_typ_ps line_first_typ_ps \
+        power_clock_mhz power_code_activity power_code_duty power_trim_activity \
+        power_trim_duty power_rst_n_duty power_total_typ_mw power_lines_typ_mw \
+        power_logic_typ_mw; do
     n=$(grep -c "^$name = -\{0,1\}[0-9][0-9]*\(\.[0-9]*\)\{0,1\}$" "$all")
     [ "$n" -eq 1 ] || fail "figure $name found $n times in $all"
+done
+for c in slow fast typ; do
+    for name in line_in_delay_${c}_ps line_in_first_${c}_ps line_in_edge_${c}_ps \
+            line_in_edge_1090_${c}_ps lib_slew_lower_${c}_pct lib_slew_upper_${c}_pct \
+            lib_slew_derate_${c}; do
+        n=$(grep -c "^$name = [0-9][0-9]*\(\.[0-9]*\)\{0,1\}$" "$all")
+        [ "$n" -eq 1 ] || fail "figure $name found $n times in $all"
+    done
 done
 lines="t0 t1 t2 t3 t4 t5 t6"
 k=0
@@ -106,7 +129,7 @@ for line in $lines; do
         [ "$n" -eq 1 ] || fail "figure $name found $n times in $all"
     done
 done
-[ "$(wc -l <"$all")" -eq 83 ] || fail "unexpected lines in $all"
+[ "$(wc -l <"$all")" -eq 113 ] || fail "unexpected lines in $all"
 
 # The lines' table: output cell, delay and edges of every line at every corner.
 table=$root/$work/lines.txt
@@ -119,5 +142,17 @@ table=$root/$work/lines.txt
 } >"$table" || fail "cannot write $table"
 [ "$(grep -vc '^#' "$table")" -eq 94 ] || fail "unexpected rows in $table"
 cat "$table" >>"$log"
+
+# The generated section of cells/decoder_lines.sp must be this route's: its cells, the figures
+# at their inputs and the logic's power (flow/line_cells.py, which names every difference).
+echo "== python3 flow/line_cells.py --run $work --check" >>"$log"
+python3 flow/line_cells.py --run "$root/$work" --check >>"$log" 2>"$root/$work/line_cells.err"
+rc=$?
+cat "$root/$work/line_cells.err" >>"$log"
+[ $rc -eq 0 ] || {
+    cat "$root/$work/line_cells.err" >&2
+    fail "cells/decoder_lines.sp's generated section differs from this route; write it with" \
+        "python3 flow/line_cells.py --run $work --write (or make -s -f flow/flow.mk line_cells)"
+}
 
 cat "$all"

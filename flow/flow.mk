@@ -8,6 +8,12 @@
 #                                          routed netlist that decoder_flow left, with the kit's
 #                                          cell models (no delays); prints "failures = N" and
 #                                          "unknown_outputs = N" (logic/decoder_sim.sh)
+#   make -f flow/flow.mk line_cells        write the generated section of cells/decoder_lines.sp
+#                                          (each line's output cell, the figures at the cells'
+#                                          inputs, the logic's power) from the route that
+#                                          decoder_flow left in DECODER_FLOW_WORK
+#                                          (flow/line_cells.py --write); decoder_flow itself
+#                                          fails while that section differs from its route
 #   make -f flow/flow.mk decoder_flow_clean
 # FLOW_HOME (the ORFS flow folder) comes from the environment.
 
@@ -21,7 +27,7 @@ DECODER_FLOW_SIM_VVP  = $(DECODER_FLOW_WORK)/decoder_flow_tb.vvp
 # Makefile's first target, it leaves that target the default.
 DECODER_FLOW_SAVED_GOAL := $(.DEFAULT_GOAL)
 
-.PHONY: decoder_flow decoder_flow_sim decoder_flow_clean
+.PHONY: decoder_flow decoder_flow_sim decoder_flow_clean line_cells
 
 decoder_flow:
 	@sh flow/decoder_flow.sh $(DECODER_FLOW_WORK)
@@ -40,6 +46,9 @@ decoder_flow_sim:
 	       echo "decoder_flow_sim: the routed netlist does not compile" >&2; exit 1; }
 	@mv $(DECODER_FLOW_SIM_VVP).tmp $(DECODER_FLOW_SIM_VVP)
 	@sh logic/decoder_sim.sh $(DECODER_FLOW_SIM_VVP)
+
+line_cells:
+	@python3 flow/line_cells.py --run $(DECODER_FLOW_WORK) --write
 
 decoder_flow_clean:
 	rm -rf $(DECODER_FLOW_WORK)

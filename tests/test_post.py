@@ -13,6 +13,14 @@ import pytest
 from ammlevelpa import post
 
 F0 = post.F0
+# the decoder's clock-to-line delay the synthetic whole-driver runs are built with (decoder.txt)
+LINE_DELAY = 600e-12
+LATENCY = post.T_CLK + LINE_DELAY
+
+
+def write_decoder(folder, delay=LINE_DELAY):
+    """The run's decoder timing, as ammlevelpa.command writes it (post.write_decoder)."""
+    (folder / "decoder.txt").write_text(f"liberty = typ\nline_delay_ps = {delay * 1e12:.1f}\n")
 
 
 def write_named(path, t, cols):
@@ -40,15 +48,15 @@ def trim_pin_cols(t, codes, vdd):
             for n in range(2, 8) for b in range(4)}
 
 
-def walk_file(path, chip_amp, codes=None, drop=None, trims=None):
+def walk_file(path, chip_amp, codes=None, drop=None, trims=None, latency=LATENCY):
     """A walk transient: chip k's amplitude steps when its lines change (ideal steps)."""
     codes = post.WALK if codes is None else codes
     vdd = 1.2
     t = np.arange(0, 48.5e-9, 1e-12)
     env = np.zeros_like(t)
     for k in range(len(codes)):
-        env[t >= post.WALK_EDGES[k] + post.LATENCY] = chip_amp[k]
-    env[t >= post.WALK_EDGES[-1] + post.LATENCY] = 0.0
+        env[t >= post.WALK_EDGES[k] + latency] = chip_amp[k]
+    env[t >= post.WALK_EDGES[-1] + latency] = 0.0
     cols = {"v(rf_out)": env * np.sin(2 * np.pi * F0 * t), "v(vcc)": np.full_like(t, vdd)}
     changes = [(3.75e-9 + 2.5e-9 * k, c) for k, c in enumerate(codes)] + [(43.75e-9, 0)]
     for b, v in enumerate(code_pins(t, changes, vdd)):
@@ -66,12 +74,16 @@ def write_codes(folder, codes):
     (folder / "codes.txt").write_text("".join(f"trim{n} = {codes[n]}\n" for n in range(2, 8)))
 
 
-def walk_folder(folder, amps, trimmed_amps=None, codes=None, trims=None, drop=None):
-    """Both walks of the walk bench and the part's codes (codes.txt)."""
+def walk_folder(folder, amps, trimmed_amps=None, codes=None, trims=None, drop=None,
+                delay=LINE_DELAY):
+    """Both walks of the walk bench, the part's codes (codes.txt) and the decoder's timing."""
     trims = trims or {2: 5, 3: 9, 4: 7, 5: 0, 6: 15, 7: 3}
     write_codes(folder, trims)
-    walk_file(folder / "walk.txt", amps, codes=codes, drop=drop)
-    walk_file(folder / "walk_trimmed.txt", trimmed_amps or amps, codes=codes, trims=trims)
+    write_decoder(folder, delay)
+    latency = post.T_CLK + delay
+    walk_file(folder / "walk.txt", amps, codes=codes, drop=drop, latency=latency)
+    walk_file(folder / "walk_trimmed.txt", trimmed_amps or amps, codes=codes, trims=trims,
+              latency=latency)
 
 
 def test_walk_known_chip_error_and_steps(tmp_path, capsys):
@@ -123,6 +135,58 @@ def test_walk_refuses_missing_vector_and_file(tmp_path):
         post.walk(str(tmp_path))
 
 
+def test_walk_windows_follow_the_decoder_delay(tmp_path, capsys):
+    """A run built with the slow Liberty's 942 ps clock-to-line delay reads its known chip error
+    with that delay in decoder.txt; a run built with 600 ps read as 942 ps places each window
+    342 ps late, into the next chip, where the step reader finds the levels wrong and fails."""
+    amps = [0.1 * math.sqrt(n) for n in post.WALK]
+    amps[post.WALK.index(4)] = 0.21            # 5.0 % error
+    walk_folder(tmp_path, amps, delay=942e-12)
+    post.walk(str(tmp_path))
+    fig = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(fig["chip_err_pct"]) == pytest.approx(5.0, abs=0.05)
+    walk_folder(tmp_path, amps, delay=600e-12)
+    write_decoder(tmp_path, 942e-12)
+    with pytest.raises(ValueError, match="t_from misplaced"):
+        post.walk(str(tmp_path))
+
+
+def test_decoder_timing_refuses_missing_or_garbled_file(tmp_path):
+    with pytest.raises(post.BenchError, match="no decoder timing"):
+        post.decoder_timing(str(tmp_path))
+    (tmp_path / "decoder.txt").write_text("liberty = typ\nline_delay_ps = soon\n")
+    with pytest.raises(post.BenchError, match="line_delay_ps"):
+        post.decoder_timing(str(tmp_path))
+    (tmp_path / "decoder.txt").write_text("liberty = typ\nline_delay_ps = 600000\n")
+    with pytest.raises(post.BenchError, match="out of range"):
+        post.decoder_timing(str(tmp_path))
+
+
+def test_write_decoder_takes_the_process_liberty_corner(tmp_path):
+    par = post.line_params()
+    for process, side in (("ss", "slow"), ("ff", "fast"), ("tt", "typ"), ("fs", "typ")):
+        deck = post.write_decoder(str(tmp_path), process)
+        assert float(deck["dec_dly"].rstrip("p")) == pytest.approx(
+            1e12 * par[f"dec_in_dly_{side}"], abs=0.1)
+        latency, _ = post.decoder_timing(str(tmp_path))
+        assert latency == pytest.approx(post.T_CLK + par[f"dec_line_dly_{side}"], abs=1e-13)
+    # the slow corner's decoder is the slowest, the fast one's the quickest
+    assert par["dec_line_dly_slow"] > par["dec_line_dly_typ"] > par["dec_line_dly_fast"]
+    with pytest.raises(post.BenchError, match="nokit"):
+        post.write_decoder(str(tmp_path), "nokit")
+
+
+def test_line_params_refuse_a_file_without_its_section(tmp_path):
+    bad = tmp_path / "decoder_lines.sp"
+    bad.write_text("* no generated section\n.param dec_in_dly_typ = 1p\n")
+    with pytest.raises(post.BenchError, match="generated section"):
+        post.line_params(str(bad))
+    text = open(post.LINES_SP).read().replace("dec_in_edge_slow", "dec_in_edge_slowx")
+    bad.write_text(text)
+    with pytest.raises(post.BenchError, match="dec_in_edge_slow"):
+        post.line_params(str(bad))
+
+
 def sweep_file(path, amps, codes=None, vdd=1.2, drop=None, tl=None):
     """A sweep transient (benches/sweep.sp): level n at amps[n] in its slot, lines and trim bits
     by the schedule (later levels held tl), 40 mA from the supply, collectors 0.3 V about vdd."""
@@ -157,9 +221,11 @@ def ideal_amps(err=None):
 
 def trim_folder(folder, errs):
     """The trim bench's files: an exact untrimmed part (every code 7), the meter's reading of
-    it, and the four trimmed sweeps with the given ratio errors {condition: {N: factor}}."""
+    it, that reading taken to a tester's (held levels), and the four trimmed sweeps with the
+    given ratio errors {condition: {N: factor}}."""
     sweep_file(folder / "sweep0.txt", ideal_amps())
-    post.meter(str(folder / "sweep0.txt"), str(folder / "levels.csv"))
+    post.meter(str(folder / "sweep0.txt"), str(folder / "levels_4ns.csv"))
+    post.held(str(folder / "levels_4ns.csv"), str(folder / "levels.csv"))
     for k, (vdd, _) in enumerate(post.TRIM_CONDITIONS, start=1):
         sweep_file(folder / f"sweep{k}.txt", ideal_amps(errs.get(k)), vdd=vdd,
                    tl=post.SWEEP_TL_CHECK)
@@ -210,10 +276,37 @@ def test_trim_refuses_a_sweep_off_the_procedures_codes(tmp_path):
 
 def test_trim_refuses_a_levels_file_that_is_not_the_sweeps_reading(tmp_path):
     trim_folder(tmp_path, {})
-    text = (tmp_path / "levels.csv").read_text().replace("7,", "7,1", 1)
-    (tmp_path / "levels.csv").write_text(text)
+    text = (tmp_path / "levels_4ns.csv").read_text().replace("7,", "7,1", 1)
+    (tmp_path / "levels_4ns.csv").write_text(text)
     with pytest.raises(post.BenchError, match="not the power meter"):
         post.trim(str(tmp_path))
+
+
+def test_trim_refuses_a_procedure_input_that_is_not_the_held_reading(tmp_path):
+    """levels.csv must be the 4 ns reading taken to a tester's: the raw reading given to the
+    procedure in its place (the held step left out) is refused."""
+    trim_folder(tmp_path, {})
+    (tmp_path / "levels.csv").write_text((tmp_path / "levels_4ns.csv").read_text())
+    with pytest.raises(post.BenchError, match="not the held reading"):
+        post.trim(str(tmp_path))
+
+
+def test_held_reading_adds_the_tables_difference(tmp_path):
+    """The held step adds each level's dp_N at the reading's level-7 power; a missing or garbled
+    reading fails."""
+    from ammlevelpa import trim
+    csv4 = tmp_path / "levels_4ns.csv"
+    csv4.write_text("level,power_dbm\n" + "".join(f"{n},{-1 + 1.5 * n:.6f}\n" for n in range(1, 8)))
+    post.held(str(csv4), str(tmp_path / "levels.csv"))
+    got = trim.read_levels(tmp_path / "levels.csv")
+    dp = trim.held_dp(trim.load_held(), -1 + 1.5 * 7, axis="4ns")
+    for n in range(1, 8):
+        assert got[n] - (-1 + 1.5 * n) == pytest.approx(dp[n], abs=2e-6)
+    with pytest.raises(FileNotFoundError):
+        post.held(str(tmp_path / "none.csv"), str(tmp_path / "x.csv"))
+    csv4.write_text("level,power_dbm\n1,abc\n")
+    with pytest.raises(post.BenchError, match="not a finite number"):
+        post.held(str(csv4), str(tmp_path / "x.csv"))
 
 
 def test_trim_refuses_missing_sweep_and_supply_off_schedule(tmp_path):
@@ -285,9 +378,31 @@ def test_inductor_value_read_from_cells():
         post.inductor_l("pd2", "XLnone")
 
 
-def levels_folder(folder, c7t=4, peak_at=None, after0=1.0):
-    """A levels transient with known amplitudes, currents and peaks in every slot, the part's
-    codes (codes.txt) and its trim sweep (sweep0.txt, an exact part)."""
+def idle_file(path, c7t, amp, vdd=1.2):
+    """benches/levels_idle.sp's transient: level 7 at the trimmed code after the reset, held two
+    clocks (sampled at 2.5 and 5 ns), then level 0; 40 mA from vcc, 1 mA from vddd."""
+    t = np.arange(0, 11.5e-9 + 0.5e-12, 1e-12)
+    w = 2 * np.pi * F0
+    env = np.zeros_like(t)
+    env[t >= post.IDLE_EDGES[0] + LATENCY] = amp
+    env[t >= post.IDLE_EDGES[1] + LATENCY] = 0.001
+    cols = {"v(rf_out)": env * np.sin(w * t), "v(vcc)": np.full_like(t, vdd),
+            "i(vcc)": np.full_like(t, -0.040), "i(vddd)": np.full_like(t, -0.001)}
+    for b, v in enumerate(code_pins(t, [(0.0, 7), (6.25e-9, 0)], vdd)):
+        cols[f"v(code{b})"] = v
+    for b in range(4):
+        cols[f"v(trim{20 + b})"] = np.full_like(t, vdd * ((c7t >> b) & 1))
+    for n in ("n1", "n2", "n3"):
+        cols[f"v(xdut.xrf.{n})"] = vdd + 0.1 * np.sin(w * t)
+    cols["v(xdut.xrf.xpa.c)"] = 1.1 + 0.34 * np.sin(w * t)   # peak 1.44 V
+    write_named(path, t, cols)
+
+
+def levels_folder(folder, c7t=4, peak_at=None, after0=1.0, idle=1.05):
+    """A levels transient with known amplitudes, currents and peaks in every slot, the first
+    level 7 after the operating point (levels_idle.txt, at `idle` times level 7's code-7
+    amplitude), the part's codes (codes.txt), the decoder's timing and its trim sweep
+    (sweep0.txt, an exact part)."""
     vdd = 1.2
     t = np.arange(0, 79e-9 + 0.5e-12, 1e-12)
     w = 2 * np.pi * F0
@@ -304,8 +419,8 @@ def levels_folder(folder, c7t=4, peak_at=None, after0=1.0):
             a = amp_main[n]
         if k in (16, 18):
             a *= after0                                 # level 7 right after level 0
-        env[t >= post.LEVELS_EDGES[k] + post.LATENCY] = a
-    env[t >= post.LEVELS_EDGES[-1] + post.LATENCY] = amp_main[0]
+        env[t >= post.LEVELS_EDGES[k] + LATENCY] = a
+    env[t >= post.LEVELS_EDGES[-1] + LATENCY] = amp_main[0]
     changes = [(post.LEVELS_EDGES[k] - 1.25e-9, c) for k, c in enumerate(post.LEVELS_CODES)]
     changes.append((post.LEVELS_EDGES[-1] - 1.25e-9, 0))
     cols = {"v(rf_out)": env * np.sin(w * t), "v(vcc)": np.full_like(t, vdd),
@@ -331,6 +446,8 @@ def levels_folder(folder, c7t=4, peak_at=None, after0=1.0):
         cols[f"v(xdut.xrf.x{stage}.e)"] = ve
     write_named(folder / "levels.txt", t, cols)
     write_codes(folder, {2: 7, 3: 7, 4: 7, 5: 7, 6: 7, 7: c7t})
+    write_decoder(folder)
+    idle_file(folder / "levels_idle.txt", c7t, idle * amp_main[7])
     sweep_file(folder / "sweep0.txt", ideal_amps())
 
 
@@ -342,13 +459,18 @@ def test_levels_known_figures(tmp_path, capsys):
     p7 = 10 * math.log10(0.07 / 100 / 1e-3)
     assert fig["p7_code7_dbm"] == pytest.approx(p7, abs=0.02)
     assert fig["p7_trimmed_dbm"] == pytest.approx(p7 + 20 * math.log10(1.05), abs=0.02)
-    assert fig["pout7_dbm"] == pytest.approx(p7, abs=0.02)          # the worst of the four
+    assert fig["pout7_dbm"] == pytest.approx(p7, abs=0.02)          # the worst of the five
     assert fig["untrimmed_err_pct"] == pytest.approx(0.0, abs=0.05)
     assert fig["sweep_ratio_diff_pct"] == pytest.approx(0.0, abs=0.05)
     for n in range(2, 8):
         assert fig[f"lsb{n}_pct"] == pytest.approx(2.0, abs=0.05)
     assert fig["vcpk7_v"] == pytest.approx(1.45, abs=1e-3)
-    assert fig["pdc7_mw"] == pytest.approx(1.2 * 41, rel=1e-3)
+    # vcc and vddd simulated, the decoder's own power from the flow's report
+    logic = post.line_params()["dec_logic_mw_typ"]
+    assert fig["pdc7_mw"] == pytest.approx(1.2 * 41 + logic, rel=1e-3)
+    assert fig["pdc7_cells_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert fig["pdc7_logic_mw"] == pytest.approx(logic, rel=1e-6)
+    assert fig["p7_trimmed_idle_dbm"] == pytest.approx(p7 + 20 * math.log10(1.05), abs=0.02)
     assert fig["pae7_pct"] == pytest.approx(100 * (0.7e-3 - 1e-5) / 49.2e-3, rel=3e-3)
     assert fig["i_pa_ma"] == pytest.approx(20.0, rel=1e-3)
     assert fig["choke_drop_mv"] == pytest.approx(100.0, abs=0.1)
@@ -369,6 +491,28 @@ def test_levels_judges_level7_at_its_worst_reading(tmp_path, capsys):
                                             rel=3e-3)
     assert fig["vcpk7_v"] == pytest.approx(1.52, abs=1e-6)
     assert fig["vcpk7_code7_v"] == pytest.approx(1.45, abs=1e-3)
+
+
+def test_levels_judges_level7_after_idle_when_it_is_the_worst(tmp_path, capsys):
+    """The other order: the first level 7 after the operating point 4 % low, after-0 readings
+    as the code-7 reading; power and PAE are the idle reading's."""
+    levels_folder(tmp_path, idle=0.96)
+    post.levels(str(tmp_path))
+    fig = figures(capsys)
+    p7 = 10 * math.log10(0.07 / 100 / 1e-3)
+    assert fig["pout7_dbm"] == pytest.approx(p7 + 20 * math.log10(0.96), abs=0.02)
+    assert fig["pae7_pct"] == pytest.approx(100 * (0.7e-3 * 0.96 ** 2 - 1e-5) / 49.2e-3,
+                                            rel=3e-3)
+
+
+def test_levels_refuses_a_missing_idle_run_or_its_trim_pins_off_the_code(tmp_path):
+    levels_folder(tmp_path, c7t=4)
+    idle_file(tmp_path / "levels_idle.txt", 5, 0.7)
+    with pytest.raises(post.BenchError, match="trim pins"):
+        post.levels(str(tmp_path))
+    (tmp_path / "levels_idle.txt").unlink()
+    with pytest.raises(FileNotFoundError, match="levels_idle"):
+        post.levels(str(tmp_path))
 
 
 def test_levels_refuses_trim_pins_off_the_codes(tmp_path):

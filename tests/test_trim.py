@@ -64,13 +64,13 @@ BUILT = {
     "trim_codes_1.csv": (at_codes(every(1)), every(1)),
     "trim_codes_14.csv": (at_codes(every(14)), every(14)),
     "trim_codes_mix.csv": (at_codes(MIX), MIX),
-    # 8 % high needs law 1/1.08 = 0.9259: code 11 (level 2: 0.9210, 0.53 % off) before 10
-    # (0.9398, 1.50 %); 8 % low needs 1/0.92 = 1.0870: code 3 (1.0958, 0.81 % off) before 4
-    # (1.0706, 1.51 %); the other levels' laws give the same codes
+    # 8 % high needs law 1/1.08 = 0.9259: code 11 (level 2: 0.9211, 0.52 % off) before 10
+    # (0.9398, 1.50 %); 8 % low needs 1/0.92 = 1.0870: code 3 (1.0951, 0.75 % off) before 4
+    # (1.0703, 1.54 %); the other levels' laws give the same codes
     "trim_skew_up.csv": (skewed(0.08), every(11)),
     "trim_skew_down.csv": (skewed(-0.08), every(3)),
-    # level 2 at 1.25 (11.6 % low; 1.938 dB over level 1): 20 log gives code 2 (law 1.1233
-    # against the needed 1.1314); 10 log would read 1.5625 and give code 12 (0.9033 against
+    # level 2 at 1.25 (11.6 % low; 1.938 dB over level 1): 20 log gives code 2 (law 1.1225
+    # against the needed 1.1314); 10 log would read 1.5625 and give code 12 (0.9037 against
     # 0.9051), and would put levels 3..7 (read as N against sqrt(N)) out of range
     "trim_20log.csv": ({**at_codes(every(7)), 2: 1.25}, {**every(7), 2: 2}),
 }
@@ -210,12 +210,97 @@ def test_edge_rule(end):
 
 def test_out_of_range_names_every_level():
     ratios = {**at_codes(every(7)), 2: 0.80 * math.sqrt(2), 7: 1.20 * math.sqrt(7)}
+    powers = powers_of(ratios)
+    aim = trim.held_aim(powers, trim.load_held())
     with pytest.raises(trim.TrimError) as exc:
-        trim.trim_codes(powers_of(ratios))
+        trim.trim_codes(powers)
     text = str(exc.value)
-    assert "level 2 is 20.0 % low against sqrt(2)" in text and "code 0" in text
-    assert "level 7 is 20.0 % high against sqrt(7)" in text and "code 15" in text
+    low = 100 * (1 - 0.80 / aim[2])             # against the held aim sqrt(N) h_N
+    high = 100 * (1.20 / aim[7] - 1)
+    assert f"level 2 is {low:.1f} % low against its aim sqrt(2) x {aim[2]:.4f}" in text
+    assert f"level 7 is {high:.1f} % high against its aim sqrt(7) x {aim[7]:.4f}" in text
+    assert "code 0" in text and "code 15" in text
     assert not any(f"level {n}" in text for n in (3, 4, 5, 6))
+
+
+# ---------------------------------------------------------------------------------------------
+# Held levels: the aim sqrt(N) h_N and the 4 ns reading taken to a tester's
+# ---------------------------------------------------------------------------------------------
+
+# a held table with known answers: at P7 = 5 dBm level 7 reads 1 % (0.0864 dB) higher held than
+# at 4 ns against level 1, at 9 dBm 1 % lower; the other levels as level 1
+HELD_TEST = (("low", 5.0, {1: 0.02, 2: 0.02, 3: 0.02, 4: 0.02, 5: 0.02, 6: 0.02,
+                           7: 0.02 + 20 * math.log10(1.01)}),
+             ("high", 9.0, {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.05, 6: 0.05,
+                            7: 0.05 + 20 * math.log10(0.99)}))
+
+
+def held_part(code7, p7_shift, factor):
+    """Held powers of a part needing code code7 on level 7 (code 7 elsewhere) at 4 ns, with its
+    level 7 read `factor` higher on held levels, all powers shifted so that P7 sits where asked."""
+    powers = powers_of({**at_codes(every(7)), 7: math.sqrt(7) / LAW[7][code7] * factor})
+    return {n: p + p7_shift - powers[7] for n, p in powers.items()}
+
+
+def test_held_aim_takes_the_measured_difference_both_ways():
+    """A part whose level 7 needs code 9 read at 4 ns; held it reads 1 % higher at the low
+    point and 1 % lower at the high one. With the held aim it gets code 9 at both; without the
+    aim (a table of zeros) the 1 % moves it half a step (about 2 %), to the neighbour toward
+    which the reading moved: 10 when it reads high, 8 when low."""
+    zero = (("a", 0.0, {n: 0.0 for n in trim.LEVELS}), ("b", 20.0, {n: 0.0 for n in trim.LEVELS}))
+    for p7, factor in ((5.0, 1.01), (9.0, 0.99)):
+        part = held_part(9, p7, factor)
+        step = LAW[7][9] / LAW[7][10] if factor > 1 else LAW[7][8] / LAW[7][9]
+        # the 1 % must lie beyond half the local step for the test to tell the two apart
+        assert abs(math.log(factor)) > 0.5 * math.log(step) - 0.003
+        assert trim.trim_codes(part, held=HELD_TEST)[7] == 9
+        bare = trim.trim_codes(part, held=zero)[7]
+        assert bare == (10 if factor > 1 else 8) or abs(math.log(factor)) < 0.5 * math.log(step)
+
+
+def test_held_table_is_interpolated_in_p7_and_held_at_its_ends():
+    rows = trim.check_held(HELD_TEST)
+    mid = trim.held_dp(rows, 7.0)
+    assert mid[1] == pytest.approx(0.035)
+    assert mid[7] == pytest.approx(0.035 + 10 * math.log10(1.01 * 0.99))
+    assert trim.held_dp(rows, 2.0)[7] == pytest.approx(HELD_TEST[0][2][7])     # below: the end
+    assert trim.held_dp(rows, 12.0)[7] == pytest.approx(HELD_TEST[1][2][7])    # above: the end
+    # on the 4 ns axis each point sits at P7 - dp_7
+    at = HELD_TEST[1][1] - HELD_TEST[1][2][7]
+    assert trim.held_dp(rows, at, axis="4ns")[1] == pytest.approx(0.05)
+
+
+def test_tester_powers_inverts_the_aim():
+    """A 4 ns reading taken to a tester's and trimmed gives the codes that the 4 ns reading gets
+    with no held correction: the benches' codes are the tester's."""
+    zero = (("a", 0.0, {n: 0.0 for n in trim.LEVELS}), ("b", 20.0, {n: 0.0 for n in trim.LEVELS}))
+    for codes in (every(7), MIX, every(3)):
+        p4 = powers_of(at_codes(codes))
+        held = trim.tester_powers(p4, HELD_TEST)
+        assert held[7] - p4[7] == pytest.approx(trim.held_dp(trim.check_held(HELD_TEST), p4[7],
+                                                             axis="4ns")[7])
+        assert trim.trim_codes(held, held=HELD_TEST) == trim.trim_codes(p4, held=zero) == codes
+
+
+@pytest.mark.parametrize("bad, words", [
+    ((("a", 5.0, {1: 0.0}),), "point"),
+    ((("a", 5.0, {n: 0.0 for n in range(1, 8)}),), "at least 2"),
+    ((("a", 5.0, {n: 0.0 for n in range(1, 8)}), ("b", 4.0, {n: 0.0 for n in range(1, 8)})),
+     "rise"),
+    ((("a", 5.0, {**{n: 0.0 for n in range(1, 8)}, 3: float("nan")}),
+      ("b", 6.0, {n: 0.0 for n in range(1, 8)})), "NaN"),
+    ((("a", 5.0, {**{n: 0.0 for n in range(1, 8)}, 3: 2.0}),
+      ("b", 6.0, {n: 0.0 for n in range(1, 8)})), "beyond 1 dB"),
+    ("garbled", "point"),
+])
+def test_a_bad_held_table_is_refused(bad, words):
+    with pytest.raises(trim.TrimError, match=words):
+        trim.trim_codes(powers_of(at_codes(every(7))), held=bad)
+
+
+def test_the_committed_held_table_is_sound():
+    rows = trim.load_held()
+    assert len(rows) >= 2
 
 
 # ---------------------------------------------------------------------------------------------
@@ -239,8 +324,10 @@ FAULTS = {
     "trim_short_row.csv": [":3: 1 fields, expected 2"],
     "trim_empty.csv": ["empty file"],
     "trim_not_rising.csv": ["do not rise", "level 5"],
-    "trim_beyond_code0.csv": ["level 5 is 19.3 % low against sqrt(5)", "code 0 raises"],
-    "trim_beyond_code15.csv": ["level 3 is 20.0 % high against sqrt(3)", "code 15 lowers"],
+    # the misses are read against each level's held aim sqrt(N) h_N (ammlevelpa.held_law), so
+    # the words, not the figures, which move with the generated table
+    "trim_beyond_code0.csv": ["level 5 is", "% low against its aim sqrt(5)", "code 0 raises"],
+    "trim_beyond_code15.csv": ["level 3 is", "% high against its aim sqrt(3)", "code 15 lowers"],
 }
 
 

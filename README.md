@@ -37,19 +37,19 @@ the last sign-off run (`make datasheet`).
 | off_sw | cells/off_sw.sp | level-0 shunt at PD2's input, AC-coupled through its own cap_cmim |
 | bias | cells/bias.sp | mirrors from the 100 uA reference at pin iref, the current following temperature through a Widlar source |
 | ammlevelpa_rf | cells/ammlevelpa_rf.sp | the chain with its lumped inductors (models/ind_q12.lib, Q = 12) |
-| decoder | rtl/decoder.sv, cells/decoder_lines.sp | registered 3-bit code to thermometer t[6:0] and gated trim lines g[23:0]; each line's output cell (sg13g2_buf_4 to two buf_16) drives its switch's gate, modelled in the netlists by cells/decoder_lines.sp |
-| ammlevelpa | cells/ammlevelpa.sp | the chain plus the decoder's co-simulation wrapper (cells/decoder_cosim.sp) |
-| trim procedure | ammlevelpa/trim.py, ammlevelpa/trim_law.py | seven level powers in, six trim codes out; each level's law at the output, generated from the drawn array |
+| decoder | rtl/decoder.sv, cells/decoder_lines.sp | registered 3-bit code to thermometer t[6:0] and gated trim lines g[23:0]; each line's output cell (sg13g2_buf_8 or buf_16, as the routed decoder puts them) drives its switch's gate, simulated as the kit's transistor netlist of that cell (cells/decoder_lines.sp, its table generated from the routed netlist by flow/line_cells.py) |
+| ammlevelpa | cells/ammlevelpa.sp | the chain plus the decoder's co-simulation wrapper (cells/decoder_cosim.sp: the decoder in Icarus up to its output cells' inputs, with the routed decoder's delay at the run's corner; the cells as transistors) |
+| trim procedure | ammlevelpa/trim.py, ammlevelpa/trim_law.py, ammlevelpa/held_law.py | seven level powers (each level held until settled, as a tester reads it) in, six trim codes out; each level's law at the output, generated from the drawn array; the held-level correction, generated from the settle bench |
 | model | ammlevelpa/model.py, benches/model_array.sp, model_chain.sp, model_driver.sp | the levels from the chain cut at the attenuator node: the front's drive, the node's admittance, the array's element admittances, the gain after the node with its compression; element spreads from the kit's mismatch; yield and noise |
 | decoder flow | flow/ | rtl/decoder.sv through the kit's stock OpenROAD flow at 400 MHz, slow and fast Liberty, 5 % derate |
 
 Plan deviation: the architecture ("Blocks and ports") has a line driver per line inside
 att_array and off_sw, on vcc. Here each line is driven by the routed decoder's output cell on
-vddd straight into its switch's gate, and att_array and off_sw lose their vcc port: the 124
-driver transistors made the whole driver's transients three times slower ("Design failures",
-"CI took 56 minutes", attempt 4). The change had a fresh review (doc/design_review.rst, D1-D5);
-its open findings stand in signoff/pending (budget-line-edges, line-cells-check,
-line-termination-model).
+vddd straight into its switch's gate, and att_array and off_sw lose their vcc port ("Design
+failures", "CI took 56 minutes", attempt 4). The change had a fresh review (doc/design_review.rst,
+D1-D5). Every bench, the level law, the trim law and the model simulate each line's cell as the
+kit's transistors (design review C2): the whole driver runs 2.2 times longer than with the
+resistor stand-ins it had before, and CI misses its 30 minutes (signoff/pending, budget-cpu).
 
 ![The attenuator array as drawn](doc/att_array_layout.png)
 
@@ -236,11 +236,15 @@ models (0 failures, 0 unknown outputs after reset; on the flow of the CI run of 
 Also: `make corners` (levels, walk, quiet and stab at the four locked corners), `make mc` (the
 trim bench's 20 mismatch seeds at typical and 20 each of the ss and ff processes, with a table of
 each seed's codes, errors and level-7 figures), `make crossings` (the blocks' benches at the
-crossings of the ranges, outside CI), `make layout` (draw the array, then DRC, LVS, extraction,
-its rows and its planted fault through signoff/att_array.toml), and
+crossings of the ranges, outside CI), `make settle` (the trim procedure's input read with each
+level held 4 ns against held until settled, at tt, slow and fast, outside CI; it then checks
+ammlevelpa/held_law.py against the run), `make layout` (draw the array, then DRC, LVS,
+extraction, its rows and its planted fault through signoff/att_array.toml), and
 `python -m ammlevelpa.trim levels.csv` (a CSV with the header `level,power_dbm` and levels 1..7,
-each level's power at the untrimmed code 7; prints `trimN = CODE` for N = 2..7, or a message on
-stderr and a non-zero exit for a file it cannot use). `make model` runs the model bench at the
+each level's power at the untrimmed code 7, held until the power meter settles; prints
+`trimN = CODE` for N = 2..7, or a message on stderr and a non-zero exit for a file it cannot
+use). Every target that simulates builds the decoder's image and the array's drawing and
+extraction first, so each runs from a fresh clone (tests/test_make.py). `make model` runs the model bench at the
 four corners (`signoff sim`, one ngspice thread each, side by side) and prints its table;
 `make datasheet` writes doc/datasheet.md and its plots (doc/levels.png, walk_envelope.png,
 trim_ratio_errors.png, level7.png) from the last sign-off run in build/signoff/ammlevelpa, and
@@ -262,15 +266,19 @@ missing.
 - layout/: the array's drawing (att_array.py), the finger merge of its extraction
   (merge_fingers.py) and their make fragment.
 - rtl/decoder.sv, logic/: the decoder and its self-checking bench (decoder_sim).
-- benches/: plain ngspice decks (levels, walk, quiet, stab, trim, bias_dc; att_array_law for
-  the drawn array; array_ac and array_edges for the array in its node stand-in).
+- benches/: plain ngspice decks (levels and levels_idle, walk, quiet, stab, trim, bias_dc,
+  law_driven; att_array_law for the drawn array; array_ac and array_edges for the array in its
+  node stand-in; settle_sweep for the settle bench).
 - ammlevelpa/: measure.py (amplitude, envelope, 10-90 %, chip error, total power, window
-  placement), post.py (each bench's figures), command.py (the command benches), trim.py and
-  trim_law.py (the trim procedure), model.py (the model), datasheet.py (the datasheet's
-  generator). tests/: their tests; tests/faults/: the planted faults.
-- flow/: the decoder's OpenROAD flow (config.mk, constraint.sdc, decoder_flow.sh, flow.mk).
+  placement), post.py (each bench's figures), command.py (the command benches), law_driven.py
+  (the law on the node as driven), trim.py, trim_law.py and held_law.py (the trim procedure and
+  its generated tables), model.py (the model), datasheet.py (the datasheet's generator).
+  tests/: their tests; tests/faults/: the planted faults.
+- flow/: the decoder's OpenROAD flow (config.mk, constraint.sdc, decoder_flow.sh, flow.mk) and
+  line_cells.py (writes and checks cells/decoder_lines.sp's generated section from the route).
 - design/: level_law.py (sizes the array, writes its generated section), trim_law.py
-  (generates ammlevelpa/trim_law.py), crossings.toml.
+  (generates ammlevelpa/trim_law.py), held_law.py (generates ammlevelpa/held_law.py from the
+  settle bench), crossings.toml, settle.toml.
 - doc/: "Design review of the plan", "Design failures", "Level law of the attenuator array",
   and the generated datasheet (datasheet.md) with its plots.
 - signoff/: the configurations (ammlevelpa.toml, kind models; att_array.toml, kind analog), the
