@@ -716,7 +716,15 @@ def row_table(entries):
     return "\n".join(lines)
 
 
-def sources_text(entries, values_path):
+def std_cells_included(run):
+    """Whether the run's benches had the kit's standard cells as transistors: every header.spice
+    of the run includes sg13g2_stdcell's SPICE view."""
+    heads = glob.glob(os.path.join(run, "spec", "*", "*", "header.spice"))
+    return bool(heads) and all("sg13g2_stdcell.spice" in _read_text(h, "a run's header")
+                               for h in heads)
+
+
+def sources_text(entries, values_path, std_cells=False):
     """Which blocks each bench simulated, and what the run's netlist column says."""
     by_bench = {}
     for e in entries:
@@ -739,6 +747,12 @@ def sources_text(entries, values_path):
     table = ["| netlist column of values.csv | what the benches simulated (cells.spice) | rows |",
              "|---|---|---|"]
     table += [f"| {n} | {src} | {', '.join(names)} |" for (n, src), names in sorted(said.items())]
+    if std_cells:
+        lines.append("- every bench that drives the decoder's lines: the decoder's output cells "
+                     "(cells/decoder_lines.sp) as the kit's transistor netlists of "
+                     "sg13g2_stdcell, which each run's header.spice includes (the "
+                     "configuration's [spice] include); a plain deck's cells.spice also lists "
+                     "the ones it uses")
     return ("Source, from each bench's cells.spice in the run (the sign-off tool writes there "
             "the cells it gave the bench, and marks the extracted ones):\n\n" + "\n".join(lines)
             + f"\n\nWhat the netlist column of {values_path} says, against what the benches "
@@ -766,7 +780,7 @@ def page(d):
     measured = [e for e in entries if "worst" in e]
     missed = [e["name"] for e in measured if e["status"] == "missed"]
     absent = [e["name"] for e in entries if "worst" not in e]
-    sources = sources_text(entries, "the run's spec/values.csv")
+    sources = sources_text(entries, "the run's spec/values.csv", std_cells_included(d["run"]))
     trim_dir = d["trim"]["where"].replace(" ", "_")
     return f"""# ammlevelpa: datasheet
 

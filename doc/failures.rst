@@ -355,7 +355,9 @@ The decoder's output cells as transistors doubled the whole driver's time
    the 30 array lines' cells (they lead to their route alone; held at 0 V); the walk's two runs
    in one transient would save one operating point and about 8 ns of 97 (not taken: it changes
    the trimmed walk's history). Taken: the first.
-   The miss stands in signoff/pending (budget-cpu), with the CI run's time.
+   The CI run of 2049af0 (.ci/run on a clean clone, nothing beside it) took 2420 s (40 minutes;
+   rows 1963 s, the planted faults 444 s after them), against 1395 s for the CI run of de9d090.
+   The miss stands in signoff/pending (budget-cpu).
 
 Trim samples stopped with "Timestep too small" at 6 ns
    Cause: in 5 of the 20 trim samples (sign-off run of 2026-12-21), ngspice stopped at
