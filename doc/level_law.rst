@@ -36,7 +36,9 @@ the trim law that the trim procedure inverts. Every figure names the run that ma
 * **CI run of de9d090** (2026-12-21): ``signoff run signoff/ammlevelpa.toml`` in .ci/run on a
   clean clone; its levels bench at the four corners (the whole driver with the decoder in the
   loop and the extracted array). It ran on the array and L2 before the node run above (the node
-  with off_sw's gate at ground, "Design failures"); no levels bench has run on this array yet.
+  with off_sw's gate at ground, "Design failures");
+* **CI run of 2049af0** (2026-12-21): the same, on this array and L2, with every line through
+  its output cell's transistors and the locked corners as the lock now pairs them.
 
 The node
 --------
@@ -189,8 +191,10 @@ bench's output ratios at tt on the array before this one (each factor times sqrt
 ratio read); that run is not kept. On the array before the design run of this note, the levels
 bench read the untrimmed output ratios within 1.42 % of sqrt(N) at tt (CI run of de9d090;
 4.97 % at slow, 9.25 % at fast, 4.68 % at cold, which the trim takes up): the predistortion was
-measured with the line drivers in the array. The design run kept these factors: the procedure
-corrects them only from a levels bench run on the array, and none has run on this one.
+measured with the line drivers in the array. The design run kept these factors. On this array
+(CI run of 2049af0) the levels bench reads the untrimmed output ratios within 0.24 % of sqrt(N)
+at tt (3.27 % at slow, 5.95 % at cold, 3.95 % at fast), so the factors hold at tt to that, and
+they were not corrected again.
 
 The output slope s_N: the trim law run runs ``benches/sweep.sp`` on the whole RF chain at 27 C,
 1.2 V, typical, every level held 4 ns, once at code 0 and once at code 15, and takes
@@ -218,11 +222,10 @@ is not the law of the array as it is. Trim law run, at the output: range +17.5..
 2.18 % for N = 2..7 (design value 2.15 %).
 
 The levels bench reads that step (level N at code 8 against code 7, one clock after two; CI run
-of de9d090, on the array before this design run) as 1.90-2.11 % at tt, 1.54-1.97 % at slow,
-1.64-1.81 % at cold and 1.76-2.54 % at fast: below that array's law (2.07-2.23 %) at tt by up
-to 0.19 % (level 3; the reading follows a level change by one clock, and its cause is not
-settled), and at the process corners moved as the law bench's node LSB moves (the
-rppd's corner against a node set by HBTs). The architecture's budget, the step within 10 % of
+of 2049af0, on this array) as 1.88-2.08 % at tt, 1.56-1.69 % at slow, 1.64-1.70 % at cold and
+1.91-2.25 % at fast: below the law (2.04-2.18 %) at tt by up to 0.16 % (level 2; the reading
+follows a level change by one clock, and its cause is not settled), and at the process corners
+moved as the law bench's node LSB moves (the rppd's corner against a node set by HBTs). The architecture's budget, the step within 10 % of
 2.15 %, is missed at slow and fast; it stands in the pending list.
 
 Plan rules met and not met
@@ -241,7 +244,7 @@ one instance per element, ng unit fingers            yes (m fingers once merged)
 array -2 dB at level 7 (mid trim)                    -2.09 dB own loss; -4.09 with   no
                                                      L2's extra loss
 trim LSB 2.15 % at the output                        law 2.04-2.18 %; levels at tt   partly
-                                                     1.90-2.11 % (array before)
+                                                     1.88-2.08 %
 ===================================================  ==============================  ======
 
 Not run here

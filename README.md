@@ -266,7 +266,9 @@ the CI run of de9d090; not run again).
 ## Commands
 
     make typ      the whole driver, with carrier and code stream, at 27 C (levels and walk side
-                  by side), ending with the sign-off tool's table of their rows
+                  by side), ending with the sign-off tool's table of their rows; from a fresh
+                  clone it draws and extracts the array first (7.9 minutes on commit f425cb6,
+                  2026-12-21, empty HOME)
     make test     the project's tests (pytest) beside `signoff run` on every configuration in
                   signoff/
 
