@@ -788,18 +788,12 @@ def main(argv):
             sys.stderr.write(f"ammlevelpa.post mc: {exc}\n")
             return 1
         return 0
-    if len(argv) == 4 and argv[1] == "meter":
+    # file commands: meter SWEEP.txt LEVELS.csv, held LEVELS_4NS.csv LEVELS.csv
+    if len(argv) == 4 and argv[1] in ("meter", "held"):
         try:
-            meter(argv[2], argv[3])
+            {"meter": meter, "held": held}[argv[1]](argv[2], argv[3])
         except (BenchError, ValueError, FileNotFoundError, OSError) as exc:
-            sys.stderr.write(f"ammlevelpa.post meter: {exc}\n")
-            return 1
-        return 0
-    if len(argv) == 4 and argv[1] == "held":
-        try:
-            held(argv[2], argv[3])
-        except (BenchError, ValueError, FileNotFoundError, OSError) as exc:
-            sys.stderr.write(f"ammlevelpa.post held: {exc}\n")
+            sys.stderr.write(f"ammlevelpa.post {argv[1]}: {exc}\n")
             return 1
         return 0
     if len(argv) < 2 or argv[1] not in BENCHES:

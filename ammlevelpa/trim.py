@@ -118,15 +118,20 @@ def check_law(law):
     return checked
 
 
+def _load_table(module, attr, what, check):
+    """ammlevelpa.MODULE's table ATTR, checked: a missing or broken table module stops the trim."""
+    try:
+        table = getattr(__import__(f"ammlevelpa.{module}", fromlist=[attr]), attr)
+    except AttributeError:
+        raise TrimError(f"{what}: ammlevelpa.{module} holds no {attr}") from None
+    except Exception as exc:
+        raise TrimError(f"{what}: cannot load ammlevelpa.{module}: {exc}") from None
+    return check(table)
+
+
 def load_law():
     """The law table of ammlevelpa.trim_law, checked."""
-    try:
-        from ammlevelpa import trim_law
-    except Exception as exc:        # a missing or broken table module must stop the trim
-        raise TrimError(f"law table: cannot load ammlevelpa.trim_law: {exc}") from None
-    if not hasattr(trim_law, "LAW"):
-        raise TrimError("law table: ammlevelpa.trim_law holds no LAW")
-    return check_law(trim_law.LAW)
+    return _load_table("trim_law", "LAW", "law table", check_law)
 
 
 def check_held(points):
@@ -150,13 +155,7 @@ def check_held(points):
 
 def load_held():
     """The held table of ammlevelpa.held_law, checked."""
-    try:
-        from ammlevelpa import held_law
-    except Exception as exc:        # a missing or broken table module must stop the trim
-        raise TrimError(f"held table: cannot load ammlevelpa.held_law: {exc}") from None
-    if not hasattr(held_law, "POINTS"):
-        raise TrimError("held table: ammlevelpa.held_law holds no POINTS")
-    return check_held(held_law.POINTS)
+    return _load_table("held_law", "POINTS", "held table", check_held)
 
 
 def held_dp(rows, p7, axis="settled"):

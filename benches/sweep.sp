@@ -1,19 +1,22 @@
 * sweep: the RF chain holding levels 1..7 in turn, for the trim procedure's input and its check
-* Bench circuit, included by benches/trim.sp and benches/trim_levels.sp (their control sections
-* run it). The RF chain (ammlevelpa_rf) with a -20 dBm carrier through 50 ohm and its 50 ohm
-* load; the decoder's 31 lines driven through the decoder's output cells as the kit's transistors
-* on vddd (cells/decoder_lines.sp, as in cells/decoder_cosim.sp), each cell's input driven by a
-* source with the routed decoder's edge (tr_line), straight into the switches' gates. The levels rise one at a time, as a
-* part is measured level by level on a power meter: level 1 from 0 to t0s (the bias starts
-* settled from the operating point, and the PA's self-heating at level 1 is close to its
-* quiescent state), then levels 2..7 for tls each, the lines changing at t0s + tls (N - 2).
+* Bench circuit, included by benches/trim.sp, benches/trim_sweep.sp and benches/settle_sweep.sp
+* (their control sections run it). The RF chain (ammlevelpa_rf) with a -20 dBm carrier through
+* 50 ohm and its 50 ohm load; the decoder's 31 lines driven through the decoder's output cells as
+* the kit's transistors on vddd (cells/decoder_lines.sp, as in cells/decoder_cosim.sp), each
+* cell's input driven by a source with the routed decoder's edge at that input (tr_line),
+* straight into the switches' gates. The levels rise one at a time: level 1 from 0 to t0s (the
+* bias starts settled from the operating point, and the PA's self-heating at level 1 is close to
+* its quiescent state), then levels 2..7 for tls each, the lines changing at t0s + tls (N - 2).
 * Each level is read in the last 1.19 ns (20 carrier cycles) of its slot; each step is one
-* level, so the PA's bias droop (vb4, about 0.8 ns) and its thermal memory (about 5 ns) carry
+* level, so the PA's bias droop (vb4, about 0.8 ns) and its thermal memory (about 5.4 ns) carry
 * only a fraction of one step into the next reading. The procedure's input is read with
-* tls = 4 ns: there the untrimmed ratios agree with the levels bench's (5 ns holds) within
-* 0.3 % at tt; the trimmed checks hold tls = 2.5 ns, which reads them 0.3-0.5 % lower (the
-* same sweep at 4 ns, at tt: see "Design failures"). The post script prints each slot's
-* amplitude change over its read window (drift).
+* tls = 4 ns and taken to what a tester reads, each level held until settled, by the settle
+* bench's measured difference (python3 -m ammlevelpa.post held; ammlevelpa/held_law.py): the
+* 4 ns sweep's untrimmed ratios agree with the levels bench's (5 ns holds) within 0.07 % at tt
+* (trim_bench_agrees, CI run of 2049af0). The trimmed checks hold tls = 2.5 ns, which read the
+* ratios 0.21-0.28 % lower than 4 ns holds (a run of 2026-12-21 still read through linearize:
+* "Design failures", "CI took 56 minutes"). The post script prints each slot's amplitude change
+* over its read window (drift).
 * Trim codes: .param c2..c7 (0..15), level N's code; bit b of cN drives line g[(N-2)*4 + b]
 * during level N's slot. The untrimmed state is 7 on every level.
 * The slot times are repeated in ammlevelpa/post.py (SWEEP_*), which checks the lines against them.

@@ -1,10 +1,12 @@
 trim_sweep: levels 1..7 at code 7, 27 C, 1.2 V, at the corner's process, for the part's trim codes
 * The first step of the levels and walk benches (python3 -m ammlevelpa.command levels|walk): a
-* part of this corner's process, without mismatch, measured as a user measures it before
-* trimming: benches/sweep.sp at 27 C and 1.2 V, every level at the untrimmed code 7
-* (sweep0.txt). The command then takes the power meter's reading of each held level
-* (python3 -m ammlevelpa.post meter) and calls the trim procedure (python3 -m ammlevelpa.trim);
-* the codes it prints are the part's, with which levels and walk run at the corner.
+* part of this corner's process, without mismatch, measured before trimming: benches/sweep.sp
+* at 27 C and 1.2 V, every level at the untrimmed code 7, each held 4 ns (sweep0.txt). The
+* command then takes the power meter's reading of each level (python3 -m ammlevelpa.post meter,
+* levels_4ns.csv), takes it to what a tester reads of the part with each level held until
+* settled (python3 -m ammlevelpa.post held, levels.csv) and calls the trim procedure on that
+* (python3 -m ammlevelpa.trim); the codes it prints are the part's, with which levels and walk
+* run at the corner.
 .include cells/ammlevelpa_rf.sp
 .include benches/sweep.sp
 
