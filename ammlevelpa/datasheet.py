@@ -70,9 +70,15 @@ PINS = (
     ("gnd", "ground", ""),
     ("iref", "in", "100 uA reference current from outside into the pin"),
     ("clk", "in", "400 MHz clock of the decoder"),
-    ("rst_n", "in", "asynchronous reset, active low, to level 0"),
+    ("rst_n", "in", "asynchronous reset, active low, to level 0; released between a falling "
+                    "and a rising edge of clk, as the decoder flow's constraints assume. After "
+                    "vcc and vddd come up, or come back after a power-down, the levels are wrong "
+                    "until the bias settles (about 60 ns, design review B4): hold rst_n low, or "
+                    "send level 0, for that time before the first data chip"),
     ("code[2:0]", "in", "level 0..7 (level N amplitude proportional to sqrt(N), level 0 off); "
-                        "registered, latency two clocks"),
+                        "sampled on clk's rising edge, latency two clocks. It may change within "
+                        "half a clock after that edge and must come from logic clocked in "
+                        "balance with the decoder (the benches change it on the falling edge)"),
     ("trim[23:0]", "in", "static trim pins: trim[(N-2)*4 + b] is bit b of level N's 4-bit "
                          "code, N = 2..7; untrimmed: 7 on every level"),
 )
@@ -885,11 +891,12 @@ here). """ + d["array_text"] + f"""
 levels.csv has the header `level,power_dbm` and one row for each level 1..7: the power of the
 level held until the power meter settles, every trim code at the untrimmed 7, read at 27 C and
 1.2 V. The procedure prints six lines `trimN = CODE` (N = 2..7, CODE 0..15), to be applied to
-the static pins as trim[(N-2)*4 + b] = bit b of CODE; for a file it cannot use, or a part out of
-the trim range, it prints a message on stderr and exits non-zero. It aims each ratio read on
-held levels at sqrt(N) h_N, where h_N carries the measured difference between a level held
-until settled and the same level 4 ns into a rising sweep, as the part is used
-(ammlevelpa/held_law.py, from `make settle`; up to 0.7 % at the fast process).
+the static pins as trim[(N-2)*4 + b] = bit b of CODE. It prints a message on stderr and exits
+non-zero for a file it cannot use, a part out of the trim range, or a part whose powers do not
+rise with the level, which it refuses even where every level lies inside the trim range. It
+aims each ratio read on held levels at sqrt(N) h_N, where h_N carries the measured difference
+between a level held until settled and the same level 4 ns into a rising sweep, as the part is
+used (ammlevelpa/held_law.py, from `make settle`; up to 0.7 % at the fast process).
 
 Worked example: the seed of the run's trim bench with the largest untrimmed ratio error
 ({d['trim']['where']}). The bench reads each level held 4 ns (levels_4ns.csv) and gives the

@@ -282,8 +282,10 @@ extraction, its rows and its planted fault through signoff/att_array.toml), and
 `python -m ammlevelpa.trim levels.csv` (a CSV with the header `level,power_dbm` and levels 1..7,
 each level's power at the untrimmed code 7, held until the power meter settles; prints
 `trimN = CODE` for N = 2..7, or a message on stderr and a non-zero exit for a file it cannot
-use). Every target that simulates builds the decoder's image and the array's drawing and
-extraction first, so each runs from a fresh clone (tests/test_make.py). `make model` runs the model bench at the
+use, a part out of the trim range, or a part whose powers do not rise with the level, which it
+refuses even where every level lies inside the trim range). Every target that simulates
+builds the decoder's image and the array's drawing and extraction first, so each runs from a
+fresh clone (tests/test_make.py). `make model` runs the model bench at the
 four corners (`signoff sim`, one ngspice thread each, side by side) and prints its table;
 `make datasheet` writes doc/datasheet.md and its plots (doc/levels.png, walk_envelope.png,
 trim_ratio_errors.png, level7.png) from the last sign-off run in build/signoff/ammlevelpa, and
