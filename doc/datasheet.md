@@ -33,7 +33,7 @@ Checked against the `.subckt ammlevelpa` line of cells/ammlevelpa.sp.
 | gnd | ground |  |
 | iref | in | 100 uA reference current from outside into the pin |
 | clk | in | 400 MHz clock of the decoder |
-| rst_n | in | asynchronous reset, active low, to level 0; released between a falling and a rising edge of clk, as the decoder flow's constraints assume. After vcc and vddd come up, or come back after a power-down, the levels are wrong until the bias settles (about 60 ns, design review B4): hold rst_n low, or send level 0, for that time before the first data chip |
+| rst_n | in | asynchronous reset, active low, to level 0; released between a falling and a rising edge of clk, as the decoder flow's constraints assume. After vcc and vddd come up, or come back after a power-down, the levels are wrong until the bias settles, about 60 ns (design review B4; bias_dc's t_start_ns, the last of the four stage currents to come within 2 % of its final value after a 100 ps supply ramp: 51-61 ns at the locked corners, CI run of 73756b4): hold rst_n low, or send level 0, for that time before the first data chip |
 | code[2:0] | in | level 0..7 (level N amplitude proportional to sqrt(N), level 0 off); sampled on clk's rising edge, latency two clocks. It may change within half a clock after that edge and must come from logic clocked in balance with the decoder (the benches change it on the falling edge) |
 | trim[23:0] | in | static trim pins: trim[(N-2)*4 + b] is bit b of level N's 4-bit code, N = 2..7; untrimmed: 7 on every level |
 
